@@ -1,0 +1,34 @@
+"""Whole circuit converting 20 nA over 256 clocks, with Q from its own packet measurement."""
+
+import sys
+
+from measure import MeasureError, circuit
+from measure.reading import count_error, reading, residue, state
+
+CURRENT = 20e-9
+CLOCKS = 256
+
+
+def main():
+    corner = circuit.corner()
+    vth = circuit.threshold(corner)
+    measured = circuit.packet_measurement(corner, CURRENT, vth)
+    packet = measured.packet
+    window = circuit.conversion(corner, CURRENT, packet, vth, CLOCKS)
+    error = count_error(window.count, CURRENT, CLOCKS, circuit.PERIOD, packet.q)
+
+    circuit.print_packet(measured, vth)
+    print(f"count = {window.count}")
+    print(f"ideal_count = {window.count - error:.6f}")
+    print(f"count_err = {abs(error):.6f}")
+    print(f"residue = {residue(window.vint_start, window.vint_end, packet.cf_over_q):.6f}")
+    print(f"reading = {reading(window.count, window.vint_start, window.vint_end, packet.cf_over_q):.6f}")
+    print(f"x_start = {state(window.vint_start, vth, packet.cf_over_q):.6f}")
+    print(f"x_end = {state(window.vint_end, vth, packet.cf_over_q):.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"convert: {error}")

@@ -1,0 +1,53 @@
+"""Readings at five currents over 256 clocks, each with its own packet measurement, and their INL."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from measure import MeasureError, circuit
+from measure.inl import endpoint_inl
+from measure.reading import count_error, reading, state
+
+CURRENTS = (0.5e-9, 10e-9, 20e-9, 30e-9, 45e-9)
+CLOCKS = 256
+
+
+def label(current):
+    return f"{current * 1e9:g}na".replace(".", "p")
+
+
+def convert(corner, vth, current):
+    measured = circuit.packet_measurement(corner, current, vth, name=f"packet_{label(current)}")
+    window = circuit.conversion(corner, current, measured.packet, vth, CLOCKS, name=f"conversion_{label(current)}")
+    return measured, window
+
+
+def main():
+    corner = circuit.corner()
+    vth = circuit.threshold(corner)
+    with ThreadPoolExecutor(len(CURRENTS)) as pool:
+        results = list(pool.map(lambda current: convert(corner, vth, current), CURRENTS))
+
+    readings, errors = [], []
+    for current, (measured, window) in zip(CURRENTS, results):
+        packet, name = measured.packet, label(current)
+        circuit.print_packet(measured, vth, f"{name}_")
+        errors.append(count_error(window.count, current, CLOCKS, circuit.PERIOD, packet.q))
+        readings.append(reading(window.count, window.vint_start, window.vint_end, packet.cf_over_q))
+        print(f"{name}_count = {window.count}")
+        print(f"{name}_count_minus_na = {errors[-1]:.6f}")
+        print(f"{name}_reading = {readings[-1]:.6f}")
+        print(f"{name}_x_start = {state(window.vint_start, vth, packet.cf_over_q):.6f}")
+        print(f"{name}_x_end = {state(window.vint_end, vth, packet.cf_over_q):.6f}")
+
+    inl, deviations = endpoint_inl(CURRENTS, readings)
+    for current, deviation in zip(CURRENTS, deviations):
+        print(f"{label(current)}_deviation_pct = {deviation:.6f}")
+    print(f"count_err = {max(map(abs, errors)):.6f}")
+    print(f"inl_pct = {inl:.6f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"inl: {error}")

@@ -1,0 +1,224 @@
+"""Whole-circuit transistor runs shared by the command benches."""
+
+import dataclasses
+import math
+import os
+import re
+from pathlib import Path
+
+from . import MeasureError, ngspice
+from .packet import forced_decisions, packet_from_steps, vref_agreement
+from .reading import check_window, loop_centre, rising_edges, sample
+
+ROOT = Path(__file__).resolve().parents[2]
+PERIOD = 1e-6
+FIRST_EDGE = 200e-9
+CHARGE = 60e-15
+Q_OVER_CF = 0.15
+STRETCH_MARGIN = 50e-9
+DECISION_LEAD = 250e-9
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def corner():
+    """The corner that signoff runs this command at, from its environment."""
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+               if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set: run this bench through signoff")
+    return Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_HEADER"]),
+                  Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+
+
+def top_level(forced):
+    """culmen_count, or a copy whose decision register is fed from a port instead of the comparator."""
+    text = (ROOT / "spice/culmen_count.spice").read_text()
+    if not forced:
+        return text
+    body = re.search(r"(?ims)^\.subckt culmen_count (.*?)$(.*?)^\.ends", text)
+    logic = re.findall(r"(?im)^x\S+ .* ctrl_phase\s*$", body[2])
+    if not body or len(logic) != 1 or len(re.findall(r"\bcmp\b", logic[0])) != 1:
+        raise MeasureError("spice/culmen_count.spice: no single ctrl_phase instance fed from the net cmp")
+    lines = body[2].replace(logic[0], re.sub(r"\bcmp\b", "decision", logic[0]))
+    return f".subckt culmen_forced {body[1].strip()} decision{lines}.ends culmen_forced\n"
+
+
+def edge(clock):
+    return FIRST_EDGE + clock * PERIOD
+
+
+def deck(name, corner, body, clocks, stop, forced=False):
+    """A deck of the whole circuit with the bench's sources and that many clock pulses, run to stop."""
+    top = "culmen_forced" if forced else "culmen_count"
+    extra = " decision" if forced else ""
+    text = f"""* {name}
+.include "{corner.header}"
+.include "{corner.netlist}"
+.include "{ROOT / 'benches/photodiode.spice'}"
+
+{top_level(forced)}
+
+.param period={PERIOD} first_edge={FIRST_EDGE} pulses={clocks}
+.include "{ROOT / 'benches/sources.spice'}"
+
+xchip vdd 0 iin vref clk vint dump rst_n{extra} {top}
+{body}
+.tran 1n {stop:.9g}
+.control
+set num_threads=1
+set wr_singlescale
+run
+wrdata {name}.txt v(vint) v(dump)
+.endc
+.end
+"""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def waveforms(corner, name):
+    rows = ngspice.read_table(corner.folder / f"{name}.txt", 3)
+    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
+
+
+def dumps_per_clock(times, dump, clocks, vdd):
+    """Whether each clock dumped a packet, from the rising edges of the dump phase."""
+    dumped = [False] * clocks
+    for time in rising_edges(times, dump, vdd / 2):
+        clock = math.floor((time - FIRST_EDGE) / PERIOD)
+        if 0 <= clock < clocks:
+            if dumped[clock]:
+                raise MeasureError(f"two dump pulses in clock {clock}")
+            dumped[clock] = True
+    return dumped
+
+
+def threshold(corner, name="operating_point"):
+    """vth at the corner, from an operating point of the whole circuit with no light."""
+    text = f"""* {name}
+.include "{corner.header}"
+.include "{corner.netlist}"
+.include "{ROOT / 'benches/photodiode.spice'}"
+{top_level(False)}
+vsupply vdd 0 {{vdd}}
+vclock clk 0 0
+vreference vref 0 {{vref}}
+vreset rst_n 0 0
+xpd iin 0 photodiode iph=0
+xchip vdd 0 iin vref clk vint dump rst_n culmen_count
+.ic v(vint)=0.8 v(iin)=0
+.control
+set num_threads=1
+op
+print v(xchip.vth)
+.endc
+.end
+"""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    log = ngspice.run(path, corner.folder / f"{name}.log")
+    return ngspice.values(log, ["v(xchip.vth)"])["v(xchip.vth)"]
+
+
+def packet_measurement(corner, current, vth, name="packet", repetitions=16):
+    """Q and Cf/Q at this current: stretches of current alone worth about one packet, each followed by one forced dump."""
+    stretch_time = CHARGE / current
+    stretch = math.ceil((stretch_time + 2 * STRETCH_MARGIN) / PERIOD)
+    decisions = forced_decisions(stretch, repetitions)
+    clocks = len(decisions)
+
+    pulses = []
+    for repetition in range(repetitions):
+        start = edge(repetition * (stretch + 1)) + (stretch * PERIOD - stretch_time) / 2
+        pulses += [(start - 5e-9, 0), (start + 5e-9, current), (start + stretch_time - 5e-9, current), (start + stretch_time + 5e-9, 0)]
+    points, level = [(0, 0)], 0
+    for clock, decision in enumerate(decisions):
+        if decision != level:
+            at = edge(clock) - DECISION_LEAD
+            points += [(at, level), (at + 2e-9, decision)]
+            level = decision
+    body = "\n".join([
+        "* photodiode, dark, with the current stretches beside it",
+        "xpd iin 0 photodiode iph=0",
+        "istretch iin 0 pwl(0 0 " + " ".join(f"{at:.12g} {amps:.6g}" for at, amps in pulses) + ")",
+        "* forced decisions",
+        "vdecision decision_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level}*vdd}}" for at, level in points) + ")",
+        "rdecision decision_drive decision 1k",
+        f".ic v(vint)={vth - Q_OVER_CF / 2:.6g} v(iin)=0",
+        f".meas tran vref_charge integ i(vreference) from={edge(0) + PERIOD / 2:.12g} to={edge(clocks) + PERIOD / 2:.12g}",
+    ])
+    path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True)
+    log = ngspice.run(path, corner.folder / f"{name}.log")
+    drawn = -ngspice.values(log, ["vref_charge"])["vref_charge"]
+    times, vint, dump = waveforms(corner, name)
+    readings = sample(times, vint, [edge(clock) for clock in range(clocks + 1)])
+    dumped = dumps_per_clock(times, dump, clocks, corner.vdd)
+    if dumped != [bool(decision) for decision in decisions]:
+        raise MeasureError(f"{name}: the dumps do not follow the forced decisions")
+    packet = packet_from_steps(readings, dumped, current, stretch_time, vth)
+    return Measured(packet, drawn / sum(dumped), vref_agreement(packet.q, drawn, sum(dumped)))
+
+
+@dataclasses.dataclass(frozen=True)
+class Measured:
+    """A packet measurement with the charge that vref gave for each packet."""
+
+    packet: object
+    vref_charge: float
+    vref_difference: float
+
+
+def print_packet(measured, vth, prefix=""):
+    packet = measured.packet
+    print(f"{prefix}vth = {vth:.6f}")
+    print(f"{prefix}q_fc = {packet.q * 1e15:.6f}")
+    print(f"{prefix}cf_over_q = {packet.cf_over_q:.6f}")
+    print(f"{prefix}packet_vint_min = {packet.vint_min:.6f}")
+    print(f"{prefix}packet_vint_max = {packet.vint_max:.6f}")
+    print(f"{prefix}vref_charge_fc = {measured.vref_charge * 1e15:.6f}")
+    print(f"{prefix}vref_difference_pct = {measured.vref_difference * 100:.4f}")
+
+
+@dataclasses.dataclass
+class Window:
+    count: int
+    vint_start: float
+    vint_end: float
+    static_slope: float = math.nan
+
+
+def conversion(corner, current, packet, vth, clocks, name="conversion", hold=0.0):
+    """The whole circuit converting a constant current from vint preset to the centre of the loop interval.
+
+    With a hold, the clock stops low one pulse after the window, and the slope of vint over the hold, less its
+    first 10 us, is the static figure.
+    """
+    a = current * PERIOD / packet.q
+    start = loop_centre(vth, a, packet.q_over_cf) - a * FIRST_EDGE / PERIOD * packet.q_over_cf
+    body = "\n".join([
+        f"xpd iin 0 photodiode iph={current:.6g}",
+        f".ic v(vint)={start:.6g} v(iin)=0",
+    ])
+    stop = edge(clocks + 1) + hold if hold else edge(clocks) + 0.1 * PERIOD
+    path = deck(name, corner, body, clocks + 1, stop)
+    ngspice.run(path, corner.folder / f"{name}.log")
+    times, vint, dump = waveforms(corner, name)
+    readings = sample(times, vint, [edge(clock) for clock in range(clocks + 1)])
+    check_window(readings, vth, packet.q_over_cf)
+    window = Window(sum(dumps_per_clock(times, dump, clocks, corner.vdd)), readings[0], readings[-1])
+    if hold:
+        settled = edge(clocks + 1) + 10e-6
+        if hold <= 20e-6:
+            raise MeasureError(f"a hold of {hold * 1e6:g} us leaves no time after the first 10 us")
+        low, high = sample(times, vint, [settled, stop])
+        window.static_slope = (high - low) / (stop - settled)
+    return window

@@ -1,0 +1,77 @@
+"""Running ngspice in batch mode and reading what it prints and writes."""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from . import MeasureError
+
+ERROR = re.compile(
+    r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|is not a valid .* line|^undefined parameter|unable to open input file|"
+    r"could not find a valid modelname|^too (few|many) parameters for subcircuit",
+    re.I | re.M,
+)
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def check_log(text):
+    """Raise on the first line of an ngspice log that makes its results worthless."""
+    for line in text.splitlines():
+        if ERROR.search(line):
+            raise MeasureError(f"ngspice reported: {line.strip()[:200]}")
+
+
+def run(deck, log):
+    """Run one deck in batch mode, in its own folder, and return the checked log."""
+    deck, log = Path(deck), Path(log)
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    check_log(text)
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exited with {done.returncode} on {deck}; see {log}")
+    return text
+
+
+def values(text, names):
+    """{name: value} of the last line 'name = number' printed for each name."""
+    found = {}
+    for name in names:
+        lines = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+        if not lines:
+            raise MeasureError(f"ngspice printed no line '{name} = number'")
+        word = lines[-1].rstrip(",")
+        if not NUMBER.fullmatch(word):
+            raise MeasureError(f"{name} is '{word}', not a number: its measure failed")
+        value = float(word)
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {word}")
+        found[name] = value
+    return found
+
+
+def read_table(path, width):
+    """Rows of floats from a wrdata file, each row exactly width numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != width:
+            raise MeasureError(f"{path}, line {number}: {len(words)} columns, {width} expected")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: not a number: {line.strip()[:80]}") from None
+        if not all(map(math.isfinite, row)):
+            raise MeasureError(f"{path}, line {number}: {line.strip()[:80]}")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    return rows

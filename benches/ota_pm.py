@@ -1,0 +1,54 @@
+"""Phase margin of the integrator loop from the AC runs that benches/ota_pm.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from measure import MeasureError, loopgain, ngspice  # noqa: E402
+
+STATES = ("dump", "hold")
+WINDOW = 0.05
+
+
+def check_operating_point(folder):
+    """vint of both states, which must sit within WINDOW of vth before any loop gain counts."""
+    rows = ngspice.read_table(folder / "operating_point.txt", 3)
+    vint_dump, vint_hold, vth = rows[0]
+    for state, vint in zip(STATES, (vint_dump, vint_hold)):
+        if abs(vint - vth) >= WINDOW:
+            raise MeasureError(f"vint is {vint:.4f} V with the {state} switch state, "
+                               f"more than {WINDOW * 1e3:.0f} mV from vth ({vth:.4f} V)")
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("ota_pm: SIGNOFF_DIR is not set, so there are no runs to read", file=sys.stderr)
+        return 1
+    folder = Path(folder)
+    try:
+        check_operating_point(folder)
+        results, amplifier = {}, {}
+        for state in STATES:
+            voltage = loopgain.load_run(folder / f"{state}_voltage.txt")
+            current = loopgain.load_run(folder / f"{state}_current.txt")
+            results[state] = loopgain.loop_margins(voltage, current)
+            amplifier[state] = loopgain.amplifier_gain_db(voltage)
+        _, worst = loopgain.worst(results)
+    except MeasureError as error:
+        print(f"ota_pm: {error}", file=sys.stderr)
+        return 1
+
+    for state, result in results.items():
+        print(f"pm_{state}_deg = {result.phase_margin_deg:.2f}")
+        print(f"unity_gain_{state}_mhz = {result.unity_gain_hz / 1e6:.4f}")
+        print(f"loop_gain_{state}_db = {result.low_frequency_gain_db:.2f}")
+        print(f"ota_gain_{state}_db = {amplifier[state]:.2f}")
+    print(f"pm_deg = {worst.phase_margin_deg:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

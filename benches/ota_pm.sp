@@ -1,0 +1,84 @@
+culmen-count integrator loop gain by Tian's method, dump closed and dump open
+.include ../spice/ota.spice
+.include ../spice/packet.spice
+.include photodiode.spice
+
+* The loop closes inside core, so it is rebuilt here from core's own parts to open it at the ota output.
+
+vsupply vdd 0 {vdd}
+xbias vdd 0 vbp vbn vcp vcn vth bias
+
+* packet reference behind its source impedance and pin capacitance
+vreference reference_drive 0 {vref}
+rreference reference_drive vref 1k
+creference vref 0 2p
+
+* dump closed, guard and phi1 open
+xota_dump vdd 0 0 sum_dump ota_dump vbp vbn vcp vcn ota
+vprobe_dump ota_dump vint_dump dc 0 ac 0
+iinject_dump 0 vint_dump dc 0 ac 0
+vload_dump vint_dump load_dump dc 0
+xcf_dump sum_dump load_dump sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ exactly xcf of core
+xpacket_dump vdd 0 vref sum_dump 0 vdd vdd 0 0 packet
+xpd_dump sum_dump 0 photodiode iph=20n
+xcomparator_dump vdd 0 load_dump vth decision_dump vbn vbp comparator
+cpin_dump load_dump 0 0.2p
+lservo_dump load_dump servo_dump 1e9
+eservo_dump servo_dump sum_dump vth 0 1
+
+* dump open, guard and phi1 closed
+xota_hold vdd 0 0 sum_hold ota_hold vbp vbn vcp vcn ota
+vprobe_hold ota_hold vint_hold dc 0 ac 0
+iinject_hold 0 vint_hold dc 0 ac 0
+vload_hold vint_hold load_hold dc 0
+xcf_hold sum_hold load_hold sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ exactly xcf of core
+xpacket_hold vdd 0 vref sum_hold vdd 0 0 vdd vdd packet
+xpd_hold sum_hold 0 photodiode iph=20n
+xcomparator_hold vdd 0 load_hold vth decision_hold vbn vbp comparator
+cpin_hold load_hold 0 0.2p
+lservo_hold load_hold servo_hold 1e9
+eservo_hold servo_hold sum_hold vth 0 1
+
+* wire load, estimate, as in core
+csum_dump sum_dump 0 5f
+cvint_dump load_dump 0 5f
+csum_hold sum_hold 0 5f
+cvint_hold load_hold 0 5f
+
+.save v(vth) v(sum_dump) v(ota_dump) v(vint_dump) i(vprobe_dump) i(vload_dump)
+.save v(sum_hold) v(ota_hold) v(vint_hold) i(vprobe_hold) i(vload_hold)
+
+.control
+set wr_singlescale
+op
+let vint_dump_v = v(vint_dump)
+let vint_hold_v = v(vint_hold)
+let vth_v = v(vth)
+let offset_dump_uv = 1e6 * v(sum_dump)
+let offset_hold_uv = 1e6 * v(sum_hold)
+print vint_dump_v vint_hold_v vth_v offset_dump_uv offset_hold_uv
+echo "$&vint_dump_v $&vint_hold_v $&vth_v" > operating_point.txt
+
+* no loop gain from an operating point off vth
+if (abs(vint_dump_v - vth_v) < 0.05) & (abs(vint_hold_v - vth_v) < 0.05)
+  alter vprobe_dump acmag=1
+  ac dec 20 100 1g
+  wrdata dump_voltage.txt v(ota_dump) v(vint_dump) i(vprobe_dump) i(vload_dump) v(sum_dump)
+  alter vprobe_dump acmag=0
+  alter iinject_dump acmag=1
+  ac dec 20 100 1g
+  wrdata dump_current.txt v(ota_dump) v(vint_dump) i(vprobe_dump) i(vload_dump) v(sum_dump)
+  alter iinject_dump acmag=0
+  alter vprobe_hold acmag=1
+  ac dec 20 100 1g
+  wrdata hold_voltage.txt v(ota_hold) v(vint_hold) i(vprobe_hold) i(vload_hold) v(sum_hold)
+  alter vprobe_hold acmag=0
+  alter iinject_hold acmag=1
+  ac dec 20 100 1g
+  wrdata hold_current.txt v(ota_hold) v(vint_hold) i(vprobe_hold) i(vload_hold) v(sum_hold)
+  alter iinject_hold acmag=0
+else
+  echo "vint is more than 50 mV from vth at the operating point, so no loop gain is taken"
+end
+.endc
+.end

@@ -1,0 +1,15 @@
+culmen-count supply power at 45 nA
+.include ../spice/culmen_count.spice
+.include photodiode.spice
+.param period=1u first_edge=200n pulses=100
+.include sources.spice
+
+xpd iin 0 photodiode iph=45n
+xchip vdd 0 iin vref clk vint dump rst_n culmen_count
+.ic v(vint)=0.8 v(iin)=0
+
+* 40 us of start-up, then the mean over 20 clocks
+.tran 1n 60.2u
+.meas tran supply_current avg i(vsupply) from=40.2u to=60.2u
+.meas tran power_uw param='-supply_current*vdd*1e6'
+.end

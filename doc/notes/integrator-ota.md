@@ -1,0 +1,75 @@
+# Integrator OTA and core
+
+The OTA is a folded cascode with a pmos input pair at 0 V common mode. Fourteen unit pmos devices on vbp feed
+the tail (14 uA at tt). The pair (W = 60 um, L = 1 um) sits in its own n-well tied to the tail, so it has no
+body effect, and works near weak inversion. Each folding node is sunk by ten unit nmos devices on vbn, which
+leaves about 3 uA for each cascode branch. The nmos and pmos cascodes are three units each, the same units as
+the replicas in the bias block, so the folding nodes sit at the 0.2 V drop of the vcn replica and the top
+mirror keeps 0.2 V across its devices. The top mirror (W = 8 um, L = 1 um) is kept small because its gate load
+sets the mirror pole. inn drives the output-side folding node, so vint rises when the summing node falls.
+
+In core, Cf is a 14 um square cap_mim_m3_1 (0.40 pF). Its top plate (c0) is on the summing node and its bottom
+plate (c1) on vint, so the bottom plate's larger parasitic to the substrate loads the OTA output rather than
+the summing node, where it would lower the feedback factor. The only OTA terminal on the summing node is the
+gate of xinn, so the OTA adds no junction there.
+
+## Results
+
+The loop gain is from benches/ota_pm.sp, which rebuilds the loop from ota.spice, packet.spice and a Cf of
+core's size, with the photodiode, the comparator and 0.2 pF on vint, and holds the operating point with a
+1 GH servo to vth. The command was `signoff sim signoff/culmen_count.toml ota_pm --corner CORNER`. The OTA
+gain is v(out)/v(sum) at 100 Hz in the same deck, and the offset is the summing-node voltage at the operating
+point.
+
+| Figure | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| phase margin, dump closed (deg) | 76.4 | 78.6 | 79.6 |
+| phase margin, dump open (deg) | 75.5 | 78.0 | 79.1 |
+| unity-gain frequency, dump closed (MHz) | 7.03 | 7.43 | 8.25 |
+| unity-gain frequency, dump open (MHz) | 7.45 | 7.83 | 8.63 |
+| low-frequency loop gain, dump closed (dB) | 66.5 | 66.1 | 64.7 |
+| low-frequency loop gain, dump open (dB) | 66.9 | 66.4 | 65.3 |
+| OTA gain at vint = vth (dB) | 78.5 | 79.1 | 79.0 |
+| systematic input offset (uV) | -252 | -193 | -138 |
+| vint at the operating point (V) | 0.8097 | 0.8009 | 0.8059 |
+
+Headroom and power come from an operating point of bias and ota with the output held at 0.8 V.
+
+| Quantity | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| folding node (V) | 0.159 | 0.204 | 0.251 |
+| Vdsat of the folding sink (V) | 0.067 | 0.093 | 0.121 |
+| pair threshold magnitude less 4 Vt (V) | 1.071 | 0.932 | 0.810 |
+| tail source-drain voltage (V) | 0.489 | 0.783 | 1.055 |
+| Vdsat of the tail (V) | 0.090 | 0.119 | 0.149 |
+| top mirror source-drain voltage (V) | 0.150 | 0.202 | 0.255 |
+| current of each input device (uA) | 4.84 | 6.82 | 9.35 |
+| gm of each input device (uS) | 103 | 114 | 134 |
+| OTA supply current (uA) | 12.9 | 18.6 | 25.8 |
+| OTA power (uW) | 20.8 | 33.4 | 51.1 |
+
+The OTA gain stays above 74.9 dB for an output from 0.55 V to 1.05 V at every corner (above 77 dB at ss_cold),
+and above 67 dB down to 0.45 V. That was a 100 Hz AC sweep of the OTA with its output servoed to each level.
+
+A single dump into the core (iph = 0, phases with 2 ns edges behind 100 ohm, comparator and 0.2 pF on vint)
+moved vint by 0.164 V. It settled to 0.01% of that step 183 ns after dump closed at tt and 217 ns at ss_cold.
+At ff_hot vint keeps ramping at 152 V/s through the dump phase, because about 56 pA flows from vref through
+the off phi1 gate of the packet and the closed dump switch into the summing node. Measured against that ramp,
+vint settled in 221 ns. This transient deck was run by hand and is not in the repository.
+
+## Failures met on the way
+
+Widened devices did not carry k unit currents. At tt an nfet_01v8 of W = 16 um on vbn carried 1.25 uA per unit
+width and a pfet_01v8 of W = 40 um on vbp 0.75 uA, because those widths fall in other model bins than the unit
+devices. `ngspice -b` on a deck comparing them at the tt operating point of vbn and vbp showed it. Every
+current source on vbn and vbp, and every cascode, is now made of repeated unit devices.
+
+The first cut (widened tail and sinks, cascodes of L = 1 um) had 59.1 dB of gain at ss_cold, and its top
+mirror had 0.095 V across it against a Vdsat of 0.13 V. The cascode replicas in the bias block did not match
+the OTA's cascodes in width or length. An open-loop AC deck of bias and ota at ss_cold showed both. Cascodes
+of L = 2 um, built from the replica's own unit, raised the gain to 78.5 dB and the top mirror's margin to
+0.15 V.
+
+A top mirror of W = 24 um and L = 2 um put about 0.8 pF on its gate, and the mirror pole cut the open-loop
+unity-gain frequency into 0.5 pF from 35 MHz to 21 MHz. The same open-loop deck showed it, and W = 8 um with
+L = 1 um removed it.
