@@ -4,7 +4,10 @@ export PDK_ROOT
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_RTL := rtl/ctrl_phase.sv
 
-.PHONY: all logic clean
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 8
+
+.PHONY: all logic test demo clean
 .DELETE_ON_ERROR:
 
 all: logic
@@ -20,6 +23,27 @@ build/logic/ctrl_phase.json: $(LOGIC_RTL) flow/spice_netlist.tcl
 
 build/logic/ctrl_phase.spice: build/logic/ctrl_phase.json flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $(KIT_SPICE) $@ --source $(LOGIC_RTL)
+
+# whole circuit converting 20 nA at typical, on transistors
+demo: logic
+	signoff sim signoff/culmen_count.toml convert --corner tt --out build/demo
+
+# unit tests, then every signoff configuration; open items are listed in signoff/pending
+test: logic
+	python3 -m pytest -q tests
+	@status=0; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		start=$$(date +%s); \
+		signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log || true; \
+		python3 tools/run_times.py build/signoff/$$name --total $$(( $$(date +%s) - start )) || status=1; \
+		case "$$(tail -n 1 build/signoff-$$name.log)" in \
+			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
+			*) echo "make test: signoff run $$config did not end in PASS or OPEN" >&2; status=1 ;; \
+		esac; \
+	done; \
+	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -1,9 +1,7 @@
-* bench sources of the whole circuit: supply, clock, reference, reset, pin load
+* bench sources of the whole circuit: supply, reference, reset, pin load
+* Each deck drives clock_drive itself, and the clock reaches clk through 100 ohm.
 
 vsupply vdd 0 {vdd}
-
-* 1 MHz clock, 2 ns edges behind 100 ohm, stopped low after its last pulse
-vclock clock_drive 0 pulse(0 {vdd} {first_edge} 2n 2n {period/2-2n} {period} {pulses})
 rclock clock_drive clk 100
 
 * packet reference behind its source impedance and pin capacitance

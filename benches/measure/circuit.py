@@ -13,10 +13,11 @@ from .reading import check_window, loop_centre, rising_edges, sample
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 1e-6
 FIRST_EDGE = 200e-9
-CHARGE = 60e-15
+CHARGE = 65e-15
 Q_OVER_CF = 0.15
 STRETCH_MARGIN = 50e-9
 DECISION_LEAD = 250e-9
+METER_FARADS = 1e-12
 
 
 @dataclasses.dataclass(frozen=True)
@@ -55,8 +56,23 @@ def edge(clock):
     return FIRST_EDGE + clock * PERIOD
 
 
-def deck(name, corner, body, clocks, stop, forced=False):
-    """A deck of the whole circuit with the bench's sources and that many clock pulses, run to stop."""
+def clock_source(rising):
+    """The bench clock with 2 ns edges, rising at those clocks' edges and high until half a period before the next."""
+    rising = sorted(rising)
+    if not rising or rising[0] < 0 or any(later - earlier < 1 for earlier, later in zip(rising, rising[1:])):
+        raise MeasureError("the clock needs one or more rising edges at distinct whole clocks from 0")
+    points = [(0, 0)]
+    for index, clock in enumerate(rising):
+        fall = edge(rising[index + 1]) - PERIOD / 2 if index + 1 < len(rising) else edge(clock) + PERIOD / 2
+        points += [(edge(clock), 0), (edge(clock) + 2e-9, 1), (fall, 1), (fall + 2e-9, 0)]
+    return "vclock clock_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level}*vdd}}" for at, level in points) + ")"
+
+
+def deck(name, corner, body, clocks, stop, forced=False, rising=None):
+    """A deck of the whole circuit with the bench's sources, run to stop.
+
+    The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising.
+    """
     top = "culmen_forced" if forced else "culmen_count"
     extra = " decision" if forced else ""
     text = f"""* {name}
@@ -66,12 +82,13 @@ def deck(name, corner, body, clocks, stop, forced=False):
 
 {top_level(forced)}
 
-.param period={PERIOD} first_edge={FIRST_EDGE} pulses={clocks}
+.param period={PERIOD} first_edge={FIRST_EDGE}
 .include "{ROOT / 'benches/sources.spice'}"
+{clock_source(range(clocks) if rising is None else rising)}
 
 xchip vdd 0 iin vref clk vint dump rst_n{extra} {top}
 {body}
-.tran 1n {stop:.9g}
+.tran 1n {stop:.9g} 0 20n
 .control
 set num_threads=1
 set wr_singlescale
@@ -130,8 +147,18 @@ print v(xchip.vth)
 
 
 def packet_measurement(corner, current, vth, name="packet", repetitions=16):
-    """Q and Cf/Q at this current: stretches of current alone worth about one packet, each followed by one forced dump."""
-    stretch_time = CHARGE / current
+    """Q and Cf/Q at this current: stretches of current alone worth about one packet, each followed by one forced dump.
+
+    A pilot of two repetitions sizes the stretches first. Q and Cf both move by about 11% with the capacitor
+    corner, and stretches worth a fixed charge would walk vint out of its window within 16 repetitions.
+    """
+    pilot, _, _ = _packet_run(corner, current, vth, f"{name}_pilot", 2, CHARGE, Q_OVER_CF)
+    packet, drawn, dumps = _packet_run(corner, current, vth, name, repetitions, pilot.q, pilot.q_over_cf)
+    return Measured(packet, drawn / dumps, vref_agreement(packet.q, drawn, dumps))
+
+
+def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf):
+    stretch_time = charge / current
     stretch = math.ceil((stretch_time + 2 * STRETCH_MARGIN) / PERIOD)
     decisions = forced_decisions(stretch, repetitions)
     clocks = len(decisions)
@@ -153,19 +180,32 @@ def packet_measurement(corner, current, vth, name="packet", repetitions=16):
         "* forced decisions",
         "vdecision decision_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level}*vdd}}" for at, level in points) + ")",
         "rdecision decision_drive decision 1k",
-        f".ic v(vint)={vth - Q_OVER_CF / 2:.6g} v(iin)=0",
-        f".meas tran vref_charge integ i(vreference) from={edge(0) + PERIOD / 2:.12g} to={edge(clocks) + PERIOD / 2:.12g}",
+        f".ic v(vint)={vth - q_over_cf / 2:.6g} v(iin)=0",
+        "* charge meter",
+        "* The reference current is integrated on a bench capacitor rather than by .meas integ, because the",
+        "* trapezoid of its sampled spikes was found 3% to 6% off the charge that the simulator conserves.",
+        "fmeter 0 charge_meter vreference 1",
+        f"cmeter charge_meter 0 {METER_FARADS:g}",
+        "rmeter charge_meter 0 1e15",
+        ".ic v(charge_meter)=0",
+        f".meas tran meter_start find v(charge_meter) at={edge(0) + PERIOD / 2:.12g}",
+        f".meas tran meter_end find v(charge_meter) at={edge(clocks) + PERIOD / 2:.12g}",
     ])
-    path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True)
+
+    # The clock is held high through each stretch, because the idle clocks there would cost as much time as
+    # clocks of a conversion. The packet is still charged by a phase of normal length before its dump.
+    rising = [clock for clock, decision in enumerate(decisions) if decision or clock == 0 or decisions[clock - 1]]
+    path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True, rising=rising + [clocks])
     log = ngspice.run(path, corner.folder / f"{name}.log")
-    drawn = -ngspice.values(log, ["vref_charge"])["vref_charge"]
+    meter = ngspice.values(log, ["meter_start", "meter_end"])
+    drawn = -(meter["meter_end"] - meter["meter_start"]) * METER_FARADS
     times, vint, dump = waveforms(corner, name)
     readings = sample(times, vint, [edge(clock) for clock in range(clocks + 1)])
     dumped = dumps_per_clock(times, dump, clocks, corner.vdd)
     if dumped != [bool(decision) for decision in decisions]:
         raise MeasureError(f"{name}: the dumps do not follow the forced decisions")
-    packet = packet_from_steps(readings, dumped, current, stretch_time, vth)
-    return Measured(packet, drawn / sum(dumped), vref_agreement(packet.q, drawn, sum(dumped)))
+    packet = packet_from_steps(readings, dumped, current, stretch_time, vth, least=repetitions)
+    return packet, drawn, sum(dumped)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -27,7 +27,7 @@ def forced_decisions(stretch, repetitions=LEAST_REPETITIONS):
     return ([0] * int(stretch) + [1]) * int(repetitions)
 
 
-def _pattern(dumped):
+def _pattern(dumped, least):
     """(stretch, repetitions) of a dump record, or MeasureError if it is not the forced pattern."""
     flags = []
     for index, flag in enumerate(dumped):
@@ -42,12 +42,12 @@ def _pattern(dumped):
     repetitions, left = divmod(len(flags), stretch + 1)
     if left or flags != forced_decisions(stretch, max(repetitions, 1)):
         raise MeasureError(f"the dumps are not repetitions of {stretch} idle clocks and one dump")
-    if repetitions < LEAST_REPETITIONS:
-        raise MeasureError(f"{repetitions} repetitions, {LEAST_REPETITIONS} or more needed")
+    if repetitions < least:
+        raise MeasureError(f"{repetitions} repetitions, {least} or more needed")
     return stretch, repetitions
 
 
-def packet_from_steps(vint, dumped, current, stretch_time, vth):
+def packet_from_steps(vint, dumped, current, stretch_time, vth, least=LEAST_REPETITIONS):
     """Q and Cf/Q from vint read just before each rising edge (edges 0..K) and dumped[k] for clock k.
 
     In each repetition the current flows for stretch_time within clocks that dump nothing, and then one
@@ -57,7 +57,7 @@ def packet_from_steps(vint, dumped, current, stretch_time, vth):
     dumped = list(dumped)
     if len(vint) != len(dumped) + 1:
         raise MeasureError(f"{len(vint)} vint readings for {len(dumped)} clocks; one more reading than clocks is needed")
-    stretch, repetitions = _pattern(dumped)
+    stretch, repetitions = _pattern(dumped, least)
     current, stretch_time, vth = number("current", current), number("stretch time", stretch_time), number("vth", vth)
     if current <= 0 or stretch_time <= 0:
         raise MeasureError(f"current {current} A and stretch time {stretch_time} s must be positive")

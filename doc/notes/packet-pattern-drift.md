@@ -21,3 +21,9 @@ I times that time, whatever the clock count, and the packet step is the dump clo
 record stays within about Q/Cf of its start at every current. The drifting record is kept as a test:
 
     python3 -m pytest tests/test_packet.py -k drifts
+
+A stretch worth a fixed 60 fC still drifted. At tt the packet is 64.9 fC, so each repetition lowered vint by
+about 14 mV and the 80th reading at 20 nA fell to 0.530 V, outside the window that starts at 0.537 V. The
+capacitor corners move both capacitors by about 11%, which would move the drift to several times that. The
+measurement now starts with a pilot of two repetitions, whose Q sizes the stretches of the 16 that count and
+whose Q/Cf sets the preset.
