@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, against the specification's rows
 and the architecture's budgets. Every finding below changed the plan, and none eased a limit. The table gives
 the failing case, its severity, the fix, and the test or run that covers it. A second reading of the plan
-added cases S1 to S5 after the first circuits existed.
+added cases S1 to S5, which are listed after the first table.
 
 .. list-table::
    :header-rows: 1
@@ -84,4 +84,59 @@ added cases S1 to S5 after the first circuits existed.
      - serious
      - The comparator's input pair is nfet_01v8_lvt.
      - The comparator deck, at tt and ss_cold, at input common modes of vth - 0.34 V and vth + 0.34 V,
-       recorded in doc/notes/comparator-bench.md.
+       recorded in doc/notes/comparator.md.
+
+Second reading
+--------------
+
+A second reading of the plan found five cases in the conversion control and the flow. All five hold for the
+plan as written. None of the parts that they concern is built yet, so each rule below stands in the
+description of that part in signoff/pending, and each case will get its test with the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A steady 100 nA makes every decision 1, so a hold-off that waits for the first 0 never ends, and
+       firmware waiting for done hangs in exactly the case that over must report.
+     - serious
+     - The hold-off lasts at most 64 clocks. The frame then runs anyway with over set, so done always follows
+       a start.
+     - Logic bench case with a steady 100 nA input, not built yet.
+   * - S2
+     - After power-up or a long dark period at 85 C, vint starts near 0 V, the first decision is 0 and the
+       frame starts at once. The first 4.4 packets are never counted, and 45 pA over 100 ms reads 5.9% low.
+     - serious
+     - A start waits for a decision of 1 followed by a 0. If no 1 comes within 40,000 clocks, the frame
+       starts anyway, so dark frames still run.
+     - Logic bench and model cases from power-up and after a long dark, not built yet.
+   * - S3
+     - The control has no second clock, so it cannot see that clk stopped between frames. After a stop at
+       20 nA the photodiode holds about 13 packets, the frame starts at once, and a 256-clock frame reads
+       about 9% high with over low.
+     - serious
+     - The hold-off applies to every start that does not directly follow a running frame. In range it costs
+       only a few clocks and needs no detection of a stopped clock.
+     - Logic bench case with the clock stopped between frames, not built yet.
+   * - S4
+     - The shipped logic is the netlist from the OpenROAD flow, not the Yosys netlist that the transistor
+       benches simulate. A flow that resizes the delay cells or delays guard more than dump lets guard and
+       dump conduct together, and setup and hold slack do not show it.
+     - serious
+     - The flow bench times the phi1, dump and guard edges on the routed netlist with parasitics at both
+       corners, and gives no slack figure if their order is wrong or a gap is under 2 ns.
+     - The flow bench, not built yet. The phases deck times the same edges on the Yosys netlist.
+   * - S5
+     - No output marks the counted clocks, and the plan does not say whether the clock that samples start is
+       counted. A start reading one clock off at 45 nA moves a 256-clock result by up to 0.39% of full scale.
+     - serious
+     - An output is high for exactly the counted clocks, and vint is read at a fixed delay after its rising
+       and falling edges, before clk falls.
+     - Logic bench case on the frame output, not built yet.
+
