@@ -68,8 +68,8 @@ def clock_source(rising):
     return "vclock clock_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level}*vdd}}" for at, level in points) + ")"
 
 
-def deck(name, corner, body, clocks, stop, forced=False, rising=None):
-    """A deck of the whole circuit with the bench's sources, run to stop.
+def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9):
+    """A deck of the whole circuit with the bench's sources, run to stop with at most that time step.
 
     The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising.
     """
@@ -88,7 +88,7 @@ def deck(name, corner, body, clocks, stop, forced=False, rising=None):
 
 xchip vdd 0 iin vref clk vint dump rst_n{extra} {top}
 {body}
-.tran 1n {stop:.9g} 0 20n
+.tran 1n {stop:.9g} 0 {step:.3g}
 .control
 set num_threads=1
 set wr_singlescale
@@ -195,7 +195,9 @@ def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf):
     # The clock is held high through each stretch, because the idle clocks there would cost as much time as
     # clocks of a conversion. The packet is still charged by a phase of normal length before its dump.
     rising = [clock for clock, decision in enumerate(decisions) if decision or clock == 0 or decisions[clock - 1]]
-    path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True, rising=rising + [clocks])
+    # A held clock leaves long quiet stretches, where a 100 ns step gave the same readings within 11 uV as 20 ns.
+    path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True, rising=rising + [clocks],
+                step=100e-9)
     log = ngspice.run(path, corner.folder / f"{name}.log")
     meter = ngspice.values(log, ["meter_start", "meter_end"])
     drawn = -(meter["meter_end"] - meter["meter_start"]) * METER_FARADS

@@ -1,0 +1,86 @@
+culmen-count
+============
+
+culmen-count is a photodiode current-to-digital front end for the ambient-light peripheral of a
+microcontroller, on SKY130 at 1.8 V. It converts 0.5 nA to 45 nA into a count of 60 fC packets by synchronous
+charge balancing. The integrator is never reset, so no photocharge is lost at any point of the clock, and
+the count plus the residue on the integrator gives the charge to a fraction of a packet.
+
+The photodiode cathode is the summing node of an integrator held at 0 V. Its current raises the integrator
+output vint by I·T/Cf in each 1 MHz clock. A continuous-time comparator compares vint with vth, and its output
+is sampled at each rising clock edge. When the decision is 1, the packet capacitor, charged to vref while
+the clock is high, is dumped into the summing node while the clock is low, and vint falls by Q/Cf. Over N
+clocks
+
+    I·N·T = count·Q + Cf·(vint(end) − vint(start))
+
+so the count alone is within one packet of I·N·T/Q, and the residue (vint(end) − vint(start))·Cf/Q gives the
+fraction.
+
+```
+                 vref ──1 kΩ──┐                                vdd
+                              │                                 │
+            ┌──────────── core ───────────────┐             bias ── vbp vbn vcp vcn vth
+            │  packet (60 fF MIM)             │
+            │    phi1   top plate to vref     │
+  iin ──┬───┤    dump   top plate to sum      │
+ (sum)  │   │    guard  middle node to vss    │
+        │   │             ┌─── Cf ───┐        │
+  photo-├───┼────────(−)──┤          │        │
+  diode │   │             │   ota    ├─ vint ─┼──► comparator ── cmp ──► decision register
+       vss  │     vss──(+)┘          │        │                              │
+            └─────────────────────────────────┘                              ▼
+   clk ──► phase generator ──► phi1, phi1_b, dump, dump_b, guard ◄── dump enable
+```
+
+Results
+-------
+
+Figures from the schematic with estimated wire loads, simulated in ngspice through signoff. Every run
+was made with the command shown at commit RESULTS_COMMIT. The specification's rows that are not met or not
+built yet are listed in signoff/pending, with the reason for each.
+
+RESULTS_TABLE
+
+Ports
+-----
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 V to 1.98 V, 0 V | One supply for analog and logic. vss is the substrate. |
+| iin | analog in | 0 V | Photodiode cathode and summing node |
+| vref | analog in | 1.0 V | Packet reference, driven from outside through its source impedance |
+| clk | in | 1 MHz | Conversion clock |
+| rst_n | in | logic | Reset of the decision and dump enable registers, active low |
+| vint | analog out | vth ± (Q/Cf + 0.1 V) | Integrator output, read just before a rising clock edge at both ends of a window |
+| dump | out | logic | One pulse for each packet dumped |
+
+The packet counter and the frame control (start, frame, count, done, over) are not built yet.
+
+Use
+---
+
+The project needs the `signoff` command of this workplace, ngspice, Yosys and the SKY130 PDK under
+$PDK_ROOT. `signoff` judges every figure against the locked limits, and only a run that ends in
+SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list.
+
+| Command | What it does |
+|---|---|
+| `make demo` | builds the logic netlist and converts 20 nA over 256 clocks at typical on transistors, printing count, residue and reading |
+| `make test` | the CI run: the logic netlist, the unit tests, `signoff run` on every configuration in signoff/, the bench times of each run and signoff/pending |
+
+`.ci/run` installs what `make test` needs and then runs it.
+
+Files
+-----
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: bias, ota, packet, core, comparator and the top level culmen_count |
+| rtl/ | phase generator, decision register and dump enable, as SystemVerilog with kit cells instantiated |
+| flow/ | the Yosys script and the netlist writer that turn rtl/ into build/logic/ctrl_phase.spice |
+| benches/ | ngspice decks, the photodiode model, the bench sources and the command benches with their measurement code |
+| tests/ | unit tests of the measurement code |
+| tools/ | the bench time report of a signoff run |
+| signoff/ | the configuration, the locked limits copy and the pending list |
+| doc/ | design_review.rst and the design notes |
