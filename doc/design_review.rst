@@ -34,8 +34,9 @@ added cases S1 to S5, which are listed after the first table.
      - A guard released in every clock pumps its turn-off charge out of the summing node, up to 100 pA.
      - fatal
      - guard and dump move only in clocks whose dump enable is 1.
-     - leak at ff_hot over 1,000 running clocks, and the phases deck, which counts guard or dump edges in
-       idle clocks. A planted fault that releases guard in idle clocks is not built yet.
+     - leak at ff_hot over 1,000 running clocks, and the idle_moves row of the phases deck, which counts
+       idle clocks in which guard or dump moved, at every corner. A planted fault that releases guard in idle
+       clocks is not built yet and stands in signoff/pending.
    * - R4
      - The integrator has no DC operating point, so Tian's method measured a clipped stage.
      - fatal
@@ -54,7 +55,9 @@ added cases S1 to S5, which are listed after the first table.
        depends on the idle clocks before it.
      - serious
      - The phi1 gate is built of low-threshold devices sized to settle within 0.01% at ss_cold.
-     - Q after one and after eight idle clocks at ss_cold is later work and stands in signoff/pending.
+     - The recharge deck reads the packet's top plate just before each dump of a 45 nA conversion and
+       compares the dumps that follow a dump, where the plate started from 0 V, with those that follow an
+       idle clock. Its row allows 100 ppm at every corner.
    * - R7
      - A window that starts anywhere in the loop interval lets the count miss I N T/Q by up to 1.4.
      - serious
