@@ -76,7 +76,7 @@ added cases S1 to S5, which are listed after the first table.
      - A 20-clock run was timed first, the logic in transistor runs is the phase generator and two registers,
        and the five currents of an inl job run as parallel one-thread processes.
      - .ci/run prints the slowest bench and the total time of each signoff run. The timings are in
-       doc/notes/cpu-time.md.
+       doc/notes/cpu-time.md. They miss all three budgets, and the miss stands in signoff/pending.
    * - R10
      - The finite-gain error of Q over the vint range is 0.07%, not 0.03%.
      - minor
