@@ -68,10 +68,12 @@ def clock_source(rising):
     return "vclock clock_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level}*vdd}}" for at, level in points) + ")"
 
 
-def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9):
+def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9, saved=()):
     """A deck of the whole circuit with the bench's sources, run to stop with at most that time step.
 
-    The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising.
+    The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising. Only vint, dump
+    and the vectors in saved are kept: with every node kept, a 256-clock run held over 1 GB and grew to the end,
+    and the parallel runs of one signoff run were killed for want of memory.
     """
     top = "culmen_forced" if forced else "culmen_count"
     extra = " decision" if forced else ""
@@ -88,6 +90,7 @@ def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9
 
 xchip vdd 0 iin vref clk vint dump rst_n{extra} {top}
 {body}
+.save {" ".join(["v(vint)", "v(dump)", *saved])}
 .tran 1n {stop:.9g} 0 {step:.3g}
 .control
 set num_threads=1
@@ -197,7 +200,7 @@ def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf):
     rising = [clock for clock, decision in enumerate(decisions) if decision or clock == 0 or decisions[clock - 1]]
     # A held clock leaves long quiet stretches, where a 100 ns step gave the same readings within 11 uV as 20 ns.
     path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True, rising=rising + [clocks],
-                step=100e-9)
+                step=100e-9, saved=["v(charge_meter)"])
     log = ngspice.run(path, corner.folder / f"{name}.log")
     meter = ngspice.values(log, ["meter_start", "meter_end"])
     drawn = -(meter["meter_end"] - meter["meter_start"]) * METER_FARADS
