@@ -29,7 +29,8 @@ added cases S1 to S5, which are listed after the first table.
        junction alone gives 2 pA.
      - fatal
      - Every junction on the summing node sits at zero bias while the dump switch is off.
-     - leak at ff_hot, and one run outside CI with gmin at 1e-15 that must move leak_pa by less than 0.1 pA.
+     - leak at ff_hot, and one run outside CI with gmin at 1e-15, which moved leak_pa by 0.00006 pA against
+       the 0.1 pA allowed (doc/notes/leak-gmin.md).
    * - R3
      - A guard released in every clock pumps its turn-off charge out of the summing node, up to 100 pA.
      - fatal

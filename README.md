@@ -37,10 +37,33 @@ Results
 -------
 
 Figures from the schematic with estimated wire loads, simulated in ngspice through signoff. Every run
-was made with the command shown at commit RESULTS_COMMIT. The specification's rows that are not met or not
+was made with the command shown at commit 8376eed. The specification's rows that are not met or not
 built yet are listed in signoff/pending, with the reason for each.
 
-RESULTS_TABLE
+| Row | What | Limit | Figure (worst) | Corner of the worst | Corners run | From |
+|---|---|---|---|---|---|---|
+| convert_tt | count less I·N·T/Q, 20 nA over 256 clocks | at most 1 count | 0.115 | tt | tt | schematic |
+| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks | at most 1 count | 0.498 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0202 | tt | tt, ss_cold, ff_hot | schematic, not the extracted core that the row names |
+| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0292 | tt sample 1 | five samples at tt | schematic |
+| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0202 | tt | tt | schematic, not the extracted core that the row names |
+| leak | leakage into the summing node over 1,000 dark clocks | at most 2 pA | 0.0104 | ff_hot | ff_hot | schematic |
+| pm | integrator loop phase margin | at least 60° | 75.7 | ss_cold | tt (78.2), ss_cold, ff_hot | schematic |
+| startup | bias within 2% of final after a 10 µs supply ramp | at most 20 µs | 9.45 | ss_cold | tt (9.36), ss_cold, ff_hot | schematic |
+| power | supply power at 45 nA and 1 MHz | at most 150 µW | 61.0 | tt | tt | schematic |
+| gap_guard_dump | smallest gap between guard and dump edges | at least 2 ns | 2.72 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| gap_phi1_dump | smallest gap between phi1 and dump edges | at least 2 ns | 3.26 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| phi1_width | shortest phi1 phase | at least 450 ns | 494.9 | tt | tt, ss_cold, ff_hot | schematic |
+| dump_width | shortest dump phase | at least 450 ns | 494.1 | ss_cold | tt, ss_cold, ff_hot | schematic |
+| idle_moves | clocks with a dump enable of 0 in which guard or dump moved | at most 0 | 0 | all | tt, ss_cold, ff_hot | schematic |
+| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 26.9 | tt | tt, ss_cold, ff_hot | schematic |
+
+The rows from convert_tt to power are the specification's; the rest are this project's own rows in
+signoff/culmen_count.toml. Schematic means the hand-written block netlists and the Yosys netlist of the phase
+logic, with estimated wire loads; no layout is drawn or extracted yet. Every figure above is from `signoff run
+signoff/culmen_count.toml`, run by `.ci/run` on a clean clone of commit 8376eed, which ended SIGNOFF OPEN. The
+model, logic and flow rows of the specification (read_45pa, read_11pa, model_count, model_agree, logic_bench,
+logic_reset, flow_route, flow_setup, flow_hold) are not measured yet and stand in signoff/pending.
 
 Ports
 -----
