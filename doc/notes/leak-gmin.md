@@ -1,8 +1,8 @@
 # Leakage at ff_hot against gmin
 
 The kit's junction models and ngspice's gmin both put conductance across the junctions on the summing node,
-and ngspice's default gmin of 1e-12 S across a junction biased at 1.8 V alone passes about 2 pA. The leak row is only trusted if it does
-not depend on gmin, so the leak bench was run once more at ff_hot with gmin lowered from ngspice's 1e-12 to
+and ngspice's default gmin of 1e-12 S across a junction biased at 1.8 V alone passes about 2 pA. The leak
+row is only trusted if it does not depend on gmin, so the leak bench was run once more at ff_hot with gmin lowered from ngspice's 1e-12 to
 1e-15, outside CI.
 
 | Run | gmin | leak_pa | leak_signed_pa | static_pa |
