@@ -1,5 +1,4 @@
 module ctrl_phase #(
-    parameter int unsigned LEAD_CELLS = 3,
     parameter int unsigned GAP_CELLS = 10
 ) (
     input  logic clk,
@@ -12,14 +11,12 @@ module ctrl_phase #(
     output logic guard
 );
 
-  localparam int unsigned TAPS = LEAD_CELLS + GAP_CELLS;
-
   logic clock;
   logic decision;
   logic enable;
-  logic [TAPS:0] tap;
-  logic early;
-  logic late;
+  logic request;
+  logic [GAP_CELLS:0] tap;
+  logic delayed;
 
   sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(clk), .X(clock));
 
@@ -32,27 +29,29 @@ module ctrl_phase #(
     if (!rst_n) enable <= 1'b0;
     else enable <= decision;
 
-  // delay line
-  // A dlygate4sd3_1 is only about 0.27 ns in ngspice at ff_hot, well under its Liberty delay, and
-  // barely slower at ss_cold. Ten cells between the taps keep the guard to dump gap above 2 ns.
-  assign tap[0] = clock;
+  // dump request
+  // The decision is held through the low phase, so it masks the enable while the enable register is still
+  // switching just after the falling edge. Without it, an enable that falls would pulse the request.
+  sky130_fd_sc_hd__and3b_1 request_gate (.A_N(clock), .B(enable), .C(decision), .X(request));
 
-  for (genvar i = 0; i < TAPS; i++) begin : line
+  // delay line
+  // Only the request enters the line, so it switches in dump clocks alone. A dlygate4sd3_1 is about
+  // 0.26 ns in ngspice at ff and -40 C, well under its Liberty delay, so ten cells keep the gaps above 2 ns.
+  assign tap[0] = request;
+
+  for (genvar i = 0; i < GAP_CELLS; i++) begin : line
     sky130_fd_sc_hd__dlygate4sd3_1 stage (.A(tap[i]), .X(tap[i+1]));
   end
 
-  assign early = tap[LEAD_CELLS];
-  assign late  = tap[TAPS];
+  assign delayed = tap[GAP_CELLS];
 
   // phases
-  // Guard is released by the early tap rather than by the clock itself, because the enable is
-  // still settling just after the falling edge. Both gated terms stay blocked until it has.
-  sky130_fd_sc_hd__and2_1 phi1_gate (.A(clock), .B(late), .X(phi1));
-  sky130_fd_sc_hd__inv_1 phi1_inverter (.A(phi1), .Y(phi1_b));
+  sky130_fd_sc_hd__nor2_1 guard_gate (.A(request), .B(delayed), .Y(guard));
 
-  sky130_fd_sc_hd__nor3b_1 dump_gate (.A(clock), .B(late), .C_N(enable), .Y(dump));
+  sky130_fd_sc_hd__and2_1 dump_gate (.A(request), .B(delayed), .X(dump));
   sky130_fd_sc_hd__inv_1 dump_inverter (.A(dump), .Y(dump_b));
 
-  sky130_fd_sc_hd__a21bo_1 guard_gate (.A1(early), .A2(late), .B1_N(enable), .X(guard));
+  sky130_fd_sc_hd__and2b_1 phi1_gate (.A_N(delayed), .B(clock), .X(phi1));
+  sky130_fd_sc_hd__inv_1 phi1_inverter (.A(phi1), .Y(phi1_b));
 
 endmodule
