@@ -1,5 +1,6 @@
 """Whole circuit converting 20 nA over 256 clocks, with Q from its own packet measurement."""
 
+import argparse
 import sys
 
 from measure import MeasureError, circuit
@@ -10,12 +11,17 @@ CLOCKS = 256
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clocks", type=int, default=CLOCKS, help="length of the conversion window")
+    clocks = parser.parse_args().clocks
+    if clocks < 16:
+        raise MeasureError(f"a window of {clocks} clocks is too short to judge a count")
     corner = circuit.corner()
     vth = circuit.threshold(corner)
     measured = circuit.packet_measurement(corner, CURRENT, vth)
     packet = measured.packet
-    window = circuit.conversion(corner, CURRENT, packet, vth, CLOCKS)
-    error = count_error(window.count, CURRENT, CLOCKS, circuit.PERIOD, packet.q)
+    window = circuit.conversion(corner, CURRENT, packet, vth, clocks)
+    error = count_error(window.count, CURRENT, clocks, circuit.PERIOD, packet.q)
 
     circuit.print_packet(measured, vth)
     print(f"count = {window.count}")
