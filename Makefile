@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
@@ -29,14 +31,19 @@ demo: logic
 	signoff sim signoff/culmen_count.toml convert --corner tt --out build/demo
 
 # unit tests, then every signoff configuration; open items are listed in signoff/pending
+# tools/timed/ngspice records the CPU of every simulation in its run folder, and the shell's own account of
+# its children gives the CPU of each whole signoff run.
 test: logic
 	python3 -m pytest -q tests
 	@status=0; \
+	seconds() { awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, /[ms]/); total += part[1] * 60 + part[2] } printf "%.1f", total }' $$1; }; \
 	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		start=$$(date +%s); \
-		signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log || true; \
-		python3 tools/run_times.py build/signoff/$$name --total $$(( $$(date +%s) - start )) || status=1; \
+		start=$$(date +%s); times > build/times-before.txt; \
+		PATH="$(CURDIR)/tools/timed:$$PATH" signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log || true; \
+		wall=$$(( $$(date +%s) - start )); times > build/times-after.txt; \
+		cpu=$$(awk -v after=$$(seconds build/times-after.txt) -v before=$$(seconds build/times-before.txt) 'BEGIN { print after - before }'); \
+		echo; python3 tools/run_times.py build/signoff/$$name --wall $$wall --cpu $$cpu || status=1; \
 		case "$$(tail -n 1 build/signoff-$$name.log)" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 			*) echo "make test: signoff run $$config did not end in PASS or OPEN" >&2; status=1 ;; \

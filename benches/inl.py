@@ -1,4 +1,4 @@
-"""Readings at five currents over 256 clocks, each with its own packet measurement, and their INL."""
+"""Readings at five currents over 256 clocks, with the Q of one packet measurement at 20 nA, and their INL."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -8,6 +8,7 @@ from measure.inl import endpoint_inl
 from measure.reading import count_error, reading, state
 
 CURRENTS = (0.5e-9, 10e-9, 20e-9, 30e-9, 45e-9)
+PACKET_CURRENT = 20e-9
 CLOCKS = 256
 
 
@@ -15,22 +16,22 @@ def label(current):
     return f"{current * 1e9:g}na".replace(".", "p")
 
 
-def convert(corner, vth, current):
-    measured = circuit.packet_measurement(corner, current, vth, name=f"packet_{label(current)}")
-    window = circuit.conversion(corner, current, measured.packet, vth, CLOCKS, name=f"conversion_{label(current)}")
-    return measured, window
-
-
 def main():
     corner = circuit.corner()
     vth = circuit.threshold(corner)
-    with ThreadPoolExecutor(len(CURRENTS)) as pool:
-        results = list(pool.map(lambda current: convert(corner, vth, current), CURRENTS))
+    measured = circuit.packet_measurement(corner, PACKET_CURRENT, vth)
+    packet = measured.packet
 
+    def convert(current):
+        return circuit.conversion(corner, current, packet, vth, CLOCKS, name=f"conversion_{label(current)}")
+
+    with ThreadPoolExecutor(len(CURRENTS)) as pool:
+        windows = list(pool.map(convert, CURRENTS))
+
+    circuit.print_packet(measured, vth)
     readings, errors = [], []
-    for current, (measured, window) in zip(CURRENTS, results):
-        packet, name = measured.packet, label(current)
-        circuit.print_packet(measured, vth, f"{name}_")
+    for current, window in zip(CURRENTS, windows):
+        name = label(current)
         errors.append(count_error(window.count, current, CLOCKS, circuit.PERIOD, packet.q))
         readings.append(reading(window.count, window.vint_start, window.vint_end, packet.cf_over_q))
         print(f"{name}_count = {window.count}")

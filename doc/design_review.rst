@@ -62,8 +62,10 @@ added cases S1 to S5, which are listed after the first table.
    * - R7
      - A window that starts anywhere in the loop interval lets the count miss I N T/Q by up to 1.4.
      - serious
-     - Q is measured at each conversion current, and vint is preset to the centre of the loop interval.
-     - convert and inl print x at both ends and count - N a for every current.
+     - vint is preset to the centre of the loop interval. Q was first measured at each conversion current. It
+       is now measured once a bench run, at 20 nA, and serves every current of that bench, which is the
+       specification's rule (Q from the packet bench), so a Q that moves with the current shows in count_err.
+     - convert and inl print x at both ends and count - N a for every current, and count_err with the one Q.
    * - R8
      - After over-range, a stopped clock or a held reset, the photodiode holds about 8 packets that the
        residue cannot see.
@@ -76,8 +78,7 @@ added cases S1 to S5, which are listed after the first table.
      - serious
      - A 20-clock run was timed first, the logic in transistor runs is the phase generator and two registers,
        and the five currents of an inl job run as parallel one-thread processes.
-     - .ci/run prints the slowest bench and the total time of each signoff run. The timings are in
-       doc/notes/cpu-time.md. They miss all three budgets, and the miss stands in signoff/pending.
+     - .ci/run prints the CPU of every bench and the wall and CPU totals of each signoff run (see R17).
    * - R10
      - The finite-gain error of Q over the vint range is 0.07%, not 0.03%.
      - minor

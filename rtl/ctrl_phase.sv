@@ -12,6 +12,8 @@ module ctrl_phase #(
 );
 
   logic clock;
+  logic clock_delayed;
+  logic decision_clock;
   logic decision;
   logic enable;
   logic request;
@@ -21,7 +23,13 @@ module ctrl_phase #(
   sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(clk), .X(clock));
 
   // decision and dump enable
-  always_ff @(posedge clock or negedge rst_n)
+  // The decision register runs two delay cells behind the enable register. At the falling edge the enable
+  // then takes the decision before the decision register's own clock falls, so a change of cmp late in the
+  // high phase cannot race through both registers within one simulator step.
+  sky130_fd_sc_hd__dlygate4sd3_1 decision_delay_1 (.A(clock), .X(clock_delayed));
+  sky130_fd_sc_hd__dlygate4sd3_1 decision_delay_2 (.A(clock_delayed), .X(decision_clock));
+
+  always_ff @(posedge decision_clock or negedge rst_n)
     if (!rst_n) decision <= 1'b0;
     else decision <= cmp;
 

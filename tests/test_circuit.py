@@ -3,32 +3,65 @@ import re
 import pytest
 
 from measure import MeasureError
-from measure.circuit import FIRST_EDGE, PERIOD, clock_source
+from measure.circuit import EDGE_KNOT, FIRST_EDGE, PERIOD, clock_source
 
 
 def points(line):
-    values = [float(value) for value in re.findall(r"[-+\d.e]+(?=\s|\))", line.split("pwl(")[1])]
-    levels = re.findall(r"\{(\d)\*vdd\}", line)
-    return list(zip(values, map(int, levels)))
+    pairs = re.findall(r"([-+\d.e]+) \{([\d.]+)\*vdd\}", line.split("pwl(")[1])
+    return [(float(at), float(level)) for at, level in pairs]
+
+
+def corners(line):
+    """The points where the clock is fully low or fully high, without the knots along its edges."""
+    return [point for point in points(line) if point[1] in (0, 1)]
 
 
 def test_regular_clock_matches_the_pulse_train():
-    found = points(clock_source(range(3)))
+    found = corners(clock_source(range(3)))
     assert found[1] == (pytest.approx(FIRST_EDGE), 0)
     assert found[2] == (pytest.approx(FIRST_EDGE + 2e-9), 1)
     assert found[3] == (pytest.approx(FIRST_EDGE + PERIOD / 2), 1)
+    assert found[4] == (pytest.approx(FIRST_EDGE + PERIOD / 2 + 2e-9), 0)
     assert found[-2] == (pytest.approx(FIRST_EDGE + 2.5 * PERIOD), 1)
     assert len(found) == 1 + 4 * 3
 
 
+@pytest.mark.parametrize("rise", [1e-9, 2e-9, 5e-9])
+def test_edges_carry_knots_and_rise_in_even_steps(rise):
+    found = points(clock_source([0], rise=rise))
+    edge = found[1:1 + round(rise / EDGE_KNOT) + 1]
+    steps = [later[0] - earlier[0] for earlier, later in zip(edge, edge[1:])]
+    assert edge[0] == (pytest.approx(FIRST_EDGE), 0)
+    assert edge[-1] == (pytest.approx(FIRST_EDGE + rise), 1)
+    assert max(steps) == pytest.approx(EDGE_KNOT)
+    assert [level for _, level in edge] == sorted(level for _, level in edge)
+    assert len(found) == 1 + 2 * len(edge)
+
+
+@pytest.mark.parametrize("duty", [0.4, 0.6])
+def test_duty_cycle_moves_the_falling_edge(duty):
+    found = corners(clock_source(range(2), duty=duty))
+    falls = [at for (at, level), (_, following) in zip(found, found[1:]) if level == 1 and following < 1]
+    assert falls[0] == pytest.approx(FIRST_EDGE + duty * PERIOD)
+    assert falls[1] == pytest.approx(FIRST_EDGE + (1 + duty) * PERIOD)
+
+
 def test_held_clock_stays_high_until_half_a_period_before_its_next_edge():
-    found = points(clock_source([0, 4, 5]))
-    assert found[3] == (pytest.approx(FIRST_EDGE + 3.5 * PERIOD), 1)
-    assert found[5] == (pytest.approx(FIRST_EDGE + 4 * PERIOD), 0)
-    assert found[7] == (pytest.approx(FIRST_EDGE + 4.5 * PERIOD), 1)
+    found = corners(clock_source([0, 4, 5]))
+    falls = [at for (at, level), (_, following) in zip(found, found[1:]) if level == 1 and following < 1]
+    rises = [at for (at, level), (_, following) in zip(found, found[1:]) if level == 0 and following > 0]
+    assert falls[0] == pytest.approx(FIRST_EDGE + 3.5 * PERIOD)
+    assert rises[1] == pytest.approx(FIRST_EDGE + 4 * PERIOD)
+    assert falls[1] == pytest.approx(FIRST_EDGE + 4.5 * PERIOD)
 
 
 @pytest.mark.parametrize("rising", [[], [-1, 2], [0, 2, 2]])
 def test_bad_edges_fail(rising):
     with pytest.raises(MeasureError):
         clock_source(rising)
+
+
+@pytest.mark.parametrize("rise, duty", [(0, 0.5), (200e-9, 0.5), (2e-9, 0.1), (2e-9, 0.95)])
+def test_clock_shapes_outside_the_range_fail(rise, duty):
+    with pytest.raises(MeasureError):
+        clock_source(range(2), rise, duty)

@@ -3,8 +3,8 @@ import math
 import pytest
 
 from measure import MeasureError
-from measure.reading import (check_window, count_error, loop_centre, reading, residue, rising_edges, sample,
-                             state)
+from measure.reading import (check_window, count_error, loop_centre, reading, residue, rising_edges, run_difference,
+                             sample, state)
 
 VTH = 0.8
 Q_OVER_CF = 0.15
@@ -97,3 +97,21 @@ def test_rising_edges_interpolates_at_the_threshold():
 def test_rising_edges_refuses_a_nan():
     with pytest.raises(MeasureError, match="is nan"):
         rising_edges([0.0, 1.0, 2.0], [0.0, math.nan, 1.8], 0.9)
+
+
+def test_run_difference_counts_clocks_and_takes_the_largest_vint_step():
+    assert run_difference([0, 1, 0, 1], [0.80, 0.70, 0.75, 0.66, 0.71],
+                          [0, 1, 1, 1], [0.80, 0.7012, 0.75, 0.6597, 0.71]) == (1, pytest.approx(0.0012))
+    assert run_difference([0, 1, 1, 1], [0.80, 0.7012, 0.75, 0.6597, 0.71],
+                          [0, 1, 0, 1], [0.80, 0.70, 0.75, 0.66, 0.71]) == (1, pytest.approx(0.0012))
+
+
+def test_run_difference_sees_a_runt_pulse_as_a_difference():
+    assert run_difference([0, 1, 0], [0.8] * 4, [0, 2, 0], [0.8] * 4)[0] == 1
+
+
+@pytest.mark.parametrize("pulses, vint", [([0, 1], [0.8] * 4), ([0, 1, 0], [0.8] * 3), ([0, 1.5, 0], [0.8] * 4),
+                                          ([0, 1, 0], [0.8, "x", 0.8, 0.8]), ([], [0.8])])
+def test_run_difference_refuses_unequal_or_garbled_runs(pulses, vint):
+    with pytest.raises(MeasureError):
+        run_difference([0, 1, 0], [0.8] * 4, pulses, vint)

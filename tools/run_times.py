@@ -1,43 +1,82 @@
-"""Bench times of one signoff run, from the run folders that it leaves under build/signoff/NAME/spec."""
+"""CPU and wall time of each bench of one signoff run, from the ngspice_cpu.txt that tools/timed/ngspice leaves in each run folder."""
 
 import argparse
 import sys
 from pathlib import Path
 
+LOG = "ngspice_cpu.txt"
 
-def run_seconds(folder):
+
+class TimesError(Exception):
+    pass
+
+
+def simulations(folder):
+    """(cpu seconds, wall seconds) of every ngspice run recorded in one run folder."""
+    log = folder / LOG
+    if not log.is_file():
+        raise TimesError(f"{log} is missing, so the runs of {folder} were not timed")
+    runs = []
+    for number, line in enumerate(log.read_text().splitlines(), 1):
+        words = line.split()
+        try:
+            cpu, wall = (float(word) for word in words)
+        except ValueError:
+            raise TimesError(f"{log}, line {number}: '{line.strip()[:60]}' is not two numbers") from None
+        if cpu < 0 or wall < 0:
+            raise TimesError(f"{log}, line {number}: a negative time")
+        runs.append((cpu, wall))
+    if not runs:
+        raise TimesError(f"{log} records no run")
+    return runs
+
+
+def run_wall(folder):
     stamps = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
     if len(stamps) < 2:
-        raise SystemExit(f"run_times: {folder} holds {len(stamps)} files, too few to time the run")
+        raise TimesError(f"{folder} holds {len(stamps)} files, too few to time the run")
     return max(stamps) - min(stamps)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder", type=Path, help="build/signoff/NAME")
-    parser.add_argument("--total", type=float, required=True, help="wall time of the whole run in seconds")
-    arguments = parser.parse_args()
-
-    spec = arguments.folder / "spec"
+def bench_times(spec):
+    """{bench: (runs, cpu of the longest run, cpu of all runs, wall of the longest run)} in seconds."""
     if not spec.is_dir():
-        raise SystemExit(f"run_times: {spec} is missing, so the run left no bench folders")
+        raise TimesError(f"{spec} is missing, so the run left no bench folders")
     benches = {}
     for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = [path for path in bench.iterdir() if path.is_dir()]
+        runs = sorted(path for path in bench.iterdir() if path.is_dir())
         if not runs:
-            raise SystemExit(f"run_times: {bench} holds no run folder")
-        times = [run_seconds(run) for run in runs]
-        benches[bench.name] = (len(runs), max(times), sum(times))
+            raise TimesError(f"{bench} holds no run folder")
+        cpu = [sum(seconds for seconds, _ in simulations(run)) for run in runs]
+        wall = [run_wall(run) for run in runs]
+        benches[bench.name] = (len(runs), max(cpu), sum(cpu), max(wall))
     if not benches:
-        raise SystemExit(f"run_times: {spec} holds no bench folder")
+        raise TimesError(f"{spec} holds no bench folder")
+    return benches
 
-    print(f"{'bench':<14} {'runs':>5} {'longest run (min)':>18} {'all runs (min)':>15}")
-    for name, (runs, longest, total) in benches.items():
-        print(f"{name:<14} {runs:>5} {longest / 60:>18.1f} {total / 60:>15.1f}")
-    slowest = max(benches, key=lambda name: benches[name][1])
-    print(f"slowest bench: {slowest}, {benches[slowest][1] / 60:.1f} min for its longest run")
-    print(f"total time of the signoff run: {arguments.total / 60:.1f} min")
+
+def table(benches, wall, cpu):
+    lines = [f"{'bench':<14} {'runs':>5} {'CPU, longest run (min)':>23} {'CPU, all runs (min)':>20} {'wall, longest run (min)':>24}"]
+    for name, (runs, longest, total, slowest) in benches.items():
+        lines.append(f"{name:<14} {runs:>5} {longest / 60:>23.2f} {total / 60:>20.2f} {slowest / 60:>24.2f}")
+    costliest = max(benches, key=lambda name: benches[name][1])
+    lines.append(f"costliest run: {costliest}, {benches[costliest][1] / 60:.2f} CPU-min")
+    lines.append(f"ngspice CPU of all benches: {sum(item[2] for item in benches.values()) / 60:.1f} min")
+    lines.append(f"signoff run: {wall / 60:.1f} min wall, {cpu / 60:.1f} CPU-min with every process that it started")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", type=Path, help="build/signoff/NAME")
+    parser.add_argument("--wall", type=float, required=True, help="wall time of the whole signoff run in seconds")
+    parser.add_argument("--cpu", type=float, required=True, help="CPU time of the signoff run and its children in seconds")
+    arguments = parser.parse_args(argv)
+    try:
+        print(table(bench_times(arguments.folder / "spec"), arguments.wall, arguments.cpu))
+    except TimesError as error:
+        sys.exit(f"run_times: {error}")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main()

@@ -18,6 +18,7 @@ Q_OVER_CF = 0.15
 STRETCH_MARGIN = 50e-9
 DECISION_LEAD = 250e-9
 METER_FARADS = 1e-12
+EDGE_KNOT = 0.5e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -56,22 +57,35 @@ def edge(clock):
     return FIRST_EDGE + clock * PERIOD
 
 
-def clock_source(rising):
-    """The bench clock with 2 ns edges, rising at those clocks' edges and high until half a period before the next."""
+def ramp(start, rise, low, high):
+    """Points of one clock edge, with a knot every EDGE_KNOT along it."""
+    steps = max(1, math.ceil(rise / EDGE_KNOT - 1e-9))
+    return [(start + rise * step / steps, low + (high - low) * step / steps) for step in range(steps + 1)]
+
+
+def clock_source(rising, rise=2e-9, duty=0.5):
+    """The bench clock, rising at those clocks' edges and high until (1 - duty) of a period before the next.
+
+    rise is the time of each edge, rising and falling. The knots along each edge are breakpoints, so the
+    simulator restarts with a short step while the clock buffer and the registers switch.
+    """
     rising = sorted(rising)
     if not rising or rising[0] < 0 or any(later - earlier < 1 for earlier, later in zip(rising, rising[1:])):
         raise MeasureError("the clock needs one or more rising edges at distinct whole clocks from 0")
+    if not 0 < rise < 0.1 * PERIOD or not 0.2 <= duty <= 0.8:
+        raise MeasureError(f"a clock edge of {rise * 1e9:g} ns or a duty cycle of {duty:g} is outside the bench's range")
     points = [(0, 0)]
     for index, clock in enumerate(rising):
-        fall = edge(rising[index + 1]) - PERIOD / 2 if index + 1 < len(rising) else edge(clock) + PERIOD / 2
-        points += [(edge(clock), 0), (edge(clock) + 2e-9, 1), (fall, 1), (fall + 2e-9, 0)]
-    return "vclock clock_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level}*vdd}}" for at, level in points) + ")"
+        fall = edge(rising[index + 1]) - (1 - duty) * PERIOD if index + 1 < len(rising) else edge(clock) + duty * PERIOD
+        points += ramp(edge(clock), rise, 0, 1) + ramp(fall, rise, 1, 0)
+    return "vclock clock_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level:.6g}*vdd}}" for at, level in points) + ")"
 
 
-def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9, saved=()):
+def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9, saved=(), clock=None, options=None):
     """A deck of the whole circuit with the bench's sources, run to stop with at most that time step.
 
-    The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising. Only vint, dump
+    The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising, unless clock gives
+    the whole source line. options adds an .option line to the configuration's own. Only vint, dump
     and the vectors in saved are kept: with every node kept, a 256-clock run held over 1 GB and grew to the end,
     and the parallel runs of one signoff run were killed for want of memory.
     """
@@ -86,10 +100,11 @@ def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9
 
 .param period={PERIOD} first_edge={FIRST_EDGE}
 .include "{ROOT / 'benches/sources.spice'}"
-{clock_source(range(clocks) if rising is None else rising)}
+{clock or clock_source(range(clocks) if rising is None else rising)}
 
 xchip vdd 0 iin vref clk vint dump rst_n{extra} {top}
 {body}
+{f".option {options}" if options else ""}
 .save {" ".join(["v(vint)", "v(dump)", *saved])}
 .tran 1n {stop:.9g} 0 {step:.3g}
 .control
@@ -110,16 +125,23 @@ def waveforms(corner, name):
     return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 
 
-def dumps_per_clock(times, dump, clocks, vdd):
-    """Whether each clock dumped a packet, from the rising edges of the dump phase."""
-    dumped = [False] * clocks
+def pulses_per_clock(times, dump, clocks, vdd):
+    """Rising edges of the dump phase in each clock."""
+    pulses = [0] * clocks
     for time in rising_edges(times, dump, vdd / 2):
         clock = math.floor((time - FIRST_EDGE) / PERIOD)
         if 0 <= clock < clocks:
-            if dumped[clock]:
-                raise MeasureError(f"two dump pulses in clock {clock}")
-            dumped[clock] = True
-    return dumped
+            pulses[clock] += 1
+    return pulses
+
+
+def dumps_per_clock(times, dump, clocks, vdd):
+    """Whether each clock dumped a packet, from the rising edges of the dump phase."""
+    pulses = pulses_per_clock(times, dump, clocks, vdd)
+    for clock, count in enumerate(pulses):
+        if count > 1:
+            raise MeasureError(f"{count} dump pulses in clock {clock}")
+    return [count == 1 for count in pulses]
 
 
 def threshold(corner, name="operating_point"):

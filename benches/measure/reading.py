@@ -104,3 +104,17 @@ def rising_edges(times, values, threshold):
             share = (threshold - before) / (after - before)
             edges.append(times[index - 1] + share * (times[index] - times[index - 1]))
     return edges
+
+
+def run_difference(reference_pulses, reference_vint, pulses, vint):
+    """(clocks whose dump pulses differ, largest |vint difference|) between two runs of the same clocks."""
+    if len(reference_pulses) != len(pulses) or not pulses:
+        raise MeasureError(f"{len(reference_pulses)} clocks against {len(pulses)}; the runs must cover the same clocks")
+    reference_vint, vint = numbers("reference vint", reference_vint), numbers("vint", vint)
+    if len(reference_vint) != len(vint):
+        raise MeasureError(f"{len(reference_vint)} vint readings against {len(vint)}")
+    for name, counts in (("reference pulses", reference_pulses), ("pulses", pulses)):
+        if any(int(count) != count or count < 0 for count in counts):
+            raise MeasureError(f"{name} holds something that is not a pulse count")
+    differing = sum(1 for expected, found in zip(reference_pulses, pulses) if expected != found)
+    return differing, max(abs(found - expected) for expected, found in zip(reference_vint, vint))

@@ -1,0 +1,81 @@
+"""The whole circuit at the benches' time step against a tight one, for slow and fast clock edges and uneven duty."""
+
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from measure import MeasureError, circuit, ngspice
+from measure.reading import run_difference, sample
+
+# About half a packet a clock, so the forced pattern leaves vint near where it started.
+CURRENT = 32e-9
+DECISIONS = (0, 1, 1, 0, 1, 0, 0, 1)
+SHAPES = ((1e-9, 0.4), (1e-9, 0.6), (5e-9, 0.4), (5e-9, 0.6))
+PRESET = 0.85
+
+# The decision input changes either early in the high phase of the clock before it is sampled, which is
+# where a coarse step can race it through the decision register at the falling edge, or late in the low phase.
+CHANGES = (0.3, 0.8)
+
+# the settings that showed no runt dump where the benches' settings once did
+TIGHT_STEP = 1e-9
+TIGHT_OPTIONS = "chgtol=1e-16"
+
+
+def label(rise, duty):
+    return f"{rise * 1e9:g}ns_{duty * 100:.0f}pct"
+
+
+def decision_source():
+    points, level = [(0, 0)], 0
+    for clock, decision in enumerate(DECISIONS):
+        if decision != level:
+            at = circuit.edge(clock - 1) + CHANGES[clock % 2] * circuit.PERIOD if clock else 0
+            points += [(at, level), (at + 2e-9, decision)]
+            level = decision
+    return "vdecision decision_drive 0 pwl(" + " ".join(f"{at:.12g} {{{value}*vdd}}" for at, value in points) + ")"
+
+
+def run(corner, rise, duty, tight):
+    name = f"{'tight' if tight else 'bench'}_{label(rise, duty)}"
+    clocks = len(DECISIONS)
+    body = "\n".join([
+        f"xpd iin 0 photodiode iph={CURRENT:.6g}",
+        decision_source(),
+        "rdecision decision_drive decision 1k",
+        f".ic v(vint)={PRESET} v(iin)=0",
+    ])
+    path = circuit.deck(name, corner, body, clocks + 1, circuit.edge(clocks) + 0.1 * circuit.PERIOD, forced=True,
+                        clock=circuit.clock_source(range(clocks + 1), rise, duty),
+                        step=TIGHT_STEP if tight else 20e-9, options=TIGHT_OPTIONS if tight else None)
+    ngspice.run(path, corner.folder / f"{name}.log")
+    times, vint, dump = circuit.waveforms(corner, name)
+    readings = sample(times, vint, [circuit.edge(clock) for clock in range(clocks + 1)])
+    return circuit.pulses_per_clock(times, dump, clocks, corner.vdd), readings
+
+
+def main():
+    corner = circuit.corner()
+    jobs = [(rise, duty, tight) for rise, duty in SHAPES for tight in (False, True)]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        results = dict(zip(jobs, pool.map(lambda job: run(corner, *job), jobs)))
+
+    worst_clocks, worst_vint = 0, 0.0
+    print(f"forced decisions: {' '.join(map(str, DECISIONS))}")
+    for rise, duty in SHAPES:
+        pulses, vint = results[(rise, duty, False)]
+        tight_pulses, tight_vint = results[(rise, duty, True)]
+        clocks, difference = run_difference(tight_pulses, tight_vint, pulses, vint)
+        name = label(rise, duty)
+        print(f"{name}: dump pulses a clock {' '.join(map(str, pulses))}, tight {' '.join(map(str, tight_pulses))}")
+        print(f"{name}_differing_clocks = {clocks}")
+        print(f"{name}_vint_difference_mv = {difference * 1e3:.4f}")
+        worst_clocks, worst_vint = max(worst_clocks, clocks), max(worst_vint, difference)
+    print(f"differing_clocks = {worst_clocks}")
+    print(f"vint_difference_mv = {worst_vint * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"time_step: {error}")
