@@ -7,7 +7,7 @@ LOGIC_RTL := rtl/ctrl_phase.sv
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all logic test demo clean
+.PHONY: all logic test demo crossings clean
 .DELETE_ON_ERROR:
 
 all: logic
@@ -44,6 +44,12 @@ test: logic
 	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending || status=1; \
 	exit $$status
+
+# shortest bench of each block at the crossings, outside CI; at most CROSSING_JOBS runs at once
+CROSSING_JOBS ?= 4
+
+crossings: logic
+	python3 tools/crossings.py --jobs $(CROSSING_JOBS)
 
 clean:
 	rm -rf build
