@@ -36,7 +36,9 @@ while j le 10
   meas tran closing when v(dump)=$&start rise=$&j > /dev/null
   let from_time = closing - 1.3 * period
   let to_time = closing - 0.7 * period
-  meas tran plate find v(xchip.xcore.xpacket.top) at=$&closing > /dev/null
+  * Read at the crossing itself. A time passed on as $&closing keeps six digits, so 0.1 ns past 10 us,
+  * and the rising dump gate moves the plate by several mV/ns through the switch overlap.
+  meas tran plate find v(xchip.xcore.xpacket.top) when v(dump)=$&start rise=$&j > /dev/null
   meas tran earlier max v(dump) from=$&from_time to=$&to_time > /dev/null
   if earlier gt middle
     let after_dump = after_dump + 1
