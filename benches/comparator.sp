@@ -54,14 +54,28 @@ if vth_v > 0.6 and vth_v < 1.0
   * trip points on a 0.25 mV/us ramp, slow enough that the delay adds under 0.05 mV of hysteresis
   alter @vlow_in[pwl] = [ 0 $&low_start 5u $&low_start 245u $&low_top 485u $&low_start ]
   alter @vhigh_in[pwl] = [ 0 $&high_start 5u $&high_start 245u $&high_top 485u $&high_start ]
-  save v(low_inp) v(low_out) v(high_inp) v(high_out)
+  * The output can bounce once as it trips, when its own kickback through the 5 kohm source briefly pulls the
+  * input back (ff at 1.98 V and 85 C, high end). Each trip point is therefore the last crossing on its side
+  * of the ramp, read on the source, which the kickback does not reach.
+  save v(low_drive) v(low_inp) v(low_out) v(high_drive) v(high_inp) v(high_out)
   tran 50n 485u
-  meas tran low_rise_v find v(low_inp) when v(low_out)=$&middle rise=1 > /dev/null
-  meas tran low_fall_v find v(low_inp) when v(low_out)=$&middle fall=1 > /dev/null
-  meas tran high_rise_v find v(high_inp) when v(high_out)=$&middle rise=1 > /dev/null
-  meas tran high_fall_v find v(high_inp) when v(high_out)=$&middle fall=1 > /dev/null
+  meas tran low_rise_v find v(low_drive) when v(low_out)=$&middle rise=last to=245u > /dev/null
+  meas tran low_fall_v find v(low_drive) when v(low_out)=$&middle fall=last from=245u > /dev/null
+  meas tran high_rise_v find v(high_drive) when v(high_out)=$&middle rise=last to=245u > /dev/null
+  meas tran high_fall_v find v(high_drive) when v(high_out)=$&middle fall=last from=245u > /dev/null
   let hysteresis_low_mv = 1e3 * (low_rise_v - low_fall_v)
   let hysteresis_high_mv = 1e3 * (high_rise_v - high_fall_v)
+
+  * output transitions over the ramp, two without a bounce
+  let above = v(low_out) gt middle
+  let points = length(above)
+  let later = above[1, points - 1]
+  let earlier = above[0, points - 2]
+  let transitions_low = mean(abs(later - earlier)) * (points - 1)
+  let above = v(high_out) gt middle
+  let later = above[1, points - 1]
+  let earlier = above[0, points - 2]
+  let transitions_high = mean(abs(later - earlier)) * (points - 1)
 
   * steps from 100 mV beyond the other trip point to 10 mV past the trip point, 1 ns edges
   set low_rise = $&low_rise_v
@@ -100,6 +114,8 @@ if vth_v > 0.6 and vth_v < 1.0
 
   print tran2.hysteresis_low_mv
   print tran2.hysteresis_high_mv
+  print tran2.transitions_low
+  print tran2.transitions_high
   print delay_rise_low_ns
   print delay_fall_low_ns
   print delay_rise_high_ns
