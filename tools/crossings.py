@@ -66,9 +66,10 @@ def pending_rows(text):
 def configuration(root):
     """The crossing configuration: the cells, benches and rows of signoff/culmen_count.toml at the crossings.
 
-    The locked limits are not included, because included corners add up and would bring tt, ss_cold and
-    ff_hot back in. Their rows on these benches are copied without their corner lists instead, and rows
-    still on the pending list are left out.
+    The locked limits are not included. Included files add up, so they would bring back tt, ss_cold and
+    ff_hot, and rows that are still pending, such as model_agree on the convert bench, which prints no
+    model_diff yet. Their rows on these benches are copied instead, without their corner lists, and rows on
+    the pending list are left out.
     """
     project = tomllib.loads((root / CONFIG).read_text())
     limits = tomllib.loads((root / project["include"]).read_text())

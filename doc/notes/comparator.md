@@ -38,8 +38,9 @@ output actually fell back 2.57 mV below its rising trip point. A hand-run copy o
 slices switched off one at a time gave 1.69 mV from the nmos slice alone and 0.89 mV from the pmos slice
 alone, measured on the source, and 2.60 mV with both, so the two add as designed.
 
-Both pairs conduct at the high end only when the supply is 1.98 V. At 1.62 V the pmos tail has too little
-headroom at vth + 0.34 V and the nmos pair works alone, which is why the bounce was not seen at ss_cold.
+The bounce was seen only with ff devices at 1.98 V and 85 C, that is at ff_hot and at the crossing with
+passives high. At tt, ss_cold and the other four crossings (see the note Block benches at the crossings) the
+output made exactly two transitions on each ramp.
 
 The deck now takes the last rising crossing before the top of the ramp and the last falling crossing after
 it, reads the trip points on the source, and prints the number of output transitions over the ramp
@@ -58,3 +59,32 @@ give, and the count bound does not change.
 
 These are from `signoff sim signoff/culmen_count.toml comparator --corner ff_hot,tt,ss_cold` on the circuit
 of commit b3c0f69 with the mended deck.
+
+## Hysteresis at the lower edge at ss_cold
+
+The slices were sized against a Q/Cf of 0.15 V, but the packet carries about 8% more than 60 fC (see the
+note Reference charge read 9% low), so Q/Cf is 0.162 V to 0.166 V at the corners and crossings. At ss_cold
+the packet measurement gave Cf/Q = 6.0731, which puts the band of 1% to 2% of Q/Cf at 1.65 mV to 3.29 mV,
+and the hysteresis at vth - 0.34 V is 1.63 mV, 0.99% of Q/Cf. This misses the architecture's budget by a
+small margin. Over the three corners and the five crossings the hysteresis spans 1.63 mV to 2.82 mV, a ratio
+of 1.73 against the band's 2, so both slices can be widened together.
+
+The mend proposed for spice/comparator.spice is xmn3 and xmp3 at W = 2.16 um instead of 2 um (8% wider), with
+ad = as = 0.6264 and pd = ps = 4.9. It is not made here. A copy of the project with that change gave these
+figures with the comparator bench, on a configuration holding the three corners of signoff and the five
+crossings. Q/Cf is from the convert bench over 64 clocks at the same corner.
+
+| Corner | Q/Cf (V) | Low end now (mV) | High end now (mV) | Low end, W = 2.16 um (mV) | High end, W = 2.16 um (mV) |
+|---|---|---|---|---|---|
+| tt | 0.1637 | 2.11 (1.29%) | 2.13 (1.30%) | 2.25 (1.38%) | 2.28 (1.39%) |
+| ss_cold | 0.1647 | 1.63 (0.99%) | 1.67 (1.02%) | 1.73 (1.05%) | 1.80 (1.09%) |
+| ff_hot | 0.1633 | 2.65 (1.62%) | 2.60 (1.59%) | 2.81 (1.72%) | 2.75 (1.68%) |
+| ss, 1.62 V, 85 C, passives high | 0.1651 | 2.30 (1.39%) | 2.24 (1.36%) | 2.47 (1.49%) | 2.39 (1.45%) |
+| ff, 1.98 V, -40 C, passives low | 0.1627 | 1.93 (1.19%) | 1.96 (1.21%) | 2.05 (1.26%) | 2.07 (1.27%) |
+| ff, 1.62 V, 85 C, passives low | 0.1625 | 2.82 (1.73%) | 2.57 (1.58%) | 2.99 (1.84%) | 2.72 (1.68%) |
+| ss, 1.62 V, -40 C, passives low | 0.1616 | 1.69 (1.05%) | 1.69 (1.04%) | 1.81 (1.12%) | 1.83 (1.13%) |
+| ff, 1.98 V, 85 C, passives high | 0.1659 | 2.72 (1.64%) | 2.59 (1.56%) | 2.89 (1.74%) | 2.75 (1.66%) |
+
+The delays did not move by more than 0.1 ns. With the wider slices the output also bounced at the high end at
+ff, 1.98 V, -40 C. The figures of the present circuit are from commit 66d3af3, the crossings from
+`make crossings CROSSING_JOBS=2`.

@@ -1,0 +1,153 @@
+# Block benches at the crossings
+
+The three corners of signoff pair slow transistors with the cold end and fast transistors with the hot end,
+and move the passives with the transistors. The crossings below take the other combinations that the
+specification's ranges of 1.62 V to 1.98 V and -40 C to 85 C allow. The shortest bench of each block is run
+once at each crossing, outside CI.
+
+| Crossing | Process | vdd | Temperature | Passives | Reached from a corner of signoff by |
+|---|---|---|---|---|---|
+| ss_hot | ss | 1.62 V | 85 C | res and cap high | ss_cold with at = {temp = 85} |
+| ff_cold | ff | 1.98 V | -40 C | res and cap low | ff_hot with at = {temp = -40} |
+| ff_hot_1v62 | ff | 1.62 V | 85 C | res and cap low | ff_hot with at = {vdd = 1.62} |
+| ss_cold_rc_low | ss | 1.62 V | -40 C | res and cap low | none |
+| ff_hot_rc_high | ff | 1.98 V | 85 C | res and cap high | none |
+
+Every crossing sets vref = 1.0 V. The key `at` of a row sets only vdd, the temperature and deck parameters.
+In a trial configuration, a startup row with at = {res = "low"} was taken as a deck parameter named res,
+and `signoff sim` stopped with "the deck of bench startup never uses {res}". The two crossings of passives
+against transistors therefore need corners of their own.
+
+## Benches
+
+| Block | Bench | Figures judged | Requirement |
+|---|---|---|---|
+| bias | startup | settle_us | at most 20 us, the specification's |
+| integrator | ota_pm | pm_deg | at least 60 deg, the specification's |
+| comparator | comparator | delay_ns, hysteresis_low_mv, hysteresis_high_mv | delay at most 100 ns at 10 mV overdrive, hysteresis 1% to 2% of Q/Cf (architecture budgets, no row) |
+| packet | recharge | recharge_ppm | at most 100 ppm (row recharge) |
+| phase logic | phases | gaps, widths, idle_moves | gaps at least 2 ns, phases at least 450 ns, no idle clock with a move (rows of signoff/culmen_count.toml) |
+| whole circuit | convert over 64 clocks | count_err | at most 1 count (row convert_tt) |
+
+The convert bench runs as `python3 benches/convert.py --clocks 64`, on the cells bias, core, comparator and
+ctrl_phase, like the convert bench of signoff/culmen_count.toml but with a quarter of its window.
+
+## Running
+
+`make crossings` builds the logic netlist, and tools/crossings.py then writes build/crossings/crossings.toml
+and runs `signoff sim` on it for each bench at each crossing, one thread a run and at most CROSSING_JOBS
+runs at once (4 unless set). Each run has its own folder build/crossings/BENCH-CORNER, and its output is kept
+in build/crossings/logs. The table is printed and written to build/crossings/table.md. A run that exits
+with an error or prints no figure shows as FAILED or NO FIGURE in every cell of its bench, and a missing
+figure of a run that did print shows as NO FIGURE. The target exits non-zero if any run failed or any row
+was not met. `make test` does not run it.
+
+The configuration takes kind, kit and the reason for no Liberty from the locked limits, and the spice
+options, cells and benches from signoff/culmen_count.toml. `signoff validate` needs kind, kit and a name for
+each corner, and requires no rows. The locked limits are not included. Included files add up, so they would
+bring back tt, ss_cold and ff_hot and the rows still pending, such as model_agree on the convert bench,
+which prints no model_diff yet. Instead the rows on these benches are copied from both files without their
+corner lists, leaving out the rows on the pending list, so that signoff itself judges each figure at each
+crossing. The comparator has no row, and its figures are judged below against the architecture's budgets.
+
+## Results
+
+Run with `make crossings CROSSING_JOBS=2` at commit 66d3af3. Figures carry the verdict of their row where
+there is one. Q/Cf is 1/cf_over_q from the convert bench at the same crossing.
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| convert (run) |  | ran | ran | ran | ran | ran |
+| convert.vth |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
+| convert.q_fc |  | 74.207 | 56.421 | 56.553 | 56.345 | 74.293 |
+| convert.cf_over_q |  | 6.0568 | 6.1471 | 6.1529 | 6.1872 | 6.0265 |
+| convert.packet_vint_min |  | 0.72141 | 0.72164 | 0.7144 | 0.75419 | 0.68751 |
+| convert.packet_vint_max |  | 0.89466 | 0.90491 | 0.89289 | 0.92892 | 0.8659 |
+| convert.vref_charge_fc |  | 74.107 | 56.287 | 56.471 | 56.227 | 74.197 |
+| convert.vref_difference_pct |  | -0.1354 | -0.238 | -0.1455 | -0.2087 | -0.1288 |
+| convert.count |  | 17 | 23 | 23 | 23 | 17 |
+| convert.ideal_count |  | 17.249 | 22.687 | 22.634 | 22.717 | 17.229 |
+| convert.count_err | <= 1 | 0.249 met | 0.31344 met | 0.36629 met | 0.28263 met | 0.22906 met |
+| convert.residue |  | 0.248 | -0.30645 | -0.36308 | -0.28118 | 0.23195 |
+| convert.reading |  | 17.248 | 22.694 | 22.637 | 22.719 | 17.232 |
+| convert.x_start |  | -0.23948 | -0.15272 | -0.15548 | -0.15403 | -0.23817 |
+| convert.x_end |  | 0.00852 | -0.45917 | -0.51857 | -0.43521 | -0.00622 |
+| phases (run) |  | ran | ran | ran | ran | ran |
+| phases.gap_phi1_dump_ns | >= 2 | 2.77 met | 2.18 met | 3.71 met | 2.27 met | 2.468 met |
+| phases.gap_guard_dump_ns | >= 2 | 3.2 met | 2.252 met | 3.75 met | 2.817 met | 2.531 met |
+| phases.phi1_min_ns | >= 450 | 495.73 met | 497.41 met | 495.55 met | 496.22 met | 497.03 met |
+| phases.dump_min_ns | >= 450 | 495.98 met | 496.97 met | 495.41 met | 496.2 met | 496.75 met |
+| phases.idle_moves | <= 0 | 0 met | 0 met | 0 met | 0 met | 0 met |
+| phases.dump_clocks |  | 8 | 8 | 8 | 8 | 8 |
+| recharge (run) |  | ran | ran | ran | ran | ran |
+| recharge.dumps_after_dump |  | 3 | 7 | 7 | 6 | 3 |
+| recharge.dumps_after_idle |  | 6 | 2 | 2 | 3 | 6 |
+| recharge.recharge_ppm | <= 100 | 2 met | 2 met | 0.5 met | 1 met | 2 met |
+| comparator (run) |  | ran | ran | ran | ran | ran |
+| comparator.vth_v |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
+| comparator.hysteresis_low_mv |  | 2.297 | 1.9302 | 2.8185 | 1.692 | 2.7204 |
+| comparator.hysteresis_high_mv |  | 2.244 | 1.964 | 2.569 | 1.687 | 2.593 |
+| comparator.transitions_low |  | 2 | 2 | 2 | 2 | 2 |
+| comparator.transitions_high |  | 2 | 2 | 2 | 2 | 4 |
+| comparator.delay_rise_low_ns |  | 32.613 | 25.148 | 21.022 | 33.443 | 25.563 |
+| comparator.delay_fall_low_ns |  | 34.48 | 28.34 | 24.49 | 37.5 | 32.15 |
+| comparator.delay_rise_high_ns |  | 30.694 | 21.457 | 22.644 | 29.331 | 28.761 |
+| comparator.delay_fall_high_ns |  | 31.43 | 23.28 | 22.83 | 32.91 | 29.52 |
+| comparator.delay_ns |  | 34.48 | 28.34 | 24.49 | 37.5 | 32.15 |
+| ota_pm (run) |  | ran | ran | ran | ran | ran |
+| ota_pm.vint_dump_v |  | 0.80449 | 0.80386 | 0.79633 | 0.83564 | 0.77127 |
+| ota_pm.vint_hold_v |  | 0.80449 | 0.80386 | 0.79633 | 0.83564 | 0.77127 |
+| ota_pm.vth_v |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
+| ota_pm.offset_dump_uv |  | -238.22 | -144.14 | -185.65 | -202.18 | -186.6 |
+| ota_pm.offset_hold_uv |  | -238.29 | -144.18 | -186.15 | -202.21 | -187.27 |
+| ota_pm.pm_dump_deg |  | 79.88 | 76.79 | 79.91 | 77.01 | 79.6 |
+| ota_pm.unity_gain_dump_mhz |  | 5.8629 | 9.8598 | 7.773 | 8.7226 | 6.5396 |
+| ota_pm.loop_gain_dump_db |  | 65.33 | 66.76 | 64.01 | 65.15 | 66.19 |
+| ota_pm.ota_gain_dump_db |  | 78.22 | 79.99 | 78.24 | 78.77 | 79.09 |
+| ota_pm.pm_hold_deg |  | 79.27 | 76.05 | 79.4 | 76.34 | 78.93 |
+| ota_pm.unity_gain_hold_mhz |  | 6.1767 | 10.37 | 8.13 | 9.1336 | 6.9254 |
+| ota_pm.loop_gain_hold_db |  | 65.7 | 67.08 | 64.62 | 65.46 | 67.01 |
+| ota_pm.ota_gain_hold_db |  | 78.22 | 79.99 | 78.24 | 78.77 | 79.09 |
+| ota_pm.pm_deg | >= 60 | 79.27 met | 76.05 met | 79.4 met | 76.34 met | 78.93 met |
+| startup (run) |  | ran | ran | ran | ran | ran |
+| startup.reference_op_ua |  | 1.0301 | 1.1368 | 1.3822 | 1.0792 | 1.0629 |
+| startup.reference_final_ua |  | 1.0301 | 1.1368 | 1.3822 | 1.0792 | 1.0627 |
+| startup.settle_time |  | 9.2386e-06 | 9.4955e-06 | 9.2554e-06 | 9.4548e-06 | 9.3071e-06 |
+| startup.settle_us | <= 20 | 9.2386 met | 9.4955 met | 9.2554 met | 9.4548 met | 9.3071 met |
+
+| Block | Requirement | Worst crossing | Worst figure | Met |
+|---|---|---|---|---|
+| bias | settle_us at most 20 us | ff_cold | 9.50 us | yes |
+| integrator | pm_deg at least 60 deg | ff_cold | 76.05 deg | yes |
+| comparator | delay at most 100 ns | ss_cold_rc_low | 37.5 ns | yes |
+| comparator | hysteresis at least 1% of Q/Cf | ss_cold_rc_low | 1.687 mV, 1.04% of 0.1616 V | yes |
+| comparator | hysteresis at most 2% of Q/Cf | ff_hot_1v62 | 2.819 mV, 1.73% of 0.1625 V | yes |
+| packet | recharge at most 100 ppm | ss_hot, ff_cold, ff_hot_rc_high | 2 ppm | yes |
+| phase logic | gaps at least 2 ns | ff_cold | 2.18 ns (phi1 to dump) | yes |
+| phase logic | phases at least 450 ns | ff_hot_1v62 | 495.41 ns (dump) | yes |
+| phase logic | no idle clock with a move | all | 0 | yes |
+| whole circuit | count_err at most 1 | ff_hot_1v62 | 0.366 | yes |
+
+Every block works at every crossing and meets its requirement there. The smallest margin is the gap from
+phi1 to dump at ff_cold, 2.18 ns against 2 ns. At the corners of signoff the smallest gap is 2.27 ns at
+ss_cold, from `signoff sim signoff/culmen_count.toml phases --corner tt,ss_cold,ff_hot` at commit 66d3af3, so
+ff with 1.98 V and -40 C is the worst case of the phase logic, and no corner of signoff reaches it. The
+phases bench sees the passives only through fixed load capacitors, so ss_cold_rc_low and ff_hot_rc_high give
+the same phase figures as ss_cold and ff_hot.
+
+## Misses of the first run
+
+The first run, `python3 tools/crossings.py --jobs 2` at commit ca31930, had two benches whose figures missed.
+Both were faults of the decks, which are now mended, and neither was a fault of the circuit.
+
+| Bench | Crossing | First run | Cause | Mend |
+|---|---|---|---|---|
+| recharge | ss_hot | 113.3 ppm | plate read at a time rounded to six digits, 0.1 ns after 10 us, on the dump edge | read at the crossing itself (note Recharge read while phi1 was still falling) |
+| recharge | ff_cold | 100.6 ppm | the same | the same |
+| recharge | ff_hot_rc_high | 114.8 ppm | the same | the same |
+| comparator | ff_hot_rc_high | hysteresis_high_mv 0.804 | the output bounces once for about 4 ns as it trips, and the deck took the bounce as the falling trip point | last crossing on each side of the ramp, read on the source (note Comparator) |
+
+The same two faults also showed at corners of signoff. With the old decks, recharge read 115.4 ppm at tt and
+111.1 ppm at ff_hot on the circuit of commit ca31930, and the comparator read 0.817 mV at the high end at
+ff_hot. With the mended deck the comparator's hysteresis at ss_cold is 1.63 mV, 0.99% of Q/Cf there, just
+under the band. The comparator note gives the cause and a proposed mend of the circuit.
