@@ -65,3 +65,36 @@ def test_read_table_refuses_bad_files(tmp_path, text, words):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(MeasureError, match="was not written"):
         read_table(tmp_path / "absent.txt", 2)
+
+
+def test_slots_hold_no_more_runs_than_slots(tmp_path):
+    import threading
+    from measure.ngspice import slot
+
+    held, most, lock = [0], [0], threading.Lock()
+
+    def work():
+        with slot(2, tmp_path, poll=0.01):
+            with lock:
+                held[0] += 1
+                most[0] = max(most[0], held[0])
+            threading.Event().wait(0.05)
+            with lock:
+                held[0] -= 1
+
+    threads = [threading.Thread(target=work) for _ in range(6)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert most[0] == 2 and held[0] == 0
+
+
+def test_slot_is_given_back_after_an_error(tmp_path):
+    from measure.ngspice import slot
+
+    with pytest.raises(RuntimeError):
+        with slot(1, tmp_path, poll=0.01):
+            raise RuntimeError("simulation failed")
+    with slot(1, tmp_path, poll=0.01) as number:
+        assert number == 0

@@ -1,8 +1,12 @@
 """Running ngspice in batch mode and reading what it prints and writes."""
 
+import contextlib
+import fcntl
 import math
+import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 from . import MeasureError
@@ -23,10 +27,39 @@ def check_log(text):
             raise MeasureError(f"ngspice reported: {line.strip()[:200]}")
 
 
+SLOTS = Path(__file__).resolve().parents[2] / "build" / "slots"
+
+
+@contextlib.contextmanager
+def slot(slots=None, folder=SLOTS, poll=0.2):
+    """Hold one of as many simulation slots as the machine has cores, shared by every bench of a signoff run.
+
+    signoff runs several benches at once, and an inl run starts five simulations of its own. More one-thread
+    simulations than cores raised the CPU of each time point up to three times, so the extra ones wait here.
+    """
+    slots = slots or os.cpu_count() or 1
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for number in range(slots):
+            stream = open(folder / f"slot{number}", "w")
+            try:
+                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                stream.close()
+                continue
+            try:
+                yield number
+            finally:
+                fcntl.flock(stream, fcntl.LOCK_UN)
+                stream.close()
+            return
+        time.sleep(poll)
+
+
 def run(deck, log):
     """Run one deck in batch mode, in its own folder, and return the checked log."""
     deck, log = Path(deck), Path(log)
-    with open(log, "w") as stream:
+    with slot(), open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
