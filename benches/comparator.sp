@@ -1,4 +1,5 @@
-culmen-count comparator delay at 10 mV overdrive and hysteresis at both ends of the vint range
+culmen-count comparator delay at 10 mV overdrive and hysteresis at both ends of the vint range, against the packet step
+.include photodiode.spice
 
 .csparam supply={vdd}
 
@@ -30,16 +31,46 @@ xhigh_register 0 high_out vdd 0 0 vdd vdd high_q sky130_fd_sc_hd__dfrtp_1
 clow_out low_out 0 5f
 chigh_out high_out 0 5f
 
+* packet step
+* One forced dump of the core, on its own bias so that it does not disturb the comparators above. The
+* packet is charged from the start, then phi1 opens, guard opens and dump closes with 2 ns gaps.
+xcore_bias vdd 0 core_vbp core_vbn core_vcp core_vcn core_vth bias
+vreference reference_drive 0 {vref}
+rreference reference_drive vref 1k
+creference vref 0 2p
+vphi1 phi1_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
+rphi1 phi1_drive phi1 100
+vphi1_b phi1_b_drive 0 pwl(0 0 2u 0 2.002u {vdd})
+rphi1_b phi1_b_drive phi1_b 100
+vguard guard_drive 0 pwl(0 {vdd} 2.004u {vdd} 2.006u 0)
+rguard guard_drive guard 100
+vdump dump_drive 0 pwl(0 0 2.008u 0 2.010u {vdd})
+rdump dump_drive dump 100
+vdump_b dump_b_drive 0 pwl(0 {vdd} 2.008u {vdd} 2.010u 0)
+rdump_b dump_b_drive dump_b 100
+xpd sum 0 photodiode iph=0
+xcore vdd 0 sum vint vref phi1 phi1_b dump dump_b guard core_vbp core_vbn core_vcp core_vcn core
+xloop vdd 0 vint core_vth decision core_vbn core_vbp comparator
+cpin vint 0 0.2p
+cdecision decision 0 5f
+.ic v(vint)=0.88 v(sum)=0
+
 .control
 let middle = supply / 2
 
-* threshold of the started bias
-save v(vth)
+* threshold of the started bias, and the packet step read just before phi1 opens and 480 ns after dump closes
+save v(vth) v(vint)
 tran 20n 20u
 meas tran vth_v find v(vth) at=20u > /dev/null
+meas tran vint_charged find v(vint) at=1.99u > /dev/null
+meas tran vint_dumped find v(vint) at=2.49u > /dev/null
+let packet_step_v = vint_charged - vint_dumped
 print vth_v
+print packet_step_v
 
-if vth_v > 0.6 and vth_v < 1.0
+if (vth_v gt 0.6) & (vth_v lt 1.0) & (packet_step_v gt 0.1) & (packet_step_v lt 0.3)
+
+  set packet_step = $&packet_step_v
 
   * common modes at vth - 0.34 V and vth + 0.34 V
   let low_common = vth_v - 0.34
@@ -51,62 +82,105 @@ if vth_v > 0.6 and vth_v < 1.0
   alter vlow_ref dc = $&low_common
   alter vhigh_ref dc = $&high_common
 
-  * trip points on a 0.25 mV/us ramp, slow enough that the delay adds under 0.05 mV of hysteresis
+  * coarse trip points on a 0.25 mV/us ramp over 60 mV
   alter @vlow_in[pwl] = [ 0 $&low_start 5u $&low_start 245u $&low_top 485u $&low_start ]
   alter @vhigh_in[pwl] = [ 0 $&high_start 5u $&high_start 245u $&high_top 485u $&high_start ]
   save v(low_inp) v(low_out) v(high_inp) v(high_out)
   tran 50n 485u
-  meas tran low_rise_v find v(low_inp) when v(low_out)=$&middle rise=1 > /dev/null
-  meas tran low_fall_v find v(low_inp) when v(low_out)=$&middle fall=1 > /dev/null
-  meas tran high_rise_v find v(high_inp) when v(high_out)=$&middle rise=1 > /dev/null
-  meas tran high_fall_v find v(high_inp) when v(high_out)=$&middle fall=1 > /dev/null
-  let hysteresis_low_mv = 1e3 * (low_rise_v - low_fall_v)
-  let hysteresis_high_mv = 1e3 * (high_rise_v - high_fall_v)
+  let coarse_crossings = 0
+  let last = length(time) - 1
+  let before = last - 1
+  foreach side low high
+    let output_high = v({$side}_out) gt middle
+    let changes = output_high[1,$&last] - output_high[0,$&before]
+    let coarse_crossings = coarse_crossings + mean(abs(changes)) * last
+  end
+  print coarse_crossings
 
-  * steps from 100 mV beyond the other trip point to 10 mV past the trip point, 1 ns edges
-  set low_rise = $&low_rise_v
-  set low_fall = $&low_fall_v
-  set high_rise = $&high_rise_v
-  set high_fall = $&high_fall_v
-  let low_below = low_fall_v - 0.1
-  let low_over = low_rise_v + 0.01
-  let low_above = low_rise_v + 0.1
-  let low_under = low_fall_v - 0.01
-  let high_below = high_fall_v - 0.1
-  let high_over = high_rise_v + 0.01
-  let high_above = high_rise_v + 0.1
-  let high_under = high_fall_v - 0.01
-  alter @vlow_in[pwl] = [ 0 $&low_below 4u $&low_below 4.001u $&low_over 8u $&low_over 8.001u $&low_above 12u $&low_above 12.001u $&low_under 16u $&low_under ]
-  alter @vhigh_in[pwl] = [ 0 $&high_below 4u $&high_below 4.001u $&high_over 8u $&high_over 8.001u $&high_above 12u $&high_above 12.001u $&high_under 16u $&high_under ]
-  tran 0.5n 16u
-  meas tran low_rise_start when v(low_inp)=$low_rise rise=1 from=4u > /dev/null
-  meas tran low_rise_end when v(low_out)=$&middle rise=1 from=4u > /dev/null
-  meas tran low_fall_start when v(low_inp)=$low_fall fall=1 from=12u > /dev/null
-  meas tran low_fall_end when v(low_out)=$&middle fall=1 from=12u > /dev/null
-  meas tran high_rise_start when v(high_inp)=$high_rise rise=1 from=4u > /dev/null
-  meas tran high_rise_end when v(high_out)=$&middle rise=1 from=4u > /dev/null
-  meas tran high_fall_start when v(high_inp)=$high_fall fall=1 from=12u > /dev/null
-  meas tran high_fall_end when v(high_out)=$&middle fall=1 from=12u > /dev/null
-  let delay_rise_low_ns = 1e9 * (low_rise_end - low_rise_start)
-  let delay_fall_low_ns = 1e9 * (low_fall_end - low_fall_start)
-  let delay_rise_high_ns = 1e9 * (high_rise_end - high_rise_start)
-  let delay_fall_high_ns = 1e9 * (high_fall_end - high_fall_start)
-  let delays = vector(4)
-  let delays[0] = delay_rise_low_ns
-  let delays[1] = delay_fall_low_ns
-  let delays[2] = delay_rise_high_ns
-  let delays[3] = delay_fall_high_ns
-  let delay_ns = vecmax(delays)
+  * Each output must cross once up and once down. A comparator that chatters at its trip point gives no
+  * figure, because its first crossings would not be its trip points.
+  if abs(coarse_crossings - 4) lt 0.5
+    meas tran low_rise_coarse find v(low_inp) when v(low_out)=$&middle rise=1 > /dev/null
+    meas tran low_fall_coarse find v(low_inp) when v(low_out)=$&middle fall=1 > /dev/null
+    meas tran high_rise_coarse find v(high_inp) when v(high_out)=$&middle rise=1 > /dev/null
+    meas tran high_fall_coarse find v(high_inp) when v(high_out)=$&middle fall=1 > /dev/null
 
-  print tran2.hysteresis_low_mv
-  print tran2.hysteresis_high_mv
-  print delay_rise_low_ns
-  print delay_fall_low_ns
-  print delay_rise_high_ns
-  print delay_fall_high_ns
-  print delay_ns
+    * Fine trip points from 2 mV outside the coarse ones, at most 0.25 mV/us and at most 2 ns a step. A
+    * 50 ns step lets the solver jump to the other output state before the trip point, which moved the
+    * hysteresis by up to 0.5 mV at ff_hot.
+    let low_bottom = low_fall_coarse - 0.002
+    let low_peak = low_rise_coarse + 0.002
+    let high_bottom = high_fall_coarse - 0.002
+    let high_peak = high_rise_coarse + 0.002
+    alter @vlow_in[pwl] = [ 0 $&low_bottom 5u $&low_bottom 45u $&low_peak 85u $&low_bottom ]
+    alter @vhigh_in[pwl] = [ 0 $&high_bottom 5u $&high_bottom 45u $&high_peak 85u $&high_bottom ]
+    tran 1n 85u 0 2n
+    let fine_crossings = 0
+    let last = length(time) - 1
+    let before = last - 1
+    foreach side low high
+      let output_high = v({$side}_out) gt middle
+      let changes = output_high[1,$&last] - output_high[0,$&before]
+      let fine_crossings = fine_crossings + mean(abs(changes)) * last
+    end
+    print fine_crossings
+  else
+    let fine_crossings = 0
+  end
+
+  if abs(fine_crossings - 4) lt 0.5
+    meas tran low_rise_v find v(low_inp) when v(low_out)=$&middle rise=1 > /dev/null
+    meas tran low_fall_v find v(low_inp) when v(low_out)=$&middle fall=1 > /dev/null
+    meas tran high_rise_v find v(high_inp) when v(high_out)=$&middle rise=1 > /dev/null
+    meas tran high_fall_v find v(high_inp) when v(high_out)=$&middle fall=1 > /dev/null
+    let hysteresis_low_mv = 1e3 * (low_rise_v - low_fall_v)
+    let hysteresis_high_mv = 1e3 * (high_rise_v - high_fall_v)
+    let hysteresis_low_pct = hysteresis_low_mv / (10 * $packet_step)
+    let hysteresis_high_pct = hysteresis_high_mv / (10 * $packet_step)
+    print hysteresis_low_mv hysteresis_high_mv
+    print hysteresis_low_pct hysteresis_high_pct
+
+    * steps from 100 mV beyond the other trip point to 10 mV past the trip point, 1 ns edges
+    set low_rise = $&low_rise_v
+    set low_fall = $&low_fall_v
+    set high_rise = $&high_rise_v
+    set high_fall = $&high_fall_v
+    let low_below = low_fall_v - 0.1
+    let low_over = low_rise_v + 0.01
+    let low_above = low_rise_v + 0.1
+    let low_under = low_fall_v - 0.01
+    let high_below = high_fall_v - 0.1
+    let high_over = high_rise_v + 0.01
+    let high_above = high_rise_v + 0.1
+    let high_under = high_fall_v - 0.01
+    alter @vlow_in[pwl] = [ 0 $&low_below 4u $&low_below 4.001u $&low_over 8u $&low_over 8.001u $&low_above 12u $&low_above 12.001u $&low_under 16u $&low_under ]
+    alter @vhigh_in[pwl] = [ 0 $&high_below 4u $&high_below 4.001u $&high_over 8u $&high_over 8.001u $&high_above 12u $&high_above 12.001u $&high_under 16u $&high_under ]
+    tran 0.5n 16u
+    meas tran low_rise_start when v(low_inp)=$low_rise rise=1 from=4u > /dev/null
+    meas tran low_rise_end when v(low_out)=$&middle rise=1 from=4u > /dev/null
+    meas tran low_fall_start when v(low_inp)=$low_fall fall=1 from=12u > /dev/null
+    meas tran low_fall_end when v(low_out)=$&middle fall=1 from=12u > /dev/null
+    meas tran high_rise_start when v(high_inp)=$high_rise rise=1 from=4u > /dev/null
+    meas tran high_rise_end when v(high_out)=$&middle rise=1 from=4u > /dev/null
+    meas tran high_fall_start when v(high_inp)=$high_fall fall=1 from=12u > /dev/null
+    meas tran high_fall_end when v(high_out)=$&middle fall=1 from=12u > /dev/null
+    let delay_rise_low_ns = 1e9 * (low_rise_end - low_rise_start)
+    let delay_fall_low_ns = 1e9 * (low_fall_end - low_fall_start)
+    let delay_rise_high_ns = 1e9 * (high_rise_end - high_rise_start)
+    let delay_fall_high_ns = 1e9 * (high_fall_end - high_fall_start)
+    let delays = vector(4)
+    let delays[0] = delay_rise_low_ns
+    let delays[1] = delay_fall_low_ns
+    let delays[2] = delay_rise_high_ns
+    let delays[3] = delay_fall_high_ns
+    let delay_ns = vecmax(delays)
+    print delay_rise_low_ns delay_fall_low_ns delay_rise_high_ns delay_fall_high_ns
+    print delay_ns
+  else
+    echo "a comparator output crossed more or less than once each way on a ramp, so no trip point is given"
+  end
 else
-  echo "vth is outside 0.6 V to 1.0 V, so the bias has not started and no figure is given"
+  echo "vth is outside 0.6 V to 1.0 V or the packet step outside 0.1 V to 0.3 V, so no figure is given"
 end
 .endc
 .end
