@@ -72,3 +72,29 @@ still there at the next sampling edge at tt, a sizeable part of the 1.5 mV to 3 
 transient deck of core, bias and comparator with one dump showed it. Running the branch at 4 uA through
 30 kohm into two unit diodes keeps vth and its temperature behaviour, costs 3.6 uW at tt, and leaves less than
 20 uV at the sampling edge at every corner.
+
+## Repeated units against fingered devices
+
+The repeated units of the bias block (xn2a to xn2d, xthp1 to xthp4, xthn1 and xthn2) stay as they are. Each
+group was compared with one kit device of k fingers of the unit width by benches/merge.sp, as described in the
+integrator note under the same heading, at commit d343519. The fingered device's current less that of the
+units, in percent:
+
+| Group | k | Units at tt (uA) | tt | ss_cold | ff_hot | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| xn2, nfet 2/2 on degen | 4 | 0.98 | -0.0002 | 4.29 | -2.86 | 3.03 | -3.99 |
+| xthp, pfet 4/2 | 4 | 3.91 | -0.0001 | 0.74 | -0.46 | 0.50 | -0.67 |
+| xthn, nfet 2/2 diodes | 2 | 3.91 | 0.0000 | 1.91 | -1.21 | 1.35 | -1.71 |
+
+The cause is the kit's corner shift of the threshold voltage, which follows the device's total width. A
+fingered xn2 would move the ratio of the beta multiplier by 4% at ss_cold and so every bias current with it.
+
+## Planted fault
+
+tests/faults/startup_disconnected.patch types the drain of xkick as vpb instead of vbp. The device then sits
+on a net of its own, ngspice accepts the netlist without a message, and nothing pulls vbp down from the
+zero-current state. Run with `signoff sim signoff/culmen_count.toml startup --corner CORNER` on a copy of
+commit d343519 with the patch applied, the reference current at 200 us was 5.2 pA at tt, 1.6 pA at ss_cold
+and 23 pA at ff_hot, and the deck gave no settle_us at any of the three corners, so the start-up row fails.
+The [[fault]] entry in signoff/culmen_count.toml names that row. `signoff run --only faults` was not used to
+check it, because without the spec check in the same run it first runs every row on a clean copy.

@@ -73,3 +73,36 @@ of L = 2 um, built from the replica's own unit, raised the gain to 78.5 dB and t
 A top mirror of W = 24 um and L = 2 um put about 0.8 pF on its gate, and the mirror pole cut the open-loop
 unity-gain frequency into 0.5 pF from 35 MHz to 21 MHz. The same open-loop deck showed it, and W = 8 um with
 L = 1 um removed it.
+
+## Repeated units against fingered devices
+
+Every current source on vbn and vbp and every cascode stays built of repeated unit devices. One kit device of
+k fingers of the unit width (W = k times the unit, nf = k, the same L) was compared with k separate units at
+the operating point of each branch, and none agreed within 0.5% at every corner. The deck is
+benches/merge.sp, run with `signoff sim signoff/culmen_count.toml merge --corner CORNER` (with `--at temp=85`
+on ss_cold and `--at temp=-40` on ff_hot for the two crossings) at commit d343519. It holds the ota at
+vint = vth with a bench servo, copies each branch's drain, gate and source voltages onto the test devices, and
+prints the fingered device's current less that of the units, in percent of the latter.
+
+| Group | k | Units at tt (uA) | tt | ss_cold | ff_hot | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| tail, pfet 4/2 | 14 | 13.64 | 0.0001 | 0.91 | -0.57 | 0.62 | -0.83 |
+| sink on fold1, nfet 2/2 | 10 | 9.28 | 0.0000 | 4.18 | -2.69 | 2.95 | -3.78 |
+| sink on fold2, nfet 2/2 | 10 | 9.28 | 0.0000 | 4.18 | -2.69 | 2.95 | -3.78 |
+| nmos cascode on fold1, nfet 2/2 | 3 | 2.46 | 0.0001 | 3.27 | -2.09 | 2.28 | -2.97 |
+| nmos cascode on fold2, nfet 2/2 | 3 | 2.46 | 0.0001 | 3.26 | -2.09 | 2.28 | -2.97 |
+| pmos cascode under top1, pfet 4/2 | 3 | 2.46 | 0.0001 | 0.71 | -0.43 | 0.47 | -0.64 |
+| pmos cascode under top2, pfet 4/2 | 3 | 2.46 | 0.0001 | 0.71 | -0.43 | 0.46 | -0.64 |
+
+The error columns are in percent. The fingered device falls in the same model bin as its unit, which is why
+the currents agree at tt. At the other corners the kit shifts the threshold voltage by a corner term scaled
+by a factor of the device's total width and length, not of its finger width, so a device of ten 2 um fingers
+gets the shift of a 20 um device. For nfet_01v8 at L = 2 um that factor is 1.13 for a 2 um unit and 1.00 for
+20 um, so at ss the fingered sink has a threshold 1.9 mV lower than its units and carries 4% more current. In
+the folded cascode that error lands on the cascode branch, which carries the difference between a sink and
+half the tail. The pfet's corner term is smaller, which is why the tail and the pmos cascodes come closest,
+but they still miss 0.5% at ss_cold and at ff, -40 C.
+
+A fingered device would also carry less mismatch than one unit, because the kit's mismatch term scales as
+1/sqrt(l*w*mult). With w = k times the unit it would carry the averaged mismatch of its k units, as the k
+separate units do in a mismatch run.
