@@ -2,7 +2,9 @@ culmen-count merged current sources and cascodes against their repeated units
 .include ../spice/ota.spice
 
 * Each group below sets its drain, gate, source and bulk from the operating point of its branch in the
-* integrator, and compares k separate unit devices with one device of k fingers at those voltages.
+* integrator, and compares k separate unit devices with one unit device of m=k at those voltages. mult=k
+* gives that device the kit's mismatch of k units. A device of k fingers of the unit width missed by up to
+* 4% away from tt, because the kit scales its corner shift of threshold by the whole width.
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 vbp vbn vcp vcn vth bias
@@ -45,7 +47,7 @@ xtail_12 tail_units bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 p
 xtail_13 tail_units bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtail_14 tail_units bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vtail_merged tail tail_merged 0
-xtail tail_merged bp vdd vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64
+xtail tail_merged bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=14 mult=14
 
 * folding sink on fold1, 10 units
 vsink1_units fold1 sink1_units 0
@@ -60,7 +62,7 @@ xsink1_8 sink1_units bn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xsink1_9 sink1_units bn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink1_10 sink1_units bn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsink1_merged fold1 sink1_merged 0
-xsink1 sink1_merged bn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xsink1 sink1_merged bn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 
 * folding sink on fold2, 10 units
 vsink2_units fold2 sink2_units 0
@@ -75,7 +77,7 @@ xsink2_8 sink2_units bn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xsink2_9 sink2_units bn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink2_10 sink2_units bn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vsink2_merged fold2 sink2_merged 0
-xsink2 sink2_merged bn 0 0 sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48
+xsink2 sink2_merged bn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=10 mult=10
 
 * nmos cascode over fold1, 3 units
 vncas1_units mirror ncas1_units 0
@@ -83,7 +85,7 @@ xncas1_1 ncas1_units cn fold1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 xncas1_2 ncas1_units cn fold1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncas1_3 ncas1_units cn fold1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vncas1_merged mirror ncas1_merged 0
-xncas1 ncas1_merged cn fold1 0 sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xncas1 ncas1_merged cn fold1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
 
 * nmos cascode over fold2, 3 units
 vncas2_units out ncas2_units 0
@@ -91,7 +93,7 @@ xncas2_1 ncas2_units cn fold2 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 
 xncas2_2 ncas2_units cn fold2 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncas2_3 ncas2_units cn fold2 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vncas2_merged out ncas2_merged 0
-xncas2 ncas2_merged cn fold2 0 sky130_fd_pr__nfet_01v8 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xncas2 ncas2_merged cn fold2 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 mult=3
 
 * pmos cascode under top1, 3 units
 vpcas1_units mirror pcas1_units 0
@@ -99,7 +101,7 @@ xpcas1_1 pcas1_units cp top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16
 xpcas1_2 pcas1_units cp top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcas1_3 pcas1_units cp top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpcas1_merged mirror pcas1_merged 0
-xpcas1 pcas1_merged cp top1 vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpcas1 pcas1_merged cp top1 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 * pmos cascode under top2, 3 units
 vpcas2_units out pcas2_units 0
@@ -107,7 +109,7 @@ xpcas2_1 pcas2_units cp top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16
 xpcas2_2 pcas2_units cp top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcas2_3 pcas2_units cp top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vpcas2_merged out pcas2_merged 0
-xpcas2 pcas2_merged cp top2 vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpcas2 pcas2_merged cp top2 vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
 
 * beta multiplier's degenerated nmos, 4 units
 vn2_units bp n2_units 0
@@ -116,7 +118,7 @@ xn2_2 n2_units bn degen 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.5
 xn2_3 n2_units bn degen 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn2_4 n2_units bn degen 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vn2_merged bp n2_merged 0
-xn2 n2_merged bn degen 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xn2 n2_merged bn degen 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4
 
 * threshold branch pmos, 4 units
 vthp_units threshold thp_units 0
@@ -125,14 +127,14 @@ xthp_2 thp_units bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8
 xthp_3 thp_units bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xthp_4 thp_units bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vthp_merged threshold thp_merged 0
-xthp thp_merged bp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xthp thp_merged bp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
 * threshold branch diodes, 2 units
 vthn_units thlow thn_units 0
 xthn_1 thn_units thlow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xthn_2 thn_units thlow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vthn_merged thlow thn_merged 0
-xthn thn_merged thlow 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+xthn thn_merged thlow 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 
 .control
 op

@@ -2,10 +2,7 @@
 
 * beta multiplier
 xn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the unit nmos that vbn is defined on, 1 ua at tt
-xn2a vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of four units, ratio 4 to xn1
-xn2b vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of four units
-xn2c vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of four units
-xn2d vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one of four units
+xn2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ 4 units, ratio 4 to xn1
 xp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the unit pmos that vbp is defined on
 xp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit, mirrors xp1 into xn1
 xrb1 degen rb1 vss sky130_fd_pr__res_high_po w=0.69 l=30  $ four segments of 14.5 kohm, 58 kohm gives 1 ua at tt
@@ -33,13 +30,9 @@ xrcp2 rcp1 cphigh vss sky130_fd_pr__res_high_po w=0.35 l=100  $ segment
 * comparator threshold
 * vth is a ptat drop on top of a diode's vgs, and their temperature slopes nearly cancel. The branch runs at
 * 4 ua so that a disturbance from the comparator input decays with about 75 ns on the capacitor.
-xthp1 vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit, one of four for 4 ua
-xthp2 vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xthp3 vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
-xthp4 vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit
+xthp vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ 4 units for 4 ua
 xrth1 vth rth1 vss sky130_fd_pr__res_high_po w=0.69 l=31  $ 0.12 v at 4 ua, trimmed for 0.80 v at tt
 xrth2 rth1 thlow vss sky130_fd_pr__res_high_po w=0.69 l=31  $ segment
-xthn1 thlow thlow vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit at twice its current, ctat part
-xthn2 thlow thlow vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit at twice its current
+xthn thlow thlow vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ 2 units, each at twice its current, ctat part
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.9 pf absorbs comparator kickback, bottom plate on vss
 .ends bias

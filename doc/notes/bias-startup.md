@@ -75,8 +75,8 @@ transient deck of core, bias and comparator with one dump showed it. Running the
 
 ## Repeated units against fingered devices
 
-The repeated units of the bias block (xn2a to xn2d, xthp1 to xthp4, xthn1 and xthn2) stay as they are. Each
-group was compared with one kit device of k fingers of the unit width by benches/merge.sp, as described in the
+The repeated units of the bias block (xn2, xthp and xthn, four, four and two units) are not fingered devices.
+Each group was compared with one kit device of k fingers of the unit width by benches/merge.sp, as described in the
 integrator note under the same heading, at commit d343519. The fingered device's current less that of the
 units, in percent:
 
@@ -88,6 +88,8 @@ units, in percent:
 
 The cause is the kit's corner shift of the threshold voltage, which follows the device's total width. A
 fingered xn2 would move the ratio of the beta multiplier by 4% at ss_cold and so every bias current with it.
+Each group is written as one unit device with m and mult equal to its count, which matched its separate units
+within 1e-9% at the three corners (see the integrator note).
 
 ## Planted fault
 

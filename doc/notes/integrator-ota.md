@@ -76,7 +76,7 @@ L = 1 um removed it.
 
 ## Repeated units against fingered devices
 
-Every current source on vbn and vbp and every cascode stays built of repeated unit devices. One kit device of
+Every current source on vbn and vbp and every cascode is built of repeated unit devices. One kit device of
 k fingers of the unit width (W = k times the unit, nf = k, the same L) was compared with k separate units at
 the operating point of each branch, and none agreed within 0.5% at every corner. The deck is
 benches/merge.sp, run with `signoff sim signoff/culmen_count.toml merge --corner CORNER` (with `--at temp=85`
@@ -106,3 +106,14 @@ but they still miss 0.5% at ss_cold and at ff, -40 C.
 A fingered device would also carry less mismatch than one unit, because the kit's mismatch term scales as
 1/sqrt(l*w*mult). With w = k times the unit it would carry the averaged mismatch of its k units, as the k
 separate units do in a mismatch run.
+
+Each group of units is therefore written as one unit device with m = k and mult = k. ngspice multiplies the
+kit's device by m, and the kit's mismatch term takes mult, so the device carries k unit currents and the
+mismatch of k averaged units. The same deck, with those devices in place of the fingered ones, gave currents
+within 1e-9% of the k separate units at tt, ss_cold and ff_hot (`signoff sim signoff/culmen_count.toml merge
+--corner CORNER`). Note that the k units then share one mismatch draw, scaled to k units, where k separate
+instances would draw k times; for devices in parallel the spread of the sum is the same.
+
+Written this way the ota has 11 transistor instances in place of 50, and the bias block 11 in place of 18. One
+256-clock conversion of the convert bench at tt then took 109 s of CPU alone, against 135 s with the
+repeated units (both through tools/timed/ngspice).

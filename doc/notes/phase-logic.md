@@ -6,24 +6,33 @@ build/logic/ctrl_phase.spice, which the transistor benches simulate.
 
 ## Design
 
-The decision register (dfrtp_1) samples cmp on the rising edge of the buffered clock. The dump enable
-register (dfrtn_1) takes the decision on the falling edge, so the enable is stable for the whole dump phase
-that follows. rst_n clears both registers asynchronously.
+The decision register (dfrtp_1) samples cmp on the rising edge of its own clock, which is the buffered clock
+delayed by two dlygate4sd3_1 cells (about 0.6 ns at ff_hot). The dump enable register (dfrtn_1) takes the
+decision on the falling edge of the buffered clock, so the enable is stable for the whole dump phase that
+follows. rst_n clears both registers asynchronously.
 
-A line of 13 dlygate4sd3_1 cells delays the buffered clock. The early tap is 3 cells down and the late tap
-is the end of the line. The phases are decoded from the clock, the two taps and the enable:
+The dump request is high in the low phase of a clock whose enable and decision are both 1 (and3b_1). The
+decision is stable through the low phase, so it masks the request while the enable register is still
+switching just after the falling edge. Only the request enters a line of 10 dlygate4sd3_1 cells, so the line
+switches in dump clocks alone. The phases are decoded from the clock, the request and the end of the line:
 
 | Output | Cell | Function | Closes | Opens |
 |---|---|---|---|---|
-| phi1 | and2_1 | clock & late | late rises | clock falls |
-| dump | nor3b_1 | enable & !clock & !late | late falls | clock rises |
-| guard | a21bo_1 | (early & late) \| !enable | late rises | early falls |
+| phi1 | and2b_1 | clock & !delayed | clock rises, or the line falls after a dump | clock falls |
+| dump | and2_1 | request & delayed | the line rises | the request falls at the rising edge |
+| guard | nor2_1 | !(request \| delayed) | the line falls | the request rises |
 | phi1_b, dump_b | inv_1 | complements | | |
 
-In a clock whose enable is 0, guard is held high by !enable and dump is held low by the enable, so neither
-moves. The enable changes just after the falling edge, while early and late are still high, which keeps both
-gated terms blocked until it has settled (0.63 ns of margin at ss_cold, 0.68 ns at ff_hot). This is why
-guard opens on the early tap and not on the clock.
+In a clock whose enable is 0 the request stays low, so guard, dump and the line never move. Each gap is the
+delay of the line, about 2.5 ns at ff_hot.
+
+### Decision clock
+
+The two cells on the decision register's clock are there for the simulator. When cmp rises late in the high
+phase, the decision register's master opens at the falling edge while its slave closes. With a slow clock edge,
+a time step that spanned both let the new cmp through to the decision, and the enable register took it in the
+same step, so a packet was dumped a clock early. With the decision register's clock 0.6 ns late, the enable has
+taken the decision before the decision register moves, and the request needs both. See register-flip.md.
 
 ## Ports
 
@@ -49,21 +58,22 @@ for each gap at ff_hot and at least 450 ns for each phase at ss_cold.
 
 | Corner | phi1 to dump gap | guard to dump gap | Shortest phi1 | Shortest dump | Idle clocks with a move |
 |---|---|---|---|---|---|
-| tt | 4.57 ns | 3.78 ns | 494.9 ns | 494.0 ns | 0 |
-| ff_hot | 3.25 ns | 2.71 ns | 496.3 ns | 495.7 ns | 0 |
-| ss_cold | 3.35 ns | 3.29 ns | 496.1 ns | 494.0 ns | 0 |
+| tt | 3.457 ns | 3.54 ns | 495.9 ns | 495.6 ns | 0 |
+| ss_cold | 2.27 ns | 2.818 ns | 496.2 ns | 496.2 ns | 0 |
+| ff_hot | 2.468 ns | 2.53 ns | 497.0 ns | 496.8 ns | 0 |
 
-The ff_hot figures agree within 0.01 ns with a run whose maximum step is 0.05 ns.
+These are from `signoff sim signoff/culmen_count.toml phases --corner CORNER` on the logic of commit 01da924. The same
+decks with a maximum step of 0.05 ns in place of 1 ns (run by hand with `ngspice -b` on copies of the run
+decks) gave the same figures within 0.001 ns at all three corners. The smallest gap at the crossings is
+2.18 ns, at ff, 1.98 V and -40 C (crossings.md).
 
-The netlist has 21 cells and 192 transistors. It draws 0.45 uA at tt (0.8 uW) with a dump in half the clocks.
+The netlist has 21 cells and 188 transistors.
 
 ## Simulation
 
-The deck sets `.option chgtol=1e-16`. With the default charge tolerance, a long step across a clock edge can
-flip the decision register (see register-flip.md). Any run that carries this netlist needs a tolerance that
-keeps the registers right. In the phases deck at tt with a 20 ns maximum step, the logic alone costs about
-1.3 ms of CPU a time point and needs about 1,250 time points a clock with chgtol=1e-16, against about 300
-with the default.
+The phases deck sets `.option chgtol=1e-16`, because its gaps are read to 0.01 ns. The whole-circuit benches
+run trapezoidal steps at trtol=1 with the default charge tolerance, and their registers are kept right by the
+decision clock above and by the knots on the bench clock's edges (register-flip.md).
 
 Note that the kit's Verilog models give the combinational cells no delay, so in Icarus the delay line is
 zero and the three phases change in the same time step.

@@ -26,3 +26,47 @@ ff_hot with chgtol at 1e-15 and 3e-16. Each of these settings removed it at ff_h
 The phases deck sets chgtol=1e-16, which matched the 0.05 ns run within 0.01 ns on every gap. Whole-circuit
 runs carry the same registers and need one of these settings, checked the same way, because a flipped
 decision register dumps a packet that the comparator never asked for.
+
+## Slow clock edges
+
+A conversion at tt and 20 nA with 5 ns clock edges and a 40/60 duty cycle, at the whole-circuit settings of
+commit 8376eed (gear, trtol=1, 20 ns maximum step), put a 0.5 ns pulse on dump in a clock whose enable was 0.
+benches/time_step.py now runs eight clocks of the whole circuit with clock edges of 1 ns and 5 ns and duty
+cycles of 40% and 60%, once at the benches' settings and once with chgtol=1e-16 and a 1 ns maximum step, and
+its rows allow no clock whose dumps differ and at most 1.5 mV between the vint readings (about 1% of Q/Cf).
+The decision input is forced from a source, changing either 0.3 of a clock after a rising edge (high phase)
+or 0.8 of a clock after it (low phase), because in a closed loop a decision taken with vint within a
+millivolt of vth differed between the two settings at ss_cold for no fault of the registers.
+
+With the gated phase logic of commit 4228f6b, and the time_step deck run by `signoff sim` with the options
+changed in a copy of the configuration under build/:
+
+| Settings | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gear, trtol=1 | a dump a clock early at 5 ns and 60% | | |
+| trapezoidal, trtol=1 | passed | passed | dumps a clock early at 5 ns edges |
+| gear, trtol=1, chgtol=1e-15 | passed | passed | passed |
+| gear, trtol=3, chgtol=1e-15 | a dump a clock early | | |
+
+(The first rows are from the closed-loop version of the deck.) In every failing case cmp had risen in the
+high phase before a falling edge, the decision register took it at that edge, and the enable register took the
+new decision in the same time step. chgtol=1e-15 doubled the time points a clock of a 45 nA conversion, so
+two changes were made instead:
+
+- The decision register is clocked two dlygate4sd3_1 cells after the enable register (phase-logic.md), so
+  the enable has taken the decision before the decision register can move at the falling edge.
+- The bench clock of the whole-circuit decks carries a knot every 0.5 ns along each edge. Each knot is a
+  breakpoint, so the simulator restarts with a short step while the clock buffer and the registers switch.
+
+With both, the forced deck passed at all three corners at gear trtol=1 and at trapezoidal trtol=1. Trapezoidal
+steps at trtol=1 are the benches' settings, because they were the cheapest and closest to a tight run: over
+20 clocks at 45 nA and tt, vint at the rising edges was within 0.13 mV of runs at reltol=1e-4, chgtol=1e-16 and
+a 2 ns step (gear and trapezoidal references, which agreed within 0.08 mV), with 327 time points a clock,
+against 464 for gear at trtol=1 (hand-run copies of the convert deck with the options changed). On the
+gated logic before the decision clock was delayed, trapezoidal steps at trtol=2 moved vint by 2.9 mV over the
+same 20 clocks, and gear at trtol=2 took a different decision from the references in one clock.
+
+The forced deck at the benches' settings, `signoff sim signoff/culmen_count.toml time_step --corner CORNER`
+at commit COMMIT_MERGE: no clock differed at any corner, and vint was
+within 0.31 mV at tt, 0.27 mV at ss_cold and 0.69 mV at ff_hot. power.sp and recharge.sp keep their pulse
+clocks of 2 ns edges, which carry no knots. The phases deck keeps chgtol=1e-16.
