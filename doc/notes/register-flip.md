@@ -67,6 +67,6 @@ gated logic before the decision clock was delayed, trapezoidal steps at trtol=2 
 same 20 clocks, and gear at trtol=2 took a different decision from the references in one clock.
 
 The forced deck at the benches' settings, `signoff sim signoff/culmen_count.toml time_step --corner CORNER`
-at commit COMMIT_MERGE: no clock differed at any corner, and vint was
+at commit 88cb3b1: no clock differed at any corner, and vint was
 within 0.31 mV at tt, 0.27 mV at ss_cold and 0.69 mV at ff_hot. power.sp and recharge.sp keep their pulse
 clocks of 2 ns edges, which carry no knots. The phases deck keeps chgtol=1e-16.
