@@ -50,7 +50,8 @@ added cases S1 to S5, which are listed after the first table.
      - serious
      - settle_us is given only if the current at 200 us is within 10% of the started operating point, found
        with a nodeset at the same corner.
-     - startup at every corner. A planted fault that disconnects the start-up device is not built yet.
+     - startup at every corner, and the planted fault tests/faults/startup_disconnected.patch (the start-up
+       device's drain on a misspelt net), which must fail that row; the row gives no figure at any corner.
    * - R6
      - At ss_cold a regular transmission gate cannot recharge the packet to vref within the phase, so Q
        depends on the idle clocks before it.
@@ -88,8 +89,8 @@ added cases S1 to S5, which are listed after the first table.
      - At ss_cold a regular NMOS comparator pair has no headroom at the bottom of the vint range.
      - serious
      - The comparator's input pair is nfet_01v8_lvt.
-     - The comparator deck, at tt and ss_cold, at input common modes of vth - 0.34 V and vth + 0.34 V,
-       recorded in doc/notes/comparator.md.
+     - The comparator deck at input common modes of vth - 0.34 V and vth + 0.34 V, held by the rows
+       comparator_delay, hysteresis_low and hysteresis_high at every corner.
 
 Second reading
 --------------
@@ -111,8 +112,8 @@ description of that part in signoff/pending, and each case will get its test wit
      - A steady 100 nA makes every decision 1, so a hold-off that waits for the first 0 never ends, and
        firmware waiting for done hangs in exactly the case that over must report.
      - serious
-     - The hold-off lasts at most 64 clocks. The frame then runs anyway with over set, so done always follows
-       a start.
+     - The hold-off lasts at most 256 clocks of ones (64 was found too short in range, R15). The frame then
+       runs anyway with over set, so done always follows a start.
      - Logic bench case with a steady 100 nA input, not built yet.
    * - S2
      - After power-up or a long dark period at 85 C, vint starts near 0 V, the first decision is 0 and the
@@ -145,3 +146,68 @@ description of that part in signoff/pending, and each case will get its test wit
        and falling edges, before clk falls.
      - Logic bench case on the frame output, not built yet.
 
+
+Second review
+-------------
+
+The frame rules and the CPU budget were reviewed again after the first circuit ran. R12 to R16 concern the
+frame control, which is not built yet, so their rules stand in the control row of signoff/pending with S1 to
+S5. R17 was measured on the first circuit and R18 found in a conversion with slow clock edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - Back-to-back light and dark frames at 11 pA keep counting high for 200,000 clocks, so vint can be read
+       only at the two outer ends and the light frame reads 18 or 19 packets for 18.3.
+     - serious
+     - done pulses for one clock after every frame's last counted clock, and vint is read at the same delay
+       after counting rises and after done rises, so one reading ends one frame and starts the next.
+     - Logic bench case of back-to-back frames, and the model's readings, not built yet.
+   * - R13
+     - A 100 ms dark frame at 85 C that starts at the bottom of the loop interval drifts 0.28 V below vth,
+       past the vint range, and a dark frame after done waits 40 ms for a 1.
+     - serious
+     - The vint range reaches vth - Q/Cf - 0.25 V at 85 C, the dark frame runs back to back with its light
+       frame, and a frame that began on the dark time-out is flagged by dark.
+     - The model's dark frame and the logic bench's dark case, not built yet.
+   * - R14
+     - A frame started after reset in the leak bench would wait 40,000 clocks for a 1.
+     - serious
+     - The inl and leak benches tally dump pulses over their own windows. The convert bench will run one real
+       frame from the centre preset.
+     - inl and leak tally dumps now. convert's frame and its dump tally wait for the frame control.
+   * - R15
+     - After a stopped clock at 45 nA and ff_hot, recovery takes 61 to 73 clocks, so a 64-clock over time-out
+       flags a frame in range.
+     - serious
+     - The hold-off's over time-out is 256 clocks.
+     - Logic bench case of a restart at 45 nA, not built yet.
+   * - R16
+     - 20-clock frames under a steady 80 nA hold 20 ones each, so only the first is flagged, and a frame after
+       light above full scale ends is not flagged.
+     - serious
+     - The run counter carries across frame boundaries and clears only on a 0 or a reset.
+     - Logic bench cases, not built yet.
+   * - R17
+     - The first circuit took 7.4 CPU-minutes a 256-clock run and 105 minutes of CI, more on a busier machine.
+     - serious
+     - One packet measurement a bench run, a delay line that switches only in dump clocks, trapezoidal steps
+       at trtol=1, repeated units as one kit device, and no more simulations at once than cores.
+     - `make test` prints the CPU of every bench and of each signoff run. doc/notes/cpu-time.md holds the
+       breakdown of a 20-clock run and the CI run. What is still over budget stands in the cpu_time row.
+   * - R18
+     - With 5 ns clock edges and a 40/60 duty cycle, a coarse step let a change of cmp in the high phase race
+       through the decision register at the falling edge, and a packet was dumped a clock early.
+     - serious
+     - The decision register is clocked two delay cells after the enable register, and the bench clock carries
+       a knot every 0.5 ns along its edges.
+     - The rows time_step_dumps and time_step_vint at every corner: eight clocks with forced decisions at
+       clock edges of 1 ns and 5 ns and duty cycles of 40% and 60%, against a run with chgtol=1e-16 and a
+       1 ns step. The phases deck was also run with a 0.05 ns step and gave the same gaps within 0.001 ns.

@@ -1,60 +1,65 @@
 # CPU time of the transistor runs
 
-The budgets are one 256-clock whole-circuit run in 2 CPU-minutes, one inl job in 15 CPU-minutes and the whole
-of CI in 30 minutes on 8 cores. None of the three is met.
+The budgets are one 256-clock whole-circuit run in 2 CPU-minutes, one packet measurement in 1 CPU-minute, the
+whole signoff run in 200 CPU-minutes, and the whole of CI in 30 minutes on 8 cores. Every simulation that CI
+runs goes through tools/timed/ngspice, which appends its CPU and wall time to ngspice_cpu.txt in the run
+folder, and `make test` prints the CPU of every bench from those files (tools/run_times.py), with the wall and
+CPU totals of each signoff run from the shell's own account of its children.
 
-## Measured
+## Where the time went
 
-A 20-clock conversion of the whole circuit at 20 nA and tt, with the simulator settings that the benches use
-(gear, trtol=1, KLU, at most 20 ns a step), took 34.0 s of CPU under `/usr/bin/time`, including the reading
-of the kit's models, and 11,197 time points (560 a clock). It was run from a short script around
-`measure.circuit.conversion` on the netlist of commit 43425d7, with no other simulation running.
+A 20-clock conversion at 20 nA and tt, from a short script around `measure.circuit.conversion`. Time points
+are counted from the written waveform, CPU is the child's user and system time, and iterations are from
+ngspice's `rusage all`.
 
-| Run | Time points | CPU |
+| Run | Points a clock | In the 10 ns after the rising edge | After the falling edge | Elsewhere | CPU | CPU a point | Newton iterations |
+|---|---|---|---|---|---|---|---|
+| netlist of be59d46, gear, trtol=1, one other run beside it | 560 | 250 | 229 | 80 | 28.2 s | 2.51 ms | 68,354 |
+| netlist of 01da924, trapezoidal, trtol=1, alone | 237 | 89 | 80 | 68 | 11.3 s | 2.37 ms | 25,351 |
+| the same, logic alone | 229 | 89 | 80 | 60 | 6.1 s | 1.33 ms | 22,580 |
+| the same, analog alone | 154 | 41 | 46 | 66 | 1.9 s | 0.61 ms | 9,349 |
+| the same, with seven equal runs beside it | 237 | 89 | 80 | 68 | 13.3 s to 13.7 s | 2.80 ms to 2.87 ms | 25,351 |
+
+Logic alone is the phase logic with the packet switches' gate loads and cmp from a source that repeats the
+whole run's decisions. Analog alone is every analog block with the phases from ideal sources that follow the
+same dumps. The points are set by the logic, and the logic's 188 transistors cost about twice the analog
+blocks' devices at every point. With eight one-thread runs on eight cores a point cost 1.2 times as much as
+alone. The first CI run had about 37 simulations on 8 cores, where a point cost up to three times as much.
+
+## Levers
+
+Each was measured on 20-clock conversions at tt, at 20 nA or at 45 nA, where most clocks dump.
+
+| Lever | Result | Taken |
 |---|---|---|
-| 20-clock conversion, tt | 11,197 | 34 s |
-| 256-clock conversion, tt, estimated before it was run alone | 130,850 to 149,233 | about 5.5 min, from 2.3 ms a point |
-| packet measurement at 20 nA, tt, with its pilot | 25,431 | 2.5 min |
+| delay line fed by the dump request, so it switches only in dump clocks | 560 to 263 points a clock at 20 nA (gear, trtol=1), 28.2 s to 11.8 s | yes |
+| trapezoidal steps in place of gear, trtol=1 | 464 to 327 points a clock at 45 nA, vint within 0.13 mV of a tight run (register-flip.md) | yes |
+| knots every 0.5 ns on the bench clock's edges | 4% more points, keeps the registers right at 5 ns edges | yes |
+| two delay cells on the decision register's clock | 7% more points at 45 nA, keeps the registers right at 5 ns edges | yes |
+| repeated units as one kit device with m and mult | the 256-clock conversion of convert at tt from 135 s to 109 s | yes |
+| one packet measurement a bench run | five to one in each inl run | yes |
+| at most as many simulations at once as cores (measure/ngspice.py) | a point costs 1.2 times alone in place of up to 3 times | yes |
+| 50 ns maximum step | 9% fewer points, vint moved 0.93 mV over 20 clocks | no |
+| bypass=1 | 27% less CPU, vint moved 1.8 mV over 20 clocks | no |
+| phi1 left closed in idle clocks | 3% to 5% fewer points | no, it changes the clock of the architecture |
+| trtol of 2 or 3, or default tolerances | registers flipped or vint moved by 0.4 mV to 3 mV | no |
+| 13-cell delay line cut to 3 cells | 260 points a clock, but the gaps need 10 cells of about 0.27 ns | no |
 
-The points cluster in the few nanoseconds after each clock edge, where the 13 cells of the phase generator's
-delay line switch one after another. A cell of dlygate4sd3_1 is 0.25 ns at ff_hot in ngspice, the slowest delay
-cell of sky130_fd_sc_hd there, so the 2 ns gap needs all 13.
+A dlygate4sd3_1, the slowest delay cell of sky130_fd_sc_hd in ngspice, is 0.26 ns to 0.29 ns at ff, so the
+2 ns gaps need about 40 stage transitions in each direction whatever the cells.
 
-## Measured at commit 8376eed
+## Measured on the present circuit
 
-The conversion deck of the convert bench at tt, written by the CI run below, was run again alone with
-`/usr/bin/time -v ngspice -b conversion.sp`, one thread, nothing else running: 140,620 time points, 441 s of
-user CPU and 1.2 s of system, 7.4 minutes of wall time, at most 289 MB resident. So one 256-clock run takes
-7.4 CPU-minutes against the 2 of the budget, and the estimate above was low. An inl job is five packet
-measurements (2.5 CPU-minutes at 20 nA, in the table above) and five such runs, about 50 CPU-minutes against 15.
+`signoff sim signoff/culmen_count.toml convert --corner tt` at commit 88cb3b1, alone on the machine, through
+tools/timed/ngspice:
 
-`.ci/run` on a clean clone of commit 8376eed, with one more leak run beside it, printed:
-
-| bench | runs | longest run (min) | all runs (min) |
-|---|---|---|---|
-| convert | 3 | 67.1 | 94.2 |
-| inl | 8 | 69.8 | 501.9 |
-| leak | 1 | 37.3 | 37.3 |
-| ota_pm | 3 | 0.1 | 0.2 |
-| phases | 3 | 1.8 | 5.2 |
-| power | 1 | 3.4 | 3.4 |
-| recharge | 3 | 1.0 | 3.0 |
-| startup | 3 | 0.0 | 0.1 |
-
-The slowest bench was inl, 69.8 minutes for its longest run, and the signoff run took 104.7 minutes in all,
-against 30 minutes for the whole of CI. For about an hour some 37 one-thread ngspice processes shared the 8
-cores, so the wall times of the long runs were several times their CPU times.
-
-## Settings tried
-
-These were compared on 20-clock conversions at tt before the present netlists. Only the last two rows
-were measured on the netlists of this commit.
-
-| Setting | Result |
+| Run | CPU |
 |---|---|
-| default tolerances | the decision register took cmp at the falling edge (doc/notes/register-flip.md) |
-| trtol=1 | the least time points of the settings that removed that fault |
-| KLU | the same readings as the default solver in less time |
-| bypass=1 | readings moved, so it is not used |
-| at most 100 ns a step in the packet measurement | readings within 11 uV of 20 ns, and a quarter of the points at 0.5 nA, where 130 us of held clock makes most of the record |
-| clock held high through each packet stretch | a repetition costs about three clock edges whatever the current |
+| operating point for vth | 0.6 s |
+| packet pilot, two repetitions | 6.8 s |
+| packet measurement, 16 repetitions | 40.3 s |
+| 256-clock conversion at 20 nA | 109.1 s |
+
+The packet measurement with its pilot takes 0.79 CPU-minutes against 1, and the 256-clock conversion 1.82
+CPU-minutes against 2. The same conversion took 441 s at commit 8376eed. At 45 nA, where three clocks in four
+dump, a 256-clock conversion takes more (see the CI run below).
