@@ -174,10 +174,10 @@ print v(xchip.vth)
 def packet_measurement(corner, current, vth, name="packet", repetitions=16):
     """Q and Cf/Q at this current: stretches of current alone worth about one packet, each followed by one forced dump.
 
-    A pilot of two repetitions sizes the stretches first. Q and Cf both move by about 11% with the capacitor
+    A pilot of one repetition sizes the stretches first. Q and Cf both move by about 11% with the capacitor
     corner, and stretches worth a fixed charge would walk vint out of its window within 16 repetitions.
     """
-    pilot, _, _ = _packet_run(corner, current, vth, f"{name}_pilot", 2, CHARGE, Q_OVER_CF)
+    pilot, _, _ = _packet_run(corner, current, vth, f"{name}_pilot", 1, CHARGE, Q_OVER_CF)
     packet, drawn, dumps = _packet_run(corner, current, vth, name, repetitions, pilot.q, pilot.q_over_cf)
     return Measured(packet, drawn / dumps, vref_agreement(packet.q, drawn, dumps))
 

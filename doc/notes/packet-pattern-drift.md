@@ -25,5 +25,5 @@ record stays within about Q/Cf of its start at every current. The drifting recor
 A stretch worth a fixed 60 fC still drifted. At tt the packet is 64.9 fC, so each repetition lowered vint by
 about 14 mV and the 80th reading at 20 nA fell to 0.530 V, outside the window that starts at 0.537 V. The
 capacitor corners move both capacitors by about 11%, which would move the drift to several times that. The
-measurement now starts with a pilot of two repetitions, whose Q sizes the stretches of the 16 that count and
+measurement now starts with a pilot of one repetition, whose Q sizes the stretches of the 16 that count and
 whose Q/Cf sets the preset.
