@@ -15,7 +15,7 @@ ngspice's `rusage all`.
 | Run | Points a clock | In the 10 ns after the rising edge | After the falling edge | Elsewhere | CPU | CPU a point | Newton iterations |
 |---|---|---|---|---|---|---|---|
 | netlist of be59d46, gear, trtol=1, one other run beside it | 560 | 250 | 229 | 80 | 28.2 s | 2.51 ms | 68,354 |
-| netlist of 01da924, trapezoidal, trtol=1, alone | 237 | 89 | 80 | 68 | 11.3 s | 2.37 ms | 25,351 |
+| netlist of 01da924, trapezoidal, trtol=1, alone (the benches now take Gear steps) | 237 | 89 | 80 | 68 | 11.3 s | 2.37 ms | 25,351 |
 | the same, logic alone | 229 | 89 | 80 | 60 | 6.1 s | 1.33 ms | 22,580 |
 | the same, analog alone | 154 | 41 | 46 | 66 | 1.9 s | 0.61 ms | 9,349 |
 | the same, with seven equal runs beside it | 237 | 89 | 80 | 68 | 13.3 s to 13.7 s | 2.80 ms to 2.87 ms | 25,351 |
@@ -33,11 +33,12 @@ Each was measured on 20-clock conversions at tt, at 20 nA or at 45 nA, where mos
 | Lever | Result | Taken |
 |---|---|---|
 | delay line fed by the dump request, so it switches only in dump clocks | 560 to 263 points a clock at 20 nA (gear, trtol=1), 28.2 s to 11.8 s | yes |
-| trapezoidal steps in place of gear, trtol=1 | 464 to 327 points a clock at 45 nA, vint within 0.13 mV of a tight run (register-flip.md) | yes |
+| trapezoidal steps in place of gear, trtol=1 | 464 to 327 points a clock at 45 nA, the 20 nA conversion of convert 144 s to 109 s, but a one-point glitch of every logic node at ff and -40 C (register-flip.md) | no |
 | knots every 0.5 ns on the bench clock's edges | 4% more points, keeps the registers right at 5 ns edges | yes |
 | two delay cells on the decision register's clock | 7% more points at 45 nA, keeps the registers right at 5 ns edges | yes |
-| repeated units as one kit device with m and mult | the 256-clock conversion of convert at tt from 135 s to 109 s | yes |
+| repeated units as one kit device with m and mult | the 256-clock conversion of convert at tt from 135 s to 109 s (trapezoidal steps) | yes |
 | one packet measurement a bench run | five to one in each inl run | yes |
+| a pilot of one repetition in place of two | the packet measurement from 63 s to 52 s | yes |
 | at most as many simulations at once as cores (measure/ngspice.py) | a point costs 1.2 times alone in place of up to 3 times | yes |
 | 50 ns maximum step | 9% fewer points, vint moved 0.93 mV over 20 clocks | no |
 | bypass=1 | 27% less CPU, vint moved 1.8 mV over 20 clocks | no |
@@ -50,16 +51,18 @@ A dlygate4sd3_1, the slowest delay cell of sky130_fd_sc_hd in ngspice, is 0.26 n
 
 ## Measured on the present circuit
 
-`signoff sim signoff/culmen_count.toml convert --corner tt` at commit 88cb3b1, alone on the machine, through
-tools/timed/ngspice:
+`signoff sim signoff/culmen_count.toml convert --corner tt` at commit c4d4bfa (Gear steps at trtol=1), alone
+on the machine, through tools/timed/ngspice:
 
 | Run | CPU |
 |---|---|
-| operating point for vth | 0.6 s |
-| packet pilot, two repetitions | 6.8 s |
-| packet measurement, 16 repetitions | 40.3 s |
-| 256-clock conversion at 20 nA | 109.1 s |
+| operating point for vth | 0.7 s |
+| packet pilot, one repetition | 5.3 s |
+| packet measurement, 16 repetitions | 47.1 s |
+| 256-clock conversion at 20 nA | 143.7 s |
 
-The packet measurement with its pilot takes 0.79 CPU-minutes against 1, and the 256-clock conversion 1.82
-CPU-minutes against 2. The same conversion took 441 s at commit 8376eed. At 45 nA, where three clocks in four
-dump, a 256-clock conversion takes more (see the CI run below).
+The packet measurement with its pilot takes 0.87 CPU-minutes against 1, and the 256-clock conversion 2.40
+CPU-minutes against 2, which stays in the cpu_time row of signoff/pending. The same conversion took 441 s at
+commit 8376eed. The inl bench at tt (`signoff sim signoff/culmen_count.toml inl --corner tt --samples 0`, with
+the crossing runs beside it) took 96 s, 132 s, 170 s, 200 s and 240 s for its conversions at 0.5, 10, 20, 30
+and 45 nA.

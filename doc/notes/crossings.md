@@ -52,63 +52,68 @@ crossing. The comparator has no row, and its figures are judged below against th
 
 ## Results
 
-Run with `make crossings CROSSING_JOBS=2` at commit 66d3af3. Figures carry the verdict of their row where
-there is one. Q/Cf is 1/cf_over_q from the convert bench at the same crossing.
+Run with `make crossings CROSSING_JOBS=6` at commit c4d4bfa, after the phase logic was gated, the decision
+register's clock delayed, the repeated analog units written with m and mult, and the comparator's hysteresis
+steered. Figures carry the verdict of their row where there is one. Q/Cf is 1/cf_over_q from the convert bench
+at the same crossing, and the comparator deck takes its own from one dump of the core.
 
 | Figure | Row | ss_hot | ff_cold | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|
 | convert (run) |  | ran | ran | ran | ran | ran |
 | convert.vth |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
-| convert.q_fc |  | 74.207 | 56.421 | 56.553 | 56.345 | 74.293 |
-| convert.cf_over_q |  | 6.0568 | 6.1471 | 6.1529 | 6.1872 | 6.0265 |
-| convert.packet_vint_min |  | 0.72141 | 0.72164 | 0.7144 | 0.75419 | 0.68751 |
-| convert.packet_vint_max |  | 0.89466 | 0.90491 | 0.89289 | 0.92892 | 0.8659 |
-| convert.vref_charge_fc |  | 74.107 | 56.287 | 56.471 | 56.227 | 74.197 |
-| convert.vref_difference_pct |  | -0.1354 | -0.238 | -0.1455 | -0.2087 | -0.1288 |
+| convert.q_fc |  | 74.209 | 56.429 | 56.561 | 56.347 | 74.308 |
+| convert.cf_over_q |  | 6.0563 | 6.1464 | 6.1526 | 6.1869 | 6.0255 |
+| convert.packet_vint_min |  | 0.72213 | 0.7227 | 0.71521 | 0.75486 | 0.68861 |
+| convert.packet_vint_max |  | 0.90629 | 0.92216 | 0.90597 | 0.93972 | 0.88367 |
+| convert.vref_charge_fc |  | 74.107 | 56.29 | 56.469 | 56.227 | 74.196 |
+| convert.vref_difference_pct |  | -0.1372 | -0.2464 | -0.1625 | -0.2129 | -0.1505 |
 | convert.count |  | 17 | 23 | 23 | 23 | 17 |
-| convert.ideal_count |  | 17.249 | 22.687 | 22.634 | 22.717 | 17.229 |
-| convert.count_err | <= 1 | 0.249 met | 0.31344 met | 0.36629 met | 0.28263 met | 0.22906 met |
-| convert.residue |  | 0.248 | -0.30645 | -0.36308 | -0.28118 | 0.23195 |
-| convert.reading |  | 17.248 | 22.694 | 22.637 | 22.719 | 17.232 |
-| convert.x_start |  | -0.23948 | -0.15272 | -0.15548 | -0.15403 | -0.23817 |
-| convert.x_end |  | 0.00852 | -0.45917 | -0.51857 | -0.43521 | -0.00622 |
+| convert.ideal_count |  | 17.249 | 22.683 | 22.631 | 22.716 | 17.226 |
+| convert.count_err | <= 1 | 0.24851 met | 0.31657 met | 0.36939 met | 0.28364 met | 0.22571 met |
+| convert.residue |  | 0.24855 | -0.29558 | -0.36524 | -0.28054 | 0.23105 |
+| convert.reading |  | 17.249 | 22.704 | 22.635 | 22.719 | 17.231 |
+| convert.x_start |  | -0.23949 | -0.15275 | -0.15551 | -0.15403 | -0.23821 |
+| convert.x_end |  | 0.009067 | -0.44833 | -0.52075 | -0.43457 | -0.007164 |
 | phases (run) |  | ran | ran | ran | ran | ran |
 | phases.gap_phi1_dump_ns | >= 2 | 2.77 met | 2.18 met | 3.71 met | 2.27 met | 2.468 met |
-| phases.gap_guard_dump_ns | >= 2 | 3.2 met | 2.252 met | 3.75 met | 2.817 met | 2.531 met |
-| phases.phi1_min_ns | >= 450 | 495.73 met | 497.41 met | 495.55 met | 496.22 met | 497.03 met |
-| phases.dump_min_ns | >= 450 | 495.98 met | 496.97 met | 495.41 met | 496.2 met | 496.75 met |
+| phases.gap_guard_dump_ns | >= 2 | 3.2 met | 2.25 met | 3.757 met | 2.81 met | 2.53 met |
+| phases.phi1_min_ns | >= 450 | 495.73 met | 497.4 met | 495.55 met | 496.22 met | 497.03 met |
+| phases.dump_min_ns | >= 450 | 495.97 met | 496.97 met | 495.41 met | 496.19 met | 496.75 met |
 | phases.idle_moves | <= 0 | 0 met | 0 met | 0 met | 0 met | 0 met |
 | phases.dump_clocks |  | 8 | 8 | 8 | 8 | 8 |
 | recharge (run) |  | ran | ran | ran | ran | ran |
-| recharge.dumps_after_dump |  | 3 | 7 | 7 | 6 | 3 |
-| recharge.dumps_after_idle |  | 6 | 2 | 2 | 3 | 6 |
-| recharge.recharge_ppm | <= 100 | 2 met | 2 met | 0.5 met | 1 met | 2 met |
+| recharge.dumps_after_dump |  | 3 | 7 | 7 | 6 | 4 |
+| recharge.dumps_after_idle |  | 6 | 2 | 2 | 3 | 5 |
+| recharge.recharge_ppm | <= 100 | 1 met | 2.2205e-10 met | 2.4286 met | 0.66667 met | 1.25 met |
 | comparator (run) |  | ran | ran | ran | ran | ran |
 | comparator.vth_v |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
-| comparator.hysteresis_low_mv |  | 2.297 | 1.9302 | 2.8185 | 1.692 | 2.7204 |
-| comparator.hysteresis_high_mv |  | 2.244 | 1.964 | 2.569 | 1.687 | 2.593 |
-| comparator.transitions_low |  | 2 | 2 | 2 | 2 | 2 |
-| comparator.transitions_high |  | 2 | 2 | 2 | 2 | 4 |
-| comparator.delay_rise_low_ns |  | 32.613 | 25.148 | 21.022 | 33.443 | 25.563 |
-| comparator.delay_fall_low_ns |  | 34.48 | 28.34 | 24.49 | 37.5 | 32.15 |
-| comparator.delay_rise_high_ns |  | 30.694 | 21.457 | 22.644 | 29.331 | 28.761 |
-| comparator.delay_fall_high_ns |  | 31.43 | 23.28 | 22.83 | 32.91 | 29.52 |
-| comparator.delay_ns |  | 34.48 | 28.34 | 24.49 | 37.5 | 32.15 |
+| comparator.packet_step_v |  | 0.16532 | 0.163 | 0.16272 | 0.16187 | 0.16603 |
+| comparator.coarse_crossings |  | 4 | 4 | 4 | 4 | 4 |
+| comparator.fine_crossings |  | 4 | 4 | 4 | 4 | 4 |
+| comparator.hysteresis_low_mv |  | 2.7102 | 1.9968 | 3.3667 | 2.0587 | 2.8422 |
+| comparator.hysteresis_high_mv |  | 2.627 | 1.903 | 3.303 | 1.771 | 2.796 |
+| comparator.hysteresis_low_pct | >= 1 and <= 2 | 1.6393 met | 1.225 met | 2.069 MISSED | 1.2719 met | 1.7119 met |
+| comparator.hysteresis_high_pct | >= 1 and <= 2 | 1.589 met | 1.1675 met | 2.0299 MISSED | 1.0941 met | 1.6841 met |
+| comparator.delay_rise_low_ns |  | 32.991 | 26.153 | 21.595 | 33.388 | 26.984 |
+| comparator.delay_fall_low_ns |  | 34.19 | 28.21 | 24.38 | 36.89 | 31.89 |
+| comparator.delay_rise_high_ns |  | 30.849 | 22.28 | 22.943 | 29.218 | 29.98 |
+| comparator.delay_fall_high_ns |  | 31.05 | 23.13 | 22.75 | 32.12 | 29.59 |
+| comparator.delay_ns | <= 100 | 34.19 met | 28.21 met | 24.38 met | 36.89 met | 31.89 met |
 | ota_pm (run) |  | ran | ran | ran | ran | ran |
 | ota_pm.vint_dump_v |  | 0.80449 | 0.80386 | 0.79633 | 0.83564 | 0.77127 |
 | ota_pm.vint_hold_v |  | 0.80449 | 0.80386 | 0.79633 | 0.83564 | 0.77127 |
 | ota_pm.vth_v |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
 | ota_pm.offset_dump_uv |  | -238.22 | -144.14 | -185.65 | -202.18 | -186.6 |
 | ota_pm.offset_hold_uv |  | -238.29 | -144.18 | -186.15 | -202.21 | -187.27 |
-| ota_pm.pm_dump_deg |  | 79.88 | 76.79 | 79.91 | 77.01 | 79.6 |
-| ota_pm.unity_gain_dump_mhz |  | 5.8629 | 9.8598 | 7.773 | 8.7226 | 6.5396 |
-| ota_pm.loop_gain_dump_db |  | 65.33 | 66.76 | 64.01 | 65.15 | 66.19 |
+| ota_pm.pm_dump_deg |  | 79.85 | 76.78 | 79.9 | 76.99 | 79.6 |
+| ota_pm.unity_gain_dump_mhz |  | 5.8798 | 9.8836 | 7.7904 | 8.7424 | 6.5548 |
+| ota_pm.loop_gain_dump_db |  | 65.33 | 66.76 | 64.02 | 65.15 | 66.19 |
 | ota_pm.ota_gain_dump_db |  | 78.22 | 79.99 | 78.24 | 78.77 | 79.09 |
-| ota_pm.pm_hold_deg |  | 79.27 | 76.05 | 79.4 | 76.34 | 78.93 |
-| ota_pm.unity_gain_hold_mhz |  | 6.1767 | 10.37 | 8.13 | 9.1336 | 6.9254 |
+| ota_pm.pm_hold_deg |  | 79.24 | 76.03 | 79.38 | 76.29 | 78.93 |
+| ota_pm.unity_gain_hold_mhz |  | 6.1947 | 10.395 | 8.1485 | 9.163 | 6.942 |
 | ota_pm.loop_gain_hold_db |  | 65.7 | 67.08 | 64.62 | 65.46 | 67.01 |
 | ota_pm.ota_gain_hold_db |  | 78.22 | 79.99 | 78.24 | 78.77 | 79.09 |
-| ota_pm.pm_deg | >= 60 | 79.27 met | 76.05 met | 79.4 met | 76.34 met | 78.93 met |
+| ota_pm.pm_deg | >= 60 | 79.24 met | 76.03 met | 79.38 met | 76.29 met | 78.93 met |
 | startup (run) |  | ran | ran | ran | ran | ran |
 | startup.reference_op_ua |  | 1.0301 | 1.1368 | 1.3822 | 1.0792 | 1.0629 |
 | startup.reference_final_ua |  | 1.0301 | 1.1368 | 1.3822 | 1.0792 | 1.0627 |
@@ -118,22 +123,27 @@ there is one. Q/Cf is 1/cf_over_q from the convert bench at the same crossing.
 | Block | Requirement | Worst crossing | Worst figure | Met |
 |---|---|---|---|---|
 | bias | settle_us at most 20 us | ff_cold | 9.50 us | yes |
-| integrator | pm_deg at least 60 deg | ff_cold | 76.05 deg | yes |
-| comparator | delay at most 100 ns | ss_cold_rc_low | 37.5 ns | yes |
-| comparator | hysteresis at least 1% of Q/Cf | ss_cold_rc_low | 1.687 mV, 1.04% of 0.1616 V | yes |
-| comparator | hysteresis at most 2% of Q/Cf | ff_hot_1v62 | 2.819 mV, 1.73% of 0.1625 V | yes |
-| packet | recharge at most 100 ppm | ss_hot, ff_cold, ff_hot_rc_high | 2 ppm | yes |
+| integrator | pm_deg at least 60 deg | ff_cold | 76.03 deg | yes |
+| comparator | delay at most 100 ns | ss_cold_rc_low | 36.9 ns | yes |
+| comparator | hysteresis at least 1% of Q/Cf | ss_cold_rc_low | 1.09% at vth + 0.34 V | yes |
+| comparator | hysteresis at most 2% of Q/Cf | ff_hot_1v62 | 2.07% at vth - 0.34 V, 2.03% at vth + 0.34 V | no |
+| packet | recharge at most 100 ppm | ff_hot_1v62 | 2.4 ppm | yes |
 | phase logic | gaps at least 2 ns | ff_cold | 2.18 ns (phi1 to dump) | yes |
-| phase logic | phases at least 450 ns | ff_hot_1v62 | 495.41 ns (dump) | yes |
 | phase logic | no idle clock with a move | all | 0 | yes |
-| whole circuit | count_err at most 1 | ff_hot_1v62 | 0.366 | yes |
+| whole circuit | count_err at most 1 | ff_hot_1v62 | 0.369 | yes |
 
-Every block works at every crossing and meets its requirement there. The smallest margin is the gap from
-phi1 to dump at ff_cold, 2.18 ns against 2 ns. At the corners of signoff the smallest gap is 2.27 ns at
-ss_cold, from `signoff sim signoff/culmen_count.toml phases --corner tt,ss_cold,ff_hot` at commit 66d3af3, so
-ff with 1.98 V and -40 C is the worst case of the phase logic, and no corner of signoff reaches it. The
-phases bench sees the passives only through fixed load capacitors, so ss_cold_rc_low and ff_hot_rc_high give
-the same phase figures as ss_cold and ff_hot.
+Every block works at every crossing. The comparator's hysteresis misses its band at ff, 1.62 V and 85 C,
+because it rises by about 15% from 1.98 V to 1.62 V (the comparator note), and with `--at vdd=1.98` on ss_cold
+it falls to 0.95%. Both cases are kept as the rows hysteresis_ff_low_supply and hysteresis_ss_high_supply of
+signoff/culmen_count.toml and stand in signoff/pending, since no slice width meets both. The smallest margin
+of the phase logic is the gap from phi1 to dump at ff_cold, 2.18 ns against 2 ns, which no corner of signoff
+reaches. The phases bench sees the passives only through fixed load capacitors, so ss_cold_rc_low and
+ff_hot_rc_high give the same phase figures as ss_cold and ff_hot.
+
+A run of the convert bench at ff_cold with trapezoidal steps, before c4d4bfa, gave no figure because dump
+pulsed twice in clock 54. In one time point 21 ns after the falling edge every logic node fell near 0 V and
+recovered within 1 ns while nothing switched. That is why the whole-circuit benches use Gear steps
+(register-flip.md).
 
 ## Misses of the first run
 

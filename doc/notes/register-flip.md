@@ -58,15 +58,19 @@ two changes were made instead:
 - The bench clock of the whole-circuit decks carries a knot every 0.5 ns along each edge. Each knot is a
   breakpoint, so the simulator restarts with a short step while the clock buffer and the registers switch.
 
-With both, the forced deck passed at all three corners at gear trtol=1 and at trapezoidal trtol=1. Trapezoidal
-steps at trtol=1 are the benches' settings, because they were the cheapest and closest to a tight run: over
-20 clocks at 45 nA and tt, vint at the rising edges was within 0.13 mV of runs at reltol=1e-4, chgtol=1e-16 and
-a 2 ns step (gear and trapezoidal references, which agreed within 0.08 mV), with 327 time points a clock,
-against 464 for gear at trtol=1 (hand-run copies of the convert deck with the options changed). On the
-gated logic before the decision clock was delayed, trapezoidal steps at trtol=2 moved vint by 2.9 mV over the
-same 20 clocks, and gear at trtol=2 took a different decision from the references in one clock.
+With both, the forced deck passed at all three corners at gear trtol=1 and at trapezoidal trtol=1.
+Trapezoidal steps were cheaper and closer to a tight run: over 20 clocks at 45 nA and tt, vint at the rising
+edges was within 0.13 mV of runs at reltol=1e-4, chgtol=1e-16 and a 2 ns step (gear and trapezoidal
+references, which agreed within 0.08 mV), with 327 time points a clock against 464 for gear at trtol=1
+(hand-run copies of the convert deck with the options changed). But the 64-clock conversion at ff, 1.98 V and
+-40 C (`make crossings`) gave no figure with trapezoidal steps: in one time point 21 ns after a falling edge,
+with nothing switching, every logic node fell near 0 V and came back within 1 ns, and dump pulsed twice in
+clock 54. The values around that point rang about the true one, as trapezoidal steps do, and with xmu=0.45 a
+copy of the deck glitched in clock 32 instead. The benches therefore stay on Gear steps at trtol=1. On the
+gated logic before the decision clock was delayed, trapezoidal steps at trtol=2 moved vint by 2.9 mV over 20
+clocks, and gear at trtol=2 took a different decision from the references in one clock.
 
 The forced deck at the benches' settings, `signoff sim signoff/culmen_count.toml time_step --corner CORNER`
-at commit 88cb3b1: no clock differed at any corner, and vint was
-within 0.31 mV at tt, 0.27 mV at ss_cold and 0.69 mV at ff_hot. power.sp and recharge.sp keep their pulse
-clocks of 2 ns edges, which carry no knots. The phases deck keeps chgtol=1e-16.
+with gear steps on the logic of commit 01da924 (before the merged devices): no clock differed at any corner.
+CI's figures are in the README. power.sp and recharge.sp keep their pulse clocks of 2 ns edges, which carry no
+knots. The phases deck keeps chgtol=1e-16.
