@@ -12,8 +12,8 @@ module ctrl_phase #(
 );
 
   logic clock;
-  logic clock_delayed;
-  logic decision_clock;
+  logic [3:0] clock_tap;
+  logic late_clock;
   logic decision;
   logic enable;
   logic request;
@@ -22,14 +22,20 @@ module ctrl_phase #(
 
   sky130_fd_sc_hd__clkbuf_1 clock_buffer (.A(clk), .X(clock));
 
-  // decision and dump enable
-  // The decision register runs two delay cells behind the enable register. At the falling edge the enable
-  // then takes the decision before the decision register's own clock falls, so a change of cmp late in the
-  // high phase cannot race through both registers within one simulator step.
-  sky130_fd_sc_hd__dlygate4sd3_1 decision_delay_1 (.A(clock), .X(clock_delayed));
-  sky130_fd_sc_hd__dlygate4sd3_1 decision_delay_2 (.A(clock_delayed), .X(decision_clock));
+  // late clock
+  // Three delay cells give a copy of the clock about 1 ns late, which clocks the decision register and
+  // gates the dump request. The enable register then takes the decision at the falling edge well before the
+  // decision register's own clock falls, and has settled before the request can rise.
+  assign clock_tap[0] = clock;
 
-  always_ff @(posedge decision_clock or negedge rst_n)
+  for (genvar i = 0; i < 3; i++) begin : late
+    sky130_fd_sc_hd__dlygate4sd3_1 stage (.A(clock_tap[i]), .X(clock_tap[i+1]));
+  end
+
+  assign late_clock = clock_tap[3];
+
+  // decision and dump enable
+  always_ff @(posedge late_clock or negedge rst_n)
     if (!rst_n) decision <= 1'b0;
     else decision <= cmp;
 
@@ -38,9 +44,9 @@ module ctrl_phase #(
     else enable <= decision;
 
   // dump request
-  // The decision is held through the low phase, so it masks the enable while the enable register is still
-  // switching just after the falling edge. Without it, an enable that falls would pulse the request.
-  sky130_fd_sc_hd__and3b_1 request_gate (.A_N(clock), .B(enable), .C(decision), .X(request));
+  // Only the enable gates the request. Its register holds its master shut through the low phase, so a
+  // change of cmp there cannot reach a dump.
+  sky130_fd_sc_hd__and2b_1 request_gate (.A_N(late_clock), .B(enable), .X(request));
 
   // delay line
   // Only the request enters the line, so it switches in dump clocks alone. A dlygate4sd3_1 is about
