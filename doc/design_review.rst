@@ -206,8 +206,8 @@ S5. R17 was measured on the first circuit and R18 found in a conversion with slo
      - With 5 ns clock edges and a 40/60 duty cycle, a coarse step let a change of cmp in the high phase race
        through the decision register at the falling edge, and a packet was dumped a clock early.
      - serious
-     - The decision register is clocked two delay cells after the enable register, and the bench clock carries
-       a knot every 0.5 ns along its edges.
+     - The decision register and the dump request run on a clock three delay cells late, the request depends
+       on the enable alone, and the bench clock carries a knot every 0.5 ns along its edges.
      - The rows time_step_dumps and time_step_vint at every corner: eight clocks with forced decisions at
        clock edges of 1 ns and 5 ns and duty cycles of 40% and 60%, against a run with chgtol=1e-16 and a
        1 ns step. The phases deck was also run with a 0.05 ns step and gave the same gaps within 0.001 ns.

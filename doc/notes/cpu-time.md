@@ -35,7 +35,8 @@ Each was measured on 20-clock conversions at tt, at 20 nA or at 45 nA, where mos
 | delay line fed by the dump request, so it switches only in dump clocks | 560 to 263 points a clock at 20 nA (gear, trtol=1), 28.2 s to 11.8 s | yes |
 | trapezoidal steps in place of gear, trtol=1 | 464 to 327 points a clock at 45 nA, the 20 nA conversion of convert 144 s to 109 s, but a one-point glitch of every logic node at ff and -40 C (register-flip.md) | no |
 | knots every 0.5 ns on the bench clock's edges | 4% more points, keeps the registers right at 5 ns edges | yes |
-| two delay cells on the decision register's clock | 7% more points at 45 nA, keeps the registers right at 5 ns edges | yes |
+| a late clock of delay cells for the decision register and the request | 7% more points at 45 nA with two cells, keeps the registers right at 5 ns edges | yes, three cells |
+| Sparse 1.3 in place of KLU | the same CPU on a 15-clock ff_hot run | yes, KLU left a collapsed time point at ff_hot |
 | repeated units as one kit device with m and mult | the 256-clock conversion of convert at tt from 135 s to 109 s (trapezoidal steps) | yes |
 | one packet measurement a bench run | five to one in each inl run | yes |
 | a pilot of one repetition in place of two | the packet measurement from 63 s to 52 s | yes |

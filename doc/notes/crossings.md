@@ -52,8 +52,8 @@ crossing. The comparator has no row, and its figures are judged below against th
 
 ## Results
 
-Run with `make crossings CROSSING_JOBS=6` at commit c4d4bfa, after the phase logic was gated, the decision
-register's clock delayed, the repeated analog units written with m and mult, and the comparator's hysteresis
+Run with `make crossings CROSSING_JOBS=6` at commit 1341178, after the phase logic was gated, the dump request
+gated by the enable and a late clock alone, the repeated analog units written with m and mult, and the comparator's hysteresis
 steered. Figures carry the verdict of their row where there is one. Q/Cf is 1/cf_over_q from the convert bench
 at the same crossing, and the comparator deck takes its own from one dump of the core.
 
@@ -61,59 +61,59 @@ at the same crossing, and the comparator deck takes its own from one dump of the
 |---|---|---|---|---|---|---|
 | convert (run) |  | ran | ran | ran | ran | ran |
 | convert.vth |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
-| convert.q_fc |  | 74.209 | 56.429 | 56.561 | 56.347 | 74.308 |
-| convert.cf_over_q |  | 6.0563 | 6.1464 | 6.1526 | 6.1869 | 6.0255 |
-| convert.packet_vint_min |  | 0.72213 | 0.7227 | 0.71521 | 0.75486 | 0.68861 |
-| convert.packet_vint_max |  | 0.90629 | 0.92216 | 0.90597 | 0.93972 | 0.88367 |
-| convert.vref_charge_fc |  | 74.107 | 56.29 | 56.469 | 56.227 | 74.196 |
-| convert.vref_difference_pct |  | -0.1372 | -0.2464 | -0.1625 | -0.2129 | -0.1505 |
+| convert.q_fc |  | 74.205 | 56.427 | 56.562 | 56.343 | 74.296 |
+| convert.cf_over_q |  | 6.0565 | 6.1468 | 6.1526 | 6.1872 | 6.0258 |
+| convert.packet_vint_min |  | 0.72213 | 0.72271 | 0.71521 | 0.75486 | 0.68862 |
+| convert.packet_vint_max |  | 0.90641 | 0.92219 | 0.90605 | 0.93975 | 0.88381 |
+| convert.vref_charge_fc |  | 74.108 | 56.288 | 56.469 | 56.226 | 74.204 |
+| convert.vref_difference_pct |  | -0.131 | -0.2475 | -0.1644 | -0.2077 | -0.1238 |
 | convert.count |  | 17 | 23 | 23 | 23 | 17 |
-| convert.ideal_count |  | 17.249 | 22.683 | 22.631 | 22.716 | 17.226 |
-| convert.count_err | <= 1 | 0.24851 met | 0.31657 met | 0.36939 met | 0.28364 met | 0.22571 met |
-| convert.residue |  | 0.24855 | -0.29558 | -0.36524 | -0.28054 | 0.23105 |
-| convert.reading |  | 17.249 | 22.704 | 22.635 | 22.719 | 17.231 |
-| convert.x_start |  | -0.23949 | -0.15275 | -0.15551 | -0.15403 | -0.23821 |
-| convert.x_end |  | 0.009067 | -0.44833 | -0.52075 | -0.43457 | -0.007164 |
+| convert.ideal_count |  | 17.249 | 22.684 | 22.63 | 22.718 | 17.228 |
+| convert.count_err | <= 1 | 0.24941 met | 0.31601 met | 0.36984 met | 0.28215 met | 0.22834 met |
+| convert.residue |  | 0.24956 | -0.30678 | -0.36544 | -0.27989 | 0.23409 |
+| convert.reading |  | 17.25 | 22.693 | 22.635 | 22.72 | 17.234 |
+| convert.x_start |  | -0.23947 | -0.15274 | -0.15552 | -0.15401 | -0.23817 |
+| convert.x_end |  | 0.010087 | -0.45953 | -0.52096 | -0.4339 | -0.004079 |
 | phases (run) |  | ran | ran | ran | ran | ran |
-| phases.gap_phi1_dump_ns | >= 2 | 2.77 met | 2.18 met | 3.71 met | 2.27 met | 2.468 met |
-| phases.gap_guard_dump_ns | >= 2 | 3.2 met | 2.25 met | 3.757 met | 2.81 met | 2.53 met |
-| phases.phi1_min_ns | >= 450 | 495.73 met | 497.4 met | 495.55 met | 496.22 met | 497.03 met |
-| phases.dump_min_ns | >= 450 | 495.97 met | 496.97 met | 495.41 met | 496.19 met | 496.75 met |
+| phases.gap_phi1_dump_ns | >= 2 | 3.41 met | 2.3 met | 3.838 met | 2.97 met | 2.59 met |
+| phases.gap_guard_dump_ns | >= 2 | 3.203 met | 2.25 met | 3.757 met | 2.818 met | 2.53 met |
+| phases.phi1_min_ns | >= 450 | 494.76 met | 496.67 met | 494.33 met | 495.38 met | 496.2 met |
+| phases.dump_min_ns | >= 450 | 496.13 met | 497.08 met | 495.59 met | 496.35 met | 496.88 met |
 | phases.idle_moves | <= 0 | 0 met | 0 met | 0 met | 0 met | 0 met |
 | phases.dump_clocks |  | 8 | 8 | 8 | 8 | 8 |
 | recharge (run) |  | ran | ran | ran | ran | ran |
-| recharge.dumps_after_dump |  | 3 | 7 | 7 | 6 | 4 |
-| recharge.dumps_after_idle |  | 6 | 2 | 2 | 3 | 5 |
-| recharge.recharge_ppm | <= 100 | 1 met | 2.2205e-10 met | 2.4286 met | 0.66667 met | 1.25 met |
+| recharge.dumps_after_dump |  | 3 | 7 | 7 | 6 | 3 |
+| recharge.dumps_after_idle |  | 6 | 2 | 2 | 3 | 6 |
+| recharge.recharge_ppm | <= 100 | 1 met | 5 met | 3.7857 met | 1 met | 1 met |
 | comparator (run) |  | ran | ran | ran | ran | ran |
 | comparator.vth_v |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
 | comparator.packet_step_v |  | 0.16532 | 0.163 | 0.16272 | 0.16187 | 0.16603 |
 | comparator.coarse_crossings |  | 4 | 4 | 4 | 4 | 4 |
 | comparator.fine_crossings |  | 4 | 4 | 4 | 4 | 4 |
-| comparator.hysteresis_low_mv |  | 2.7102 | 1.9968 | 3.3667 | 2.0587 | 2.8422 |
-| comparator.hysteresis_high_mv |  | 2.627 | 1.903 | 3.303 | 1.771 | 2.796 |
-| comparator.hysteresis_low_pct | >= 1 and <= 2 | 1.6393 met | 1.225 met | 2.069 MISSED | 1.2719 met | 1.7119 met |
-| comparator.hysteresis_high_pct | >= 1 and <= 2 | 1.589 met | 1.1675 met | 2.0299 MISSED | 1.0941 met | 1.6841 met |
-| comparator.delay_rise_low_ns |  | 32.991 | 26.153 | 21.595 | 33.388 | 26.984 |
-| comparator.delay_fall_low_ns |  | 34.19 | 28.21 | 24.38 | 36.89 | 31.89 |
-| comparator.delay_rise_high_ns |  | 30.849 | 22.28 | 22.943 | 29.218 | 29.98 |
-| comparator.delay_fall_high_ns |  | 31.05 | 23.13 | 22.75 | 32.12 | 29.59 |
-| comparator.delay_ns | <= 100 | 34.19 met | 28.21 met | 24.38 met | 36.89 met | 31.89 met |
+| comparator.hysteresis_low_mv |  | 2.6832 | 1.9867 | 3.3766 | 2.0465 | 2.8523 |
+| comparator.hysteresis_high_mv |  | 2.624 | 1.905 | 3.321 | 1.769 | 2.826 |
+| comparator.hysteresis_low_pct | >= 1 and <= 2 | 1.623 met | 1.2188 met | 2.0751 MISSED | 1.2643 met | 1.718 met |
+| comparator.hysteresis_high_pct | >= 1 and <= 2 | 1.5872 met | 1.1687 met | 2.041 MISSED | 1.0929 met | 1.7021 met |
+| comparator.delay_rise_low_ns |  | 32.956 | 26.151 | 21.592 | 33.386 | 26.984 |
+| comparator.delay_fall_low_ns |  | 34.26 | 28.23 | 24.37 | 36.92 | 31.87 |
+| comparator.delay_rise_high_ns |  | 30.834 | 22.291 | 22.922 | 29.218 | 29.953 |
+| comparator.delay_fall_high_ns |  | 31.08 | 23.12 | 22.75 | 32.12 | 29.58 |
+| comparator.delay_ns | <= 100 | 34.26 met | 28.23 met | 24.37 met | 36.92 met | 31.87 met |
 | ota_pm (run) |  | ran | ran | ran | ran | ran |
 | ota_pm.vint_dump_v |  | 0.80449 | 0.80386 | 0.79633 | 0.83564 | 0.77127 |
 | ota_pm.vint_hold_v |  | 0.80449 | 0.80386 | 0.79633 | 0.83564 | 0.77127 |
 | ota_pm.vth_v |  | 0.80473 | 0.80401 | 0.79652 | 0.83584 | 0.77146 |
 | ota_pm.offset_dump_uv |  | -238.22 | -144.14 | -185.65 | -202.18 | -186.6 |
 | ota_pm.offset_hold_uv |  | -238.29 | -144.18 | -186.15 | -202.21 | -187.27 |
-| ota_pm.pm_dump_deg |  | 79.85 | 76.78 | 79.9 | 76.99 | 79.6 |
-| ota_pm.unity_gain_dump_mhz |  | 5.8798 | 9.8836 | 7.7904 | 8.7424 | 6.5548 |
+| ota_pm.pm_dump_deg |  | 79.87 | 76.78 | 79.9 | 76.99 | 79.6 |
+| ota_pm.unity_gain_dump_mhz |  | 5.8753 | 9.8836 | 7.7904 | 8.7424 | 6.5548 |
 | ota_pm.loop_gain_dump_db |  | 65.33 | 66.76 | 64.02 | 65.15 | 66.19 |
 | ota_pm.ota_gain_dump_db |  | 78.22 | 79.99 | 78.24 | 78.77 | 79.09 |
-| ota_pm.pm_hold_deg |  | 79.24 | 76.03 | 79.38 | 76.29 | 78.93 |
-| ota_pm.unity_gain_hold_mhz |  | 6.1947 | 10.395 | 8.1485 | 9.163 | 6.942 |
+| ota_pm.pm_hold_deg |  | 79.24 | 76.03 | 79.38 | 76.31 | 78.93 |
+| ota_pm.unity_gain_hold_mhz |  | 6.1947 | 10.395 | 8.1485 | 9.1545 | 6.942 |
 | ota_pm.loop_gain_hold_db |  | 65.7 | 67.08 | 64.62 | 65.46 | 67.01 |
 | ota_pm.ota_gain_hold_db |  | 78.22 | 79.99 | 78.24 | 78.77 | 79.09 |
-| ota_pm.pm_deg | >= 60 | 79.24 met | 76.03 met | 79.38 met | 76.29 met | 78.93 met |
+| ota_pm.pm_deg | >= 60 | 79.24 met | 76.03 met | 79.38 met | 76.31 met | 78.93 met |
 | startup (run) |  | ran | ran | ran | ran | ran |
 | startup.reference_op_ua |  | 1.0301 | 1.1368 | 1.3822 | 1.0792 | 1.0629 |
 | startup.reference_final_ua |  | 1.0301 | 1.1368 | 1.3822 | 1.0792 | 1.0627 |
@@ -126,24 +126,23 @@ at the same crossing, and the comparator deck takes its own from one dump of the
 | integrator | pm_deg at least 60 deg | ff_cold | 76.03 deg | yes |
 | comparator | delay at most 100 ns | ss_cold_rc_low | 36.9 ns | yes |
 | comparator | hysteresis at least 1% of Q/Cf | ss_cold_rc_low | 1.09% at vth + 0.34 V | yes |
-| comparator | hysteresis at most 2% of Q/Cf | ff_hot_1v62 | 2.07% at vth - 0.34 V, 2.03% at vth + 0.34 V | no |
-| packet | recharge at most 100 ppm | ff_hot_1v62 | 2.4 ppm | yes |
-| phase logic | gaps at least 2 ns | ff_cold | 2.18 ns (phi1 to dump) | yes |
+| comparator | hysteresis at most 2% of Q/Cf | ff_hot_1v62 | 2.08% at vth - 0.34 V, 2.04% at vth + 0.34 V | no |
+| packet | recharge at most 100 ppm | ff_cold | 5 ppm | yes |
+| phase logic | gaps at least 2 ns | ff_cold | 2.25 ns (guard to dump) | yes |
 | phase logic | no idle clock with a move | all | 0 | yes |
-| whole circuit | count_err at most 1 | ff_hot_1v62 | 0.369 | yes |
+| whole circuit | count_err at most 1 | ff_hot_1v62 | 0.370 | yes |
 
 Every block works at every crossing. The comparator's hysteresis misses its band at ff, 1.62 V and 85 C,
 because it rises by about 15% from 1.98 V to 1.62 V (the comparator note), and with `--at vdd=1.98` on ss_cold
 it falls to 0.95%. Both cases are kept as the rows hysteresis_ff_low_supply and hysteresis_ss_high_supply of
 signoff/culmen_count.toml and stand in signoff/pending, since no slice width meets both. The smallest margin
-of the phase logic is the gap from phi1 to dump at ff_cold, 2.18 ns against 2 ns, which no corner of signoff
+of the phase logic is the gap from guard to dump at ff_cold, 2.25 ns against 2 ns, which no corner of signoff
 reaches. The phases bench sees the passives only through fixed load capacitors, so ss_cold_rc_low and
 ff_hot_rc_high give the same phase figures as ss_cold and ff_hot.
 
-A run of the convert bench at ff_cold with trapezoidal steps, before c4d4bfa, gave no figure because dump
-pulsed twice in clock 54. In one time point 21 ns after the falling edge every logic node fell near 0 V and
-recovered within 1 ns while nothing switched. That is why the whole-circuit benches use Gear steps
-(register-flip.md).
+A run of the convert bench at ff_cold with trapezoidal steps and KLU, before commit c4d4bfa, gave no figure because dump pulsed twice in clock 54: in one time point 21 ns after the falling edge every
+logic node fell near 0 V and recovered within 1 ns. The same kind of time point later showed with Gear steps
+in CI, where cmp switched within one step. register-flip.md gives the cause and the fix.
 
 ## Misses of the first run
 

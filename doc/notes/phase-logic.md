@@ -6,33 +6,35 @@ build/logic/ctrl_phase.spice, which the transistor benches simulate.
 
 ## Design
 
-The decision register (dfrtp_1) samples cmp on the rising edge of its own clock, which is the buffered clock
-delayed by two dlygate4sd3_1 cells (about 0.6 ns at ff_hot). The dump enable register (dfrtn_1) takes the
-decision on the falling edge of the buffered clock, so the enable is stable for the whole dump phase that
+The buffered clock passes three dlygate4sd3_1 cells to give a late clock, about 1 ns behind it. The decision
+register (dfrtp_1) samples cmp on the rising edge of the late clock. The dump enable register (dfrtn_1) takes
+the decision on the falling edge of the buffered clock, so the enable is stable for the whole dump phase that
 follows. rst_n clears both registers asynchronously.
 
-The dump request is high in the low phase of a clock whose enable and decision are both 1 (and3b_1). The
-decision is stable through the low phase, so it masks the request while the enable register is still
-switching just after the falling edge. Only the request enters a line of 10 dlygate4sd3_1 cells, so the line
-switches in dump clocks alone. The phases are decoded from the clock, the request and the end of the line:
+The dump request is high while the late clock is low in a clock whose enable is 1 (and2b_1). The late clock
+falls after the enable has settled, so an enable that falls at the edge never pulses the request. Only the
+request enters a line of 10 dlygate4sd3_1 cells, so the line switches in dump clocks alone. The phases are
+decoded from the clock, the request and the end of the line:
 
 | Output | Cell | Function | Closes | Opens |
 |---|---|---|---|---|
 | phi1 | and2b_1 | clock & !delayed | clock rises, or the line falls after a dump | clock falls |
-| dump | and2_1 | request & delayed | the line rises | the request falls at the rising edge |
+| dump | and2_1 | request & delayed | the line rises | the request falls, 1 ns after the rising edge |
 | guard | nor2_1 | !(request \| delayed) | the line falls | the request rises |
 | phi1_b, dump_b | inv_1 | complements | | |
 
 In a clock whose enable is 0 the request stays low, so guard, dump and the line never move. Each gap is the
 delay of the line, about 2.5 ns at ff_hot.
 
-### Decision clock
+### Why the late clock
 
-The two cells on the decision register's clock are there for the simulator. When cmp rises late in the high
-phase, the decision register's master opens at the falling edge while its slave closes. With a slow clock edge,
-a time step that spanned both let the new cmp through to the decision, and the enable register took it in the
-same step, so a packet was dumped a clock early. With the decision register's clock 0.6 ns late, the enable has
-taken the decision before the decision register moves, and the request needs both. See register-flip.md.
+Both uses of the late clock keep the dump right in coarse time steps. The enable register takes the decision
+at the falling edge about 1 ns before the decision register's own clock falls, so a decision register that
+moves at that edge in a long step cannot reach the enable in the same step. And the request depends on the
+enable alone, whose register keeps its master shut through the low phase, so a change of cmp in the low
+phase cannot reach a dump. A first version gated the request with the decision too, and a time point in which
+cmp switched within one step collapsed the decision and the request for a nanosecond and split a dump in two
+(register-flip.md).
 
 ## Ports
 
@@ -58,16 +60,15 @@ for each gap at ff_hot and at least 450 ns for each phase at ss_cold.
 
 | Corner | phi1 to dump gap | guard to dump gap | Shortest phi1 | Shortest dump | Idle clocks with a move |
 |---|---|---|---|---|---|
-| tt | 3.457 ns | 3.54 ns | 495.9 ns | 495.6 ns | 0 |
-| ss_cold | 2.27 ns | 2.818 ns | 496.2 ns | 496.2 ns | 0 |
-| ff_hot | 2.468 ns | 2.53 ns | 497.0 ns | 496.8 ns | 0 |
+| tt | 3.62 ns | 3.54 ns | 494.8 ns | 495.8 ns | 0 |
+| ss_cold | 2.97 ns | 2.818 ns | 495.4 ns | 496.4 ns | 0 |
+| ff_hot | 2.59 ns | 2.53 ns | 496.2 ns | 496.9 ns | 0 |
 
-These are from `signoff sim signoff/culmen_count.toml phases --corner CORNER` on the logic of commit 01da924. The same
-decks with a maximum step of 0.05 ns in place of 1 ns (run by hand with `ngspice -b` on copies of the run
-decks) gave the same figures within 0.001 ns at all three corners. The smallest gap at the crossings is
-2.18 ns, at ff, 1.98 V and -40 C (crossings.md).
+These are from `signoff sim signoff/culmen_count.toml phases --corner CORNER` at commit 1341178. The same
+decks with a maximum step of 0.05 ns in place of 1 ns (`ngspice -b` on copies of the run decks) gave the same
+figures within 0.001 ns at all three corners. The smallest gap at the crossings is 2.25 ns, at ff, 1.98 V and -40 C (crossings.md).
 
-The netlist has 21 cells and 188 transistors.
+The netlist has 22 cells and 194 transistors.
 
 ## Simulation
 

@@ -53,7 +53,8 @@ high phase before a falling edge, the decision register took it at that edge, an
 new decision in the same time step. chgtol=1e-15 doubled the time points a clock of a 45 nA conversion, so
 two changes were made instead:
 
-- The decision register is clocked two dlygate4sd3_1 cells after the enable register (phase-logic.md), so
+- The decision register is clocked two dlygate4sd3_1 cells after the enable register (now three, the late
+  clock of phase-logic.md), so
   the enable has taken the decision before the decision register can move at the falling edge.
 - The bench clock of the whole-circuit decks carries a knot every 0.5 ns along each edge. Each knot is a
   breakpoint, so the simulator restarts with a short step while the clock buffer and the registers switch.
@@ -62,15 +63,36 @@ With both, the forced deck passed at all three corners at gear trtol=1 and at tr
 Trapezoidal steps were cheaper and closer to a tight run: over 20 clocks at 45 nA and tt, vint at the rising
 edges was within 0.13 mV of runs at reltol=1e-4, chgtol=1e-16 and a 2 ns step (gear and trapezoidal
 references, which agreed within 0.08 mV), with 327 time points a clock against 464 for gear at trtol=1
-(hand-run copies of the convert deck with the options changed). But the 64-clock conversion at ff, 1.98 V and
--40 C (`make crossings`) gave no figure with trapezoidal steps: in one time point 21 ns after a falling edge,
-with nothing switching, every logic node fell near 0 V and came back within 1 ns, and dump pulsed twice in
-clock 54. The values around that point rang about the true one, as trapezoidal steps do, and with xmu=0.45 a
-copy of the deck glitched in clock 32 instead. The benches therefore stay on Gear steps at trtol=1. On the
-gated logic before the decision clock was delayed, trapezoidal steps at trtol=2 moved vint by 2.9 mV over 20
-clocks, and gear at trtol=2 took a different decision from the references in one clock.
+(hand-run copies of the convert deck with the options changed). On the gated logic before the decision clock
+was delayed, trapezoidal steps at trtol=2 moved vint by 2.9 mV over 20 clocks, and gear at trtol=2 took a
+different decision from the references in one clock.
+
+## Collapsed time points
+
+The 64-clock conversion at ff, 1.98 V and -40 C (`make crossings`) then gave no figure with trapezoidal steps:
+in one time point 21 ns after a falling edge every logic node that was high fell near 0 V, and the next time
+point put them back, so dump pulsed twice in clock 54. The benches went back to Gear steps, and the CI run of
+commit a1c3866 showed the same kind of time point with Gear steps in the inl bench: two dump pulses in one
+clock at 30 nA and 45 nA at ff_hot and at 45 nA in a mismatch sample at tt.
+
+A copy of the ff_hot deck that saved the logic's nodes showed the cause. vint crossed vth in the low phase of
+a dump clock, and cmp rose from 0.02 V to 1.94 V within one step of about 2.4 ns. At that time point the
+decision, the request, the end of the delay line and dump were all near 0 V and the enable was still high,
+and the next point, 0.5 ns later, put them back. No such state can follow from the circuit, since the end of
+the line cannot move within a step of its input. The solver had settled on another solution of the step's
+equations, and the truncation check accepted it because the charges of these nodes are a few fC, below the
+default charge tolerance. The same point showed with KLU and with Sparse 1.3 (at other clocks), and with
+trapezoidal steps and xmu=0.45.
+
+The fix is in the logic. The request was the and of the enable, the decision and the clock, so a collapsed
+decision reached dump. It is now the and of the enable and the late clock (phase-logic.md). The enable
+register keeps its master shut through the low phase, and the late clock falls after the enable has settled.
+With that, the ff_hot inl bench (`signoff sim signoff/culmen_count.toml inl --corner ff_hot`, nominal and five
+mismatch samples) and `make crossings` gave no clock with two dump pulses, at commit 1341178. The benches
+run Gear steps at trtol=1 with ngspice's default Sparse 1.3 solver, which cost the same CPU as KLU on the ff_hot
+deck (16.3 s against 16.2 s for 15 clocks).
 
 The forced deck at the benches' settings, `signoff sim signoff/culmen_count.toml time_step --corner CORNER`
-with gear steps on the logic of commit 01da924 (before the merged devices): no clock differed at any corner.
-CI's figures are in the README. power.sp and recharge.sp keep their pulse clocks of 2 ns edges, which carry no
-knots. The phases deck keeps chgtol=1e-16.
+at commit 1341178: no clock differed at any corner, and vint was within 0.23 mV at tt, 0.16 mV at ss_cold and
+0.34 mV at ff_hot. power.sp and recharge.sp keep their pulse clocks of 2 ns edges, which carry no knots. The
+phases deck keeps chgtol=1e-16.
