@@ -52,18 +52,17 @@ A dlygate4sd3_1, the slowest delay cell of sky130_fd_sc_hd in ngspice, is 0.26 n
 
 ## Measured on the present circuit
 
-`signoff sim signoff/culmen_count.toml convert --corner tt` at commit c4d4bfa (Gear steps at trtol=1), alone
-on the machine, through tools/timed/ngspice:
+`signoff sim signoff/culmen_count.toml convert --corner tt`, alone on the machine, through tools/timed/ngspice:
 
-| Run | CPU |
-|---|---|
-| operating point for vth | 0.7 s |
-| packet pilot, one repetition | 5.3 s |
-| packet measurement, 16 repetitions | 47.1 s |
-| 256-clock conversion at 20 nA | 143.7 s |
+| Run | Commit c4d4bfa (two-cell decision clock, KLU) | Commit 1341178 (late clock, Sparse 1.3) |
+|---|---|---|
+| operating point for vth | 0.7 s | 0.7 s |
+| packet pilot, one repetition | 5.3 s | 6.4 s |
+| packet measurement, 16 repetitions | 47.1 s | 62.0 s |
+| 256-clock conversion at 20 nA | 143.7 s | 200.8 s |
 
-The packet measurement with its pilot takes 0.87 CPU-minutes against 1, and the 256-clock conversion 2.40
-CPU-minutes against 2, which stays in the cpu_time row of signoff/pending. The same conversion took 441 s at
-commit 8376eed. The inl bench at tt (`signoff sim signoff/culmen_count.toml inl --corner tt --samples 0`, with
-the crossing runs beside it) took 96 s, 132 s, 170 s, 200 s and 240 s for its conversions at 0.5, 10, 20, 30
-and 45 nA.
+At commit 1341178 the packet measurement with its pilot takes 1.14 CPU-minutes against 1, and the 256-clock
+conversion 3.35 CPU-minutes against 2. Both stay in the cpu_time row of signoff/pending. The same conversion
+took 441 s at commit 8376eed. The late clock of three cells and the request gated by it cost 13% more time
+points than the logic of c4d4bfa over the first 40 clocks of that conversion (14,424 against 12,809) and 16%
+more CPU (33.3 s against 28.6 s), both with Sparse 1.3. KLU took 27.3 s and 32.7 s on the same two decks.
