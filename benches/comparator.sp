@@ -55,6 +55,10 @@ cpin vint 0 0.2p
 cdecision decision 0 5f
 .ic v(vint)=0.88 v(sum)=0
 
+* Trip points are read with Gear steps. With the trapezoidal steps of the whole-circuit benches the trip
+* points at ff_hot moved by up to 0.33 mV from the Gear figures, 11% of the hysteresis.
+.option method=gear
+
 .control
 let middle = supply / 2
 

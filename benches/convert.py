@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from measure import MeasureError, circuit
+from measure import MeasureError, circuit, ngspice
 from measure.reading import count_error, reading, residue, state
 
 CURRENT = 20e-9
@@ -17,6 +17,7 @@ def main():
     if clocks < 16:
         raise MeasureError(f"a window of {clocks} clocks is too short to judge a count")
     corner = circuit.corner()
+    ngspice.set_priority(clocks)
     vth = circuit.threshold(corner)
     measured = circuit.packet_measurement(corner, CURRENT, vth)
     packet = measured.packet

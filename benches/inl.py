@@ -3,7 +3,7 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from measure import MeasureError, circuit
+from measure import MeasureError, circuit, ngspice
 from measure.inl import endpoint_inl
 from measure.reading import count_error, reading, state
 
@@ -18,6 +18,7 @@ def label(current):
 
 def main():
     corner = circuit.corner()
+    ngspice.set_priority(CLOCKS)
     vth = circuit.threshold(corner)
     measured = circuit.packet_measurement(corner, PACKET_CURRENT, vth)
     packet = measured.packet

@@ -2,7 +2,7 @@
 
 import sys
 
-from measure import MeasureError, circuit
+from measure import MeasureError, circuit, ngspice
 from measure.reading import reading
 
 CURRENT = 20e-9
@@ -12,6 +12,7 @@ HOLD = 60e-6
 
 def main():
     corner = circuit.corner()
+    ngspice.set_priority(CLOCKS)
     vth = circuit.threshold(corner)
     measured = circuit.packet_measurement(corner, CURRENT, vth)
     packet = measured.packet

@@ -30,8 +30,9 @@ cdump_b dump_b 0 10f
 cguard guard 0 8f
 
 * The default charge tolerance (10 fC) hides the charge on a cell's inner nodes from the truncation
-* error check, and a long step across a clock edge then flips the decision register.
-.option chgtol=1e-16
+* error check, and a long step across a clock edge then flips the decision register. Gear steps, because
+* the gaps are read to 0.01 ns.
+.option chgtol=1e-16 method=gear
 .tran 0.1n {0.5u + (clocks + 0.2) * period} 0 1n
 
 .control

@@ -55,6 +55,7 @@ def run(corner, rise, duty, tight):
 
 def main():
     corner = circuit.corner()
+    ngspice.set_priority(len(DECISIONS))
     jobs = [(rise, duty, tight) for rise, duty in SHAPES for tight in (False, True)]
     with ThreadPoolExecutor(len(jobs)) as pool:
         results = dict(zip(jobs, pool.map(lambda job: run(corner, *job), jobs)))

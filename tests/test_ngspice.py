@@ -98,3 +98,44 @@ def test_slot_is_given_back_after_an_error(tmp_path):
             raise RuntimeError("simulation failed")
     with slot(1, tmp_path, poll=0.01) as number:
         assert number == 0
+
+
+def test_longer_bench_takes_the_next_slot_in_either_order(tmp_path):
+    import threading
+    from measure.ngspice import slot
+
+    for first, second in ((1000, 256), (256, 1000)):
+        folder = tmp_path / f"{first}"
+        order, release = [], threading.Event()
+
+        def hold():
+            with slot(1, folder, poll=0.01, priority=0):
+                release.wait()
+
+        def wait(priority):
+            with slot(1, folder, poll=0.01, priority=priority):
+                order.append(priority)
+
+        holder = threading.Thread(target=hold)
+        holder.start()
+        threading.Event().wait(0.05)
+        waiters = []
+        for priority in (first, second):
+            waiters.append(threading.Thread(target=wait, args=(priority,)))
+            waiters[-1].start()
+            threading.Event().wait(0.05)
+        release.set()
+        for thread in [holder, *waiters]:
+            thread.join()
+        assert order == [1000, 256]
+
+
+def test_ticket_of_a_finished_process_is_passed_over(tmp_path):
+    from measure.ngspice import slot
+
+    queue = tmp_path / "queue"
+    queue.mkdir()
+    (queue / "000000-00000000000000000001-999999999-1").touch()
+    with slot(1, tmp_path, poll=0.01, priority=5) as number:
+        assert number == 0
+    assert not list(queue.iterdir())

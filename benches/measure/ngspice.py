@@ -6,6 +6,8 @@ import math
 import os
 import re
 import subprocess
+import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -27,33 +29,64 @@ def check_log(text):
             raise MeasureError(f"ngspice reported: {line.strip()[:200]}")
 
 
-SLOTS = Path(__file__).resolve().parents[2] / "build" / "slots"
+SLOTS = Path(tempfile.gettempdir()) / f"culmen-count-slots-{os.getuid()}"
+PRIORITY = 0
+
+
+def set_priority(clocks):
+    """Let this bench's simulations go ahead of those of shorter benches while they wait for a slot."""
+    global PRIORITY
+    PRIORITY = int(clocks)
+
+
+def _alive(ticket):
+    try:
+        os.kill(int(ticket.name.split("-")[2]), 0)
+    except (ProcessLookupError, ValueError, IndexError):
+        return False
+    except PermissionError:
+        pass
+    return True
 
 
 @contextlib.contextmanager
-def slot(slots=None, folder=SLOTS, poll=0.2):
-    """Hold one of as many simulation slots as the machine has cores, shared by every bench of a signoff run.
+def slot(slots=None, folder=SLOTS, poll=0.2, priority=None):
+    """Hold one of as many simulation slots as the machine has cores, shared by every bench on the machine.
 
     signoff runs several benches at once, and an inl run starts five simulations of its own. More one-thread
     simulations than cores raised the CPU of each time point up to three times, so the extra ones wait here.
+    The longest bench goes first, because the leak bench's 1,000 clocks once waited behind every inl run.
     """
     slots = slots or os.cpu_count() or 1
-    folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for number in range(slots):
-            stream = open(folder / f"slot{number}", "w")
-            try:
-                fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                stream.close()
-                continue
-            try:
-                yield number
-            finally:
-                fcntl.flock(stream, fcntl.LOCK_UN)
-                stream.close()
-            return
-        time.sleep(poll)
+    priority = PRIORITY if priority is None else priority
+    queue = folder / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    ticket = queue / f"{999999 - priority:06d}-{time.monotonic_ns():020d}-{os.getpid()}-{threading.get_ident()}"
+    ticket.touch()
+    try:
+        while True:
+            waiting = sorted(queue.iterdir())
+            first = next((other for other in waiting if _alive(other)), ticket)
+            for other in waiting[:waiting.index(first)]:
+                other.unlink(missing_ok=True)
+            if first == ticket:
+                for number in range(slots):
+                    stream = open(folder / f"slot{number}", "w")
+                    try:
+                        fcntl.flock(stream, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        stream.close()
+                        continue
+                    ticket.unlink(missing_ok=True)
+                    try:
+                        yield number
+                    finally:
+                        fcntl.flock(stream, fcntl.LOCK_UN)
+                        stream.close()
+                    return
+            time.sleep(poll)
+    finally:
+        ticket.unlink(missing_ok=True)
 
 
 def run(deck, log):
