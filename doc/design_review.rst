@@ -198,8 +198,9 @@ S5. R17 was measured on the first circuit and R18 found in a conversion with slo
    * - R17
      - The first circuit took 7.4 CPU-minutes a 256-clock run and 105 minutes of CI, more on a busier machine.
      - serious
-     - One packet measurement a bench run, a delay line that switches only in dump clocks, repeated units as
-       one kit device with m and mult, and no more simulations at once than cores.
+     - One packet measurement a bench run, a delay line that switches only in dump clocks, trapezoidal steps
+       at trtol=1, repeated units as one kit device with m and mult, and no more simulations at once than
+       cores, the longest bench first.
      - `make test` prints the CPU of every bench and of each signoff run. doc/notes/cpu-time.md holds the
        breakdown of a 20-clock run and the CI run. What is still over budget stands in the cpu_time row.
    * - R18

@@ -16,19 +16,18 @@ netlist, with Q = 64.905675 fC and Cf/Q = 6.107886 from that inl run.
 
 ## Gated phase logic and knots on the clock
 
-The run was repeated after the phase logic was gated, the decision register's clock delayed and knots put on
-the bench clock's edges, at commit c4d4bfa with Gear steps at trtol=1.
+The run was repeated on the present logic, with the knots on the bench clock's edges. In each case the first
+row is from `signoff sim signoff/culmen_count.toml inl --corner tt --samples 0` (or the same command on a copy
+of the configuration with its options changed), and the second is that run's conversion_45na.sp with its
+maximum step halved and `.option reltol=5e-4` added, run with `ngspice -b` and read with `measure.circuit`
+and `measure.reading` using the run's Cf/Q.
 
-| Run | count | reading |
-|---|---|---|
-| inl bench, 45 nA, 20 ns and reltol 1e-3 | 177 | 177.405353 |
-| the same deck, 10 ns and reltol 5e-4 | 177 | 177.409022 |
+| Steps | Commit | 20 ns, reltol 1e-3 | 10 ns, reltol 5e-4 | Difference (% of the reading) |
+|---|---|---|---|---|
+| Gear, trtol=1, KLU | c4d4bfa | 177.405353 | 177.409022 | 0.0021 |
+| trapezoidal, trtol=1 | 1341178 | 177.447921 | 177.414449 | 0.0189 |
 
-The readings differ by 0.0037 packets, 0.0021% of the 45 nA reading, against 0.02%. The first row is from
-`signoff sim signoff/culmen_count.toml inl --corner tt --samples 0`. The second is that run's
-conversion_45na.sp with its maximum step halved and `.option reltol=5e-4` added, run with `ngspice -b` and read
-with `measure.circuit` and `measure.reading` using the run's Cf/Q (6.107641). It took 165,742 time points
-against 118,236.
-
-With trapezoidal steps at trtol=1 the same comparison gave 177.406377 against 177.417407, 0.0062%, before the
-benches returned to Gear steps (register-flip.md).
+Both meet the 0.02% of the budget. The benches run trapezoidal steps (register-flip.md), whose figure is close
+to the limit, and the Gear figure is about nine times smaller. Over 20 clocks at 45 nA, trapezoidal and Gear
+steps were both within 0.13 mV of a run at reltol=1e-4, chgtol=1e-16 and a 2 ns step (register-flip.md). Which
+of the two trapezoidal readings above is closer to the true one was not run.

@@ -52,7 +52,7 @@ crossing. The comparator has no row, and its figures are judged below against th
 
 ## Results
 
-Run with `make crossings CROSSING_JOBS=6` at commit 1341178, after the phase logic was gated, the dump request
+Run with `make crossings CROSSING_JOBS=6` at commit 1341178 (Gear steps), after the phase logic was gated, the dump request
 gated by the enable and a late clock alone, the repeated analog units written with m and mult, and the comparator's hysteresis
 steered. Figures carry the verdict of their row where there is one. Q/Cf is 1/cf_over_q from the convert bench
 at the same crossing, and the comparator deck takes its own from one dump of the core.
@@ -142,7 +142,9 @@ ff_hot_rc_high give the same phase figures as ss_cold and ff_hot.
 
 A run of the convert bench at ff_cold with trapezoidal steps and KLU, before commit c4d4bfa, gave no figure because dump pulsed twice in clock 54: in one time point 21 ns after the falling edge every
 logic node fell near 0 V and recovered within 1 ns. The same kind of time point later showed with Gear steps
-in CI, where cmp switched within one step. register-flip.md gives the cause and the fix.
+in CI, where cmp switched within one step. register-flip.md gives the cause and the fix. With the fix and
+trapezoidal steps, which the benches now use, the convert bench gave count_err 0.311 at ff_cold and 0.373 at
+ff_hot_1v62 (a copy of build/crossings/crossings.toml with the options changed, at commit 1341178).
 
 ## Misses of the first run
 

@@ -72,8 +72,8 @@ The netlist has 22 cells and 194 transistors.
 
 ## Simulation
 
-The phases deck sets `.option chgtol=1e-16`, because its gaps are read to 0.01 ns. The whole-circuit benches
-run Gear steps at trtol=1 with the default charge tolerance, and their registers are kept right by the decision
+The phases deck sets `.option chgtol=1e-16 method=gear`, because its gaps are read to 0.01 ns. The
+whole-circuit benches run trapezoidal steps at trtol=1 with the default charge tolerance, and their registers are kept right by the decision
 clock above and by the knots on the bench clock's edges (register-flip.md).
 
 Note that the kit's Verilog models give the combinational cells no delay, so in Icarus the delay line is

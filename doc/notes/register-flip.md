@@ -88,11 +88,15 @@ The fix is in the logic. The request was the and of the enable, the decision and
 decision reached dump. It is now the and of the enable and the late clock (phase-logic.md). The enable
 register keeps its master shut through the low phase, and the late clock falls after the enable has settled.
 With that, the ff_hot inl bench (`signoff sim signoff/culmen_count.toml inl --corner ff_hot`, nominal and five
-mismatch samples) and `make crossings` gave no clock with two dump pulses, at commit 1341178. The benches
-run Gear steps at trtol=1 with ngspice's default Sparse 1.3 solver, which cost the same CPU as KLU on the ff_hot
-deck (16.3 s against 16.2 s for 15 clocks).
+mismatch samples, Gear steps) and `make crossings` gave no clock with two dump pulses, at commit 1341178, and
+Sparse 1.3 cost the same CPU as KLU on the ff_hot deck (16.3 s against 16.2 s for 15 clocks), so the benches
+keep ngspice's default solver. With the request on the enable alone, trapezoidal steps at trtol=1 passed the
+checks that had stopped them: the conversion at ff, 1.98 V and -40 C and at ff, 1.62 V and 85 C (count_err
+0.311 and 0.373, with a copy of the crossing configuration), the inl bench at tt and at ff_hot, and the forced
+deck at all three corners. They cost about a third less CPU than Gear steps, so the whole-circuit benches run
+trapezoidal steps at trtol=1 again. The comparator and phases decks set Gear steps of their own.
 
 The forced deck at the benches' settings, `signoff sim signoff/culmen_count.toml time_step --corner CORNER`
-at commit 1341178: no clock differed at any corner, and vint was within 0.23 mV at tt, 0.16 mV at ss_cold and
-0.34 mV at ff_hot. power.sp and recharge.sp keep their pulse clocks of 2 ns edges, which carry no knots. The
-phases deck keeps chgtol=1e-16.
+on the logic of commit 1341178 with trapezoidal steps: no clock differed at any corner, and vint was within
+0.29 mV at tt, 0.13 mV at ss_cold and 0.62 mV at ff_hot. power.sp and recharge.sp keep their pulse clocks of
+2 ns edges, which carry no knots.
