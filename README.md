@@ -36,34 +36,43 @@ fraction.
 Results
 -------
 
-Figures from the schematic with estimated wire loads, simulated in ngspice through signoff. Every run
-was made with the command shown at commit 8376eed. The specification's rows that are not met or not
-built yet are listed in signoff/pending, with the reason for each.
+Figures from the schematic with estimated wire loads, simulated in ngspice through signoff. Every figure is
+from `signoff run signoff/culmen_count.toml`, run by `.ci/run` on a clean clone of commit 6226228, which ended
+SIGNOFF OPEN; no layout is drawn or extracted yet. The specification's rows that are not met or not built yet
+are listed in signoff/pending, with the reason for each.
 
 | Row | What | Limit | Figure (worst) | Corner of the worst | Corners run | From |
 |---|---|---|---|---|---|---|
-| convert_tt | count less I·N·T/Q, 20 nA over 256 clocks | at most 1 count | 0.115 | tt | tt | schematic |
-| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks | at most 1 count | 0.498 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0202 | tt | tt, ss_cold, ff_hot | schematic, not the extracted core that the row names |
-| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0292 | tt sample 1 | five samples at tt | schematic |
-| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0202 | tt | tt | schematic, not the extracted core that the row names |
+| convert_tt | count less I·N·T/Q, 20 nA over 256 clocks | at most 1 count | 0.126 | tt | tt | schematic |
+| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks, one Q a run | at most 1 count | 0.557 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0260 | tt | tt, ss_cold, ff_hot | schematic, not the extracted core that the row names |
+| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0252 | tt sample 5 | five samples at tt | schematic |
+| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0260 | tt | tt | schematic, not the extracted core that the row names |
 | leak | leakage into the summing node over 1,000 dark clocks | at most 2 pA | 0.0104 | ff_hot | ff_hot | schematic |
-| pm | integrator loop phase margin | at least 60° | 75.7 | ss_cold | tt (78.2), ss_cold, ff_hot | schematic |
-| startup | bias within 2% of final after a 10 µs supply ramp | at most 20 µs | 9.45 | ss_cold | tt (9.36), ss_cold, ff_hot | schematic |
-| power | supply power at 45 nA and 1 MHz | at most 150 µW | 61.0 | tt | tt | schematic |
-| gap_guard_dump | smallest gap between guard and dump edges | at least 2 ns | 2.72 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| gap_phi1_dump | smallest gap between phi1 and dump edges | at least 2 ns | 3.26 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| phi1_width | shortest phi1 phase | at least 450 ns | 494.9 | tt | tt, ss_cold, ff_hot | schematic |
-| dump_width | shortest dump phase | at least 450 ns | 494.1 | ss_cold | tt, ss_cold, ff_hot | schematic |
+| pm | integrator loop phase margin | at least 60° | 75.6 | ss_cold | tt, ss_cold, ff_hot | schematic |
+| startup | bias within 2% of final after a 10 µs supply ramp | at most 20 µs | 9.45 | ss_cold | tt, ss_cold, ff_hot | schematic |
+| power | supply power at 45 nA and 1 MHz | at most 150 µW | 60.9 | tt | tt | schematic |
+| time_step_dumps | clocks whose dumps differ from a tight run, 1 and 5 ns edges, 40% and 60% duty | at most 0 | 0 | all | tt, ss_cold, ff_hot | schematic |
+| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.622 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| gap_guard_dump | smallest gap between guard and dump edges | at least 2 ns | 2.53 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| gap_phi1_dump | smallest gap between phi1 and dump edges | at least 2 ns | 2.59 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| phi1_width | shortest phi1 phase | at least 450 ns | 494.8 | tt | tt, ss_cold, ff_hot | schematic |
+| dump_width | shortest dump phase | at least 450 ns | 495.8 | tt | tt, ss_cold, ff_hot | schematic |
 | idle_moves | clocks with a dump enable of 0 in which guard or dump moved | at most 0 | 0 | all | tt, ss_cold, ff_hot | schematic |
-| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 26.9 | tt | tt, ss_cold, ff_hot | schematic |
+| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 5.9 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| comparator_delay | comparator delay at 10 mV overdrive, both ends of the vint range | at most 100 ns | 51.8 | ss_cold | tt, ss_cold, ff_hot | schematic |
+| hysteresis_low | comparator hysteresis at vth - 0.34 V, % of Q/Cf | 1% to 2% | 1.81 | ff_hot | tt, ss_cold, ff_hot | schematic |
+| hysteresis_high | comparator hysteresis at vth + 0.34 V, % of Q/Cf | 1% to 2% | 1.10 | ss_cold | tt, ss_cold, ff_hot | schematic |
+| hysteresis_ff_low_supply | hysteresis at vth - 0.34 V, ff at 1.62 V and 85 C | 1% to 2% | 2.08, missed | ff_hot at 1.62 V | ff_hot at 1.62 V | schematic, pending |
+| hysteresis_ss_high_supply | hysteresis at vth + 0.34 V, ss at 1.98 V and -40 C | 1% to 2% | 0.95, missed | ss_cold at 1.98 V | ss_cold at 1.98 V | schematic, pending |
 
 The rows from convert_tt to power are the specification's; the rest are this project's own rows in
 signoff/culmen_count.toml. Schematic means the hand-written block netlists and the Yosys netlist of the phase
-logic, with estimated wire loads; no layout is drawn or extracted yet. Every figure above is from `signoff run
-signoff/culmen_count.toml`, run by `.ci/run` on a clean clone of commit 8376eed, which ended SIGNOFF OPEN. The
-model, logic and flow rows of the specification (read_45pa, read_11pa, model_count, model_agree, logic_bench,
-logic_reset, flow_route, flow_setup, flow_hold) are not measured yet and stand in signoff/pending.
+logic, with estimated wire loads. The model, logic and flow rows of the specification (read_45pa, read_11pa,
+model_count, model_agree, logic_bench, logic_reset, flow_route, flow_setup, flow_hold) are not measured yet and
+stand in signoff/pending. The same run took 17.9 minutes of wall time and 136 CPU-minutes for `signoff run`,
+and 18.0 minutes for the whole of `.ci/run` (doc/notes/cpu-time.md). The planted start-up fault failed the
+startup row, as it must.
 
 Ports
 -----
@@ -90,9 +99,12 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on
 | Command | What it does |
 |---|---|
 | `make demo` | builds the logic netlist and converts 20 nA over 256 clocks at typical on transistors, printing count, residue and reading |
-| `make test` | the CI run: the logic netlist, the unit tests, `signoff run` on every configuration in signoff/, the bench times of each run and signoff/pending |
+| `make test` | the CI run: the logic netlist, the unit tests, `signoff run` on every configuration in signoff/, the CPU of every bench and of each signoff run, and signoff/pending |
+| `make crossings` | outside CI: the shortest bench of each block at the five crossings of supply, temperature and passives, with one table of figures (doc/notes/crossings.md) |
 
-`.ci/run` installs what `make test` needs and then runs it.
+`.ci/run` installs what `make test` needs and then runs it. During `make test` every simulation runs through
+tools/timed/ngspice, which records its CPU in its run folder. The whole-circuit benches run at most as many
+simulations at once as the machine has cores, the longest bench first.
 
 Files
 -----
@@ -100,10 +112,10 @@ Files
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: bias, ota, packet, core, comparator and the top level culmen_count |
-| rtl/ | phase generator, decision register and dump enable, as SystemVerilog with kit cells instantiated |
+| rtl/ | phase generator, decision register and dump enable, as SystemVerilog with kit cells instantiated (doc/notes/phase-logic.md) |
 | flow/ | the Yosys script and the netlist writer that turn rtl/ into build/logic/ctrl_phase.spice |
 | benches/ | ngspice decks, the photodiode model, the bench sources and the command benches with their measurement code |
-| tests/ | unit tests of the measurement code |
-| tools/ | the bench time report of a signoff run |
+| tests/ | unit tests of the measurement code and tools, and faults/ (planted patches) |
+| tools/ | the ngspice wrapper that times each simulation, the CPU report of a signoff run, and the crossing runs |
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | doc/ | design_review.rst and the design notes |

@@ -70,4 +70,24 @@ more CPU (33.3 s against 28.6 s), both with Gear steps and Sparse 1.3.
 
 ## CI
 
-CI_RUN
+`.ci/run` on a clean clone of commit 6226228, with nothing else running, printed this from tools/run_times.py:
+
+| bench | runs | CPU, longest run (min) | CPU, all runs (min) | wall, longest run (min) |
+|---|---|---|---|---|
+| comparator | 5 | 0.83 | 4.04 | 1.21 |
+| convert | 3 | 3.46 | 9.72 | 9.85 |
+| inl | 8 | 14.26 | 105.64 | 14.93 |
+| leak | 1 | 6.21 | 6.21 | 6.91 |
+| ota_pm | 3 | 0.02 | 0.04 | 0.03 |
+| phases | 3 | 0.66 | 1.89 | 0.77 |
+| power | 1 | 0.78 | 0.78 | 0.90 |
+| recharge | 3 | 0.28 | 0.79 | 0.41 |
+| startup | 3 | 0.01 | 0.03 | 0.02 |
+| time_step | 3 | 2.15 | 6.12 | 5.70 |
+
+The signoff run took 17.9 minutes of wall time and 136.1 CPU-minutes with every process that it started
+(135.3 of them in ngspice), and the whole of `.ci/run` 18.0 minutes, against 30. At commit 8376eed the signoff
+run took 104.7 minutes. A CI run of commit a1c3866 (Gear steps and KLU) took 21.4 minutes and 155 CPU-minutes and failed on two dump
+pulses in one clock (register-flip.md),
+and one of commit 9205676 (Gear steps, the late clock, no priority for the longest bench) 33.2 minutes and 207
+CPU-minutes, of which the leak bench's 1,000 clocks waited behind the inl runs for most of the run.
