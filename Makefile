@@ -6,13 +6,16 @@ export PDK_ROOT
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_RTL := rtl/ctrl_phase.sv
 
+# klayout.db comes with the machine's $(PYTHON_EXE); .ci/run installs it elsewhere
+PYTHON_EXE ?= python3
+
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all logic test demo crossings clean
+.PHONY: all logic layout plot test demo crossings clean
 .DELETE_ON_ERROR:
 
-all: logic
+all: logic layout
 
 # phase logic as kit cells
 logic: build/logic/ctrl_phase.spice
@@ -26,14 +29,23 @@ build/logic/ctrl_phase.json: $(LOGIC_RTL) flow/spice_netlist.tcl
 build/logic/ctrl_phase.spice: build/logic/ctrl_phase.json flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $(KIT_SPICE) $@ --source $(LOGIC_RTL)
 
+# drawn core, and the picture of it in doc/
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py --out $@
+
+plot: build/layout/core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< doc/layout.png
+
 # whole circuit converting 20 nA at typical, on transistors
-demo: logic
+demo: logic layout
 	signoff sim signoff/culmen_count.toml convert --corner tt --out build/demo
 
 # unit tests, then every signoff configuration; open items are listed in signoff/pending
 # tools/timed/ngspice records the CPU of every simulation in its run folder, and the shell's own account of
 # its children gives the CPU of each whole signoff run.
-test: logic
+test: logic layout
 	python3 -m pytest -q tests
 	@status=0; \
 	seconds() { awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, /[ms]/); total += part[1] * 60 + part[2] } printf "%.1f", total }' $$1; }; \
@@ -55,7 +67,7 @@ test: logic
 # shortest bench of each block at the crossings, outside CI; at most CROSSING_JOBS runs at once
 CROSSING_JOBS ?= 4
 
-crossings: logic
+crossings: logic layout
 	python3 tools/crossings.py --jobs $(CROSSING_JOBS)
 
 clean:

@@ -3,7 +3,8 @@ culmen-count integrator loop gain by Tian's method, dump closed and dump open
 .include ../spice/packet.spice
 .include photodiode.spice
 
-* The loop closes inside core, so it is rebuilt here from core's own parts to open it at the ota output.
+* The loop closes inside core, so it is rebuilt here from the schematic of core's own parts to open it at
+* the ota output. This deck therefore simulates the schematic, not the extracted core.
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 vbp vbn vcp vcn vth bias
@@ -18,7 +19,7 @@ xota_dump vdd 0 0 sum_dump ota_dump vbp vbn vcp vcn ota
 vprobe_dump ota_dump vint_dump dc 0 ac 0
 iinject_dump 0 vint_dump dc 0 ac 0
 vload_dump vint_dump load_dump dc 0
-xcf_dump sum_dump load_dump sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ exactly xcf of core
+xcf_dump sum_dump load_dump sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=14 mf=14  $ exactly xcf of core
 xpacket_dump vdd 0 vref sum_dump 0 vdd vdd 0 0 packet
 xpd_dump sum_dump 0 photodiode iph=20n
 xcomparator_dump vdd 0 load_dump vth decision_dump vbn vbp comparator
@@ -31,7 +32,7 @@ xota_hold vdd 0 0 sum_hold ota_hold vbp vbn vcp vcn ota
 vprobe_hold ota_hold vint_hold dc 0 ac 0
 iinject_hold 0 vint_hold dc 0 ac 0
 vload_hold vint_hold load_hold dc 0
-xcf_hold sum_hold load_hold sky130_fd_pr__cap_mim_m3_1 w=14 l=14  $ exactly xcf of core
+xcf_hold sum_hold load_hold sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=14 mf=14  $ exactly xcf of core
 xpacket_hold vdd 0 vref sum_hold vdd 0 0 vdd vdd packet
 xpd_hold sum_hold 0 photodiode iph=20n
 xcomparator_hold vdd 0 load_hold vth decision_hold vbn vbp comparator

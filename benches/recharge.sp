@@ -18,7 +18,8 @@ xchip vdd 0 iin vref clk vint dump rst_n culmen_count
 .tran 1n 16.2u 0 20n
 
 .control
-save v(dump) v(xchip.xcore.xpacket.top)
+* the core is the extracted one, where the packet's top plate is the flat net xpacket_top
+save v(dump) v(xchip.xcore.xpacket_top)
 run
 
 let start = 0.1 * supply
@@ -38,7 +39,7 @@ while j le 10
   let to_time = closing - 0.7 * period
   * Read at the crossing itself. A time passed on as $&closing keeps six digits, so 0.1 ns past 10 us,
   * and the rising dump gate moves the plate by several mV/ns through the switch overlap.
-  meas tran plate find v(xchip.xcore.xpacket.top) when v(dump)=$&start rise=$&j > /dev/null
+  meas tran plate find v(xchip.xcore.xpacket_top) when v(dump)=$&start rise=$&j > /dev/null
   meas tran earlier max v(dump) from=$&from_time to=$&to_time > /dev/null
   if earlier gt middle
     let after_dump = after_dump + 1

@@ -1,7 +1,7 @@
 .subckt packet vdd vss vref sum phi1 phi1_b dump dump_b guard
 
 * packet capacitor
-xcq top vss sky130_fd_pr__cap_mim_m3_1 w=5.33 l=5.33  $ (5.33 + 0.15)^2 um2 at 2 fF/um2 is 60 fF, bottom plate on vss
+xcq top vss sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=2 mf=2  $ two 30 ff units of the array that holds cf, 60 ff, bottom plate on vss
 
 * charge switch
 xmcn vref phi1 top vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ smallest lvt, recharge needs only tens of kohm
@@ -16,8 +16,4 @@ xmsn mid dump sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * guard
 xmg mid guard vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, holds mid at vss against small leakage only
-
-* wire load, estimate
-ctop top vss 3f
-cmid mid vss 1f
 .ends packet

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from measure import MeasureError
-from measure.circuit import EDGE_KNOT, FIRST_EDGE, PERIOD, clock_source
+from measure.circuit import EDGE_KNOT, FIRST_EDGE, OPENING_FALL, PERIOD, clock_source
 
 
 def points(line):
@@ -16,8 +16,24 @@ def corners(line):
     return [point for point in points(line) if point[1] in (0, 1)]
 
 
+def running(found):
+    """The points from the first rising edge on, without the opening fall."""
+    return [(0.0, 0.0)] + [point for point in found if point[0] >= FIRST_EDGE - 1e-15]
+
+
+@pytest.mark.parametrize("rise", [1e-9, 5e-9])
+def test_clock_starts_high_and_falls_before_reset_is_released(rise):
+    found = corners(clock_source(range(2), rise=rise))
+    assert found[0] == (0, 1)
+    assert found[1] == (pytest.approx(OPENING_FALL), 1)
+    assert found[2] == (pytest.approx(OPENING_FALL + rise), 0)
+    assert found[3] == (pytest.approx(FIRST_EDGE), 0)
+    # the bench sources release reset 100 ns before the first edge
+    assert OPENING_FALL + rise < FIRST_EDGE - 100e-9
+
+
 def test_regular_clock_matches_the_pulse_train():
-    found = corners(clock_source(range(3)))
+    found = running(corners(clock_source(range(3))))
     assert found[1] == (pytest.approx(FIRST_EDGE), 0)
     assert found[2] == (pytest.approx(FIRST_EDGE + 2e-9), 1)
     assert found[3] == (pytest.approx(FIRST_EDGE + PERIOD / 2), 1)
@@ -28,7 +44,7 @@ def test_regular_clock_matches_the_pulse_train():
 
 @pytest.mark.parametrize("rise", [1e-9, 2e-9, 5e-9])
 def test_edges_carry_knots_and_rise_in_even_steps(rise):
-    found = points(clock_source([0], rise=rise))
+    found = running(points(clock_source([0], rise=rise)))
     edge = found[1:1 + round(rise / EDGE_KNOT) + 1]
     steps = [later[0] - earlier[0] for earlier, later in zip(edge, edge[1:])]
     assert edge[0] == (pytest.approx(FIRST_EDGE), 0)
@@ -40,14 +56,14 @@ def test_edges_carry_knots_and_rise_in_even_steps(rise):
 
 @pytest.mark.parametrize("duty", [0.4, 0.6])
 def test_duty_cycle_moves_the_falling_edge(duty):
-    found = corners(clock_source(range(2), duty=duty))
+    found = running(corners(clock_source(range(2), duty=duty)))
     falls = [at for (at, level), (_, following) in zip(found, found[1:]) if level == 1 and following < 1]
     assert falls[0] == pytest.approx(FIRST_EDGE + duty * PERIOD)
     assert falls[1] == pytest.approx(FIRST_EDGE + (1 + duty) * PERIOD)
 
 
 def test_held_clock_stays_high_until_half_a_period_before_its_next_edge():
-    found = corners(clock_source([0, 4, 5]))
+    found = running(corners(clock_source([0, 4, 5])))
     falls = [at for (at, level), (_, following) in zip(found, found[1:]) if level == 1 and following < 1]
     rises = [at for (at, level), (_, following) in zip(found, found[1:]) if level == 0 and following > 0]
     assert falls[0] == pytest.approx(FIRST_EDGE + 3.5 * PERIOD)

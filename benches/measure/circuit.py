@@ -19,6 +19,7 @@ STRETCH_MARGIN = 50e-9
 DECISION_LEAD = 250e-9
 METER_FARADS = 1e-12
 EDGE_KNOT = 0.5e-9
+OPENING_FALL = 50e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -68,13 +69,18 @@ def clock_source(rising, rise=2e-9, duty=0.5):
 
     rise is the time of each edge, rising and falling. The knots along each edge are breakpoints, so the
     simulator restarts with a short step while the clock buffer and the registers switch.
+
+    The clock starts high and falls at OPENING_FALL, while the registers are still in reset, as if it had been
+    running. The packet's top plate then starts charged to vref, as before every edge in use. Started low, the
+    plate's first charge coupled into the summing node through the drawn core's wiring and moved the first
+    reading of vint by about 5 mV.
     """
     rising = sorted(rising)
     if not rising or rising[0] < 0 or any(later - earlier < 1 for earlier, later in zip(rising, rising[1:])):
         raise MeasureError("the clock needs one or more rising edges at distinct whole clocks from 0")
     if not 0 < rise < 0.1 * PERIOD or not 0.2 <= duty <= 0.8:
         raise MeasureError(f"a clock edge of {rise * 1e9:g} ns or a duty cycle of {duty:g} is outside the bench's range")
-    points = [(0, 0)]
+    points = [(0, 1)] + ramp(OPENING_FALL, rise, 1, 0)
     for index, clock in enumerate(rising):
         fall = edge(rising[index + 1]) - (1 - duty) * PERIOD if index + 1 < len(rising) else edge(clock) + duty * PERIOD
         points += ramp(edge(clock), rise, 0, 1) + ramp(fall, rise, 1, 0)
