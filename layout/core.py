@@ -30,7 +30,7 @@ TRUNK = 0.4           # met3 trunk
 SDM = 0.125           # implant over diffusion
 WELL = 0.18           # nwell over p+ diffusion
 CAP_UNIT = 3.71       # capm side of one 30 ff mim unit, as in core.spice and packet.spice
-CAP_PITCH = 6.0
+CAP_PITCH = 6.0       # a packet unit's bottom-plate tap keeps 1.34 um from the next capm (capm.11)
 
 
 def snap(value):
@@ -107,12 +107,6 @@ def stack(canvas, x, y, low, high):
         steps[(order[level], order[level + 1])][0](canvas, x, y)
 
 
-def li_to_met1(canvas, x1, y1, x2, y2):
-    """mcons along a li strip, with met1 over them."""
-    cuts(canvas, "mcon", x1, y1, x2, y2, MCON, 0.19, 0.0, 0.06)
-    canvas.box("met1", x1 - 0.045, y1, x2 + 0.045, y2)
-
-
 class Row:
     """A row of gates on shared diffusion, with a met2 bus a net over it.
 
@@ -143,7 +137,6 @@ class Row:
         implant = "nsdm" if self.kind == "n" else "psdm"
         top_reach = self.y1 + BAR_GAP + BAR if "top" in self.bars.values() or None in self.gates else self.y1 + 0.13
         bottom_reach = self.y0 - BAR_GAP - BAR if "bottom" in self.bars.values() else self.y0 - 0.13
-        self.top_reach, self.bottom_reach = top_reach, bottom_reach
         canvas.box(implant, self.x0 - SDM, self.y0 - SDM, self.x1 + SDM, self.y1 + SDM)
         if self.lvt:
             canvas.box("lvtn", self.x0 - 0.18, bottom_reach - 0.18, self.x1 + 0.18, top_reach + 0.18)
@@ -187,7 +180,6 @@ class Row:
             cuts(canvas, "mcon", left, low + 0.02, right, high - 0.02, MCON, 0.19, 0.0, 0.0)
             canvas.box("met1", left - 0.03, low - 0.01, right + 0.03, high + 0.01)
             self.bar_y[net] = snap((low + high) / 2)
-            self.bar_span = (left, right)
 
         # met2 buses, a via1 on every column of the bus's net
         space = (self.width - len(buses) * BUS) / (len(buses) + 1)
@@ -216,10 +208,6 @@ class Row:
         canvas.box("li", x - 0.085, self.y1, x + 0.085, high)
         canvas.box("li", x - 0.085, low + 0.02, x + 0.085, high)
 
-    def bus_end(self, net, side):
-        """A via2 at one end of a bus, for a met3 trunk."""
-        x = self.x0 + 0.2 if side == "left" else self.x1 - 0.2
-        return snap(x), self.bus_y[net]
 
 
 def tap_row(canvas, kind, x1, x2, y):
@@ -230,11 +218,6 @@ def tap_row(canvas, kind, x1, x2, y):
     canvas.box("li", x1, y - 0.085, x2, y + 0.085)
     cuts(canvas, "mcon", x1, y - 0.085, x2, y + 0.085, MCON, 0.19, 0.06, 0.0)
     canvas.box("met1", x1, y - 0.145, x2, y + 0.145)
-
-
-def via2_line(canvas, x1, x2, y):
-    """via2 cuts along a met2 bus, under a met3 strip."""
-    cuts(canvas, "via2", x1, y - 0.1, x2, y + 0.1, VIA2, 0.2, 0.085, 0.0)
 
 
 class CapArray:
@@ -479,35 +462,24 @@ def draw_ota(canvas, centre, y, left, right):
     positions.update({net: snap(right + index * pitch) for index, net in enumerate(right_nets)})
     trunks = Trunks(canvas, positions, y - 3.0, stack.y + 0.5)
 
-    for name in ("sinks_1", "sinks_2"):
-        for net in ("vss", "fold1"):
+    # each row's buses and gate bars to their trunks
+    wiring = {
+        "sinks_1": (["vss", "fold1", "fold2"], ["vbn"]),
+        "sinks_2": (["vss", "fold1", "fold2"], ["vbn"]),
+        "ncas_1": (["fold1", "mirror"], ["vcn"]),
+        "ncas_2": (["out", "fold2"], ["vcn"]),
+        "pair_1": (["tail", "fold1", "fold2"], ["vss", "sum"]),
+        "pair_2": (["tail", "fold1", "fold2"], ["vss", "sum"]),
+        "tail": (["vdd", "tail"], ["vbp"]),
+        "pcas_1": (["top1", "mirror"], ["vcp"]),
+        "pcas_2": (["out", "top2"], ["vcp"]),
+        "top": (["vdd", "top1", "top2"], ["mirror"]),
+    }
+    for name, (buses, bars) in wiring.items():
+        for net in buses:
             trunks.bus(rows[name], net)
-        trunks.bus(rows[name], "fold2")
-        trunks.bar(rows[name], "vbn")
-    trunks.bus(rows["ncas_1"], "fold1")
-    trunks.bus(rows["ncas_1"], "mirror")
-    trunks.bus(rows["ncas_2"], "out")
-    trunks.bus(rows["ncas_2"], "fold2")
-    trunks.bar(rows["ncas_1"], "vcn")
-    trunks.bar(rows["ncas_2"], "vcn")
-    for name in ("pair_1", "pair_2"):
-        trunks.bus(rows[name], "tail")
-        trunks.bus(rows[name], "fold1")
-        trunks.bus(rows[name], "fold2")
-        trunks.bar(rows[name], "vss")
-        trunks.bar(rows[name], "sum")
-    trunks.bus(rows["tail"], "vdd")
-    trunks.bus(rows["tail"], "tail")
-    trunks.bar(rows["tail"], "vbp")
-    trunks.bus(rows["pcas_1"], "top1")
-    trunks.bus(rows["pcas_1"], "mirror")
-    trunks.bus(rows["pcas_2"], "out")
-    trunks.bus(rows["pcas_2"], "top2")
-    trunks.bar(rows["pcas_1"], "vcp")
-    trunks.bar(rows["pcas_2"], "vcp")
-    for net in ("vdd", "top1", "top2"):
-        trunks.bus(rows["top"], net)
-    trunks.bar(rows["top"], "mirror")
+        for net in bars:
+            trunks.bar(rows[name], net)
 
     for tap_y, net in ((ptap_bottom, "vss"), (ptap_middle, "vss"), (vdd_tap_bottom, "vdd"), (vdd_tap_top, "vdd")):
         trunks.tap(tap_y, centre - half + 0.3, net)

@@ -2,8 +2,8 @@ culmen-count
 ============
 
 culmen-count is a photodiode current-to-digital front end for the ambient-light peripheral of a
-microcontroller, on SKY130 at 1.8 V. It converts 0.5 nA to 45 nA into a count of 60 fC packets by synchronous
-charge balancing. The integrator is never reset, so no photocharge is lost at any point of the clock, and
+microcontroller, on SKY130 at 1.8 V. It converts 0.5 nA to 45 nA into a count of charge packets by synchronous
+charge balancing. A packet is a 60 fF MIM capacitor charged to vref, with its wiring about 74 fC at typical. The integrator is never reset, so no photocharge is lost at any point of the clock, and
 the count plus the residue on the integrator gives the charge to a fraction of a packet.
 
 The photodiode cathode is the summing node of an integrator held at 0 V. Its current raises the integrator
@@ -92,14 +92,16 @@ The packet counter and the frame control (start, frame, count, done, over) are n
 Use
 ---
 
-The project needs the `signoff` command of this workplace, ngspice, Yosys and the SKY130 PDK under
-$PDK_ROOT. `signoff` judges every figure against the locked limits, and only a run that ends in
+The project needs the `signoff` command of this workplace, ngspice, Yosys, the klayout Python module (in
+$PYTHON_EXE, or installed by `.ci/run`) and the SKY130 PDK under $PDK_ROOT. `signoff` judges every figure against the locked limits, and only a run that ends in
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make demo` | builds the logic netlist and converts 20 nA over 256 clocks at typical on transistors, printing count, residue and reading |
-| `make test` | the CI run: the logic netlist, the unit tests, `signoff run` on every configuration in signoff/, the CPU of every bench and of each signoff run, and signoff/pending |
+| `make demo` | builds the logic netlist and the core's GDS and converts 20 nA over 256 clocks at typical on transistors, printing count, residue and reading |
+| `make layout` | draws the core into build/layout/core.gds with layout/core.py |
+| `make plot` | redraws doc/layout.png from that GDS |
+| `make test` | the CI run: the logic netlist, the core's GDS, the unit tests, `signoff run` on every configuration in signoff/, the CPU of every bench and of each signoff run, and signoff/pending |
 | `make crossings` | outside CI: the shortest bench of each block at the five crossings of supply, temperature and passives, with one table of figures (doc/notes/crossings.md) |
 
 `.ci/run` installs what `make test` needs and then runs it. During `make test` every simulation runs through
@@ -113,9 +115,10 @@ Files
 |---|---|
 | spice/ | one block a file: bias, ota, packet, core, comparator and the top level culmen_count |
 | rtl/ | phase generator, decision register and dump enable, as SystemVerilog with kit cells instantiated (doc/notes/phase-logic.md) |
+| layout/ | core.py, the klayout.db script that draws the core, and plot.py, which draws doc/layout.png (doc/layout.md) |
 | flow/ | the Yosys script and the netlist writer that turn rtl/ into build/logic/ctrl_phase.spice |
 | benches/ | ngspice decks, the photodiode model, the bench sources and the command benches with their measurement code |
 | tests/ | unit tests of the measurement code and tools, and faults/ (planted patches) |
 | tools/ | the ngspice wrapper that times each simulation, the CPU report of a signoff run, and the crossing runs |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| doc/ | design_review.rst and the design notes |
+| signoff/ | the two configurations (culmen_count.toml, core.toml), the locked limits copy and the pending list |
+| doc/ | design_review.rst, the core's layout note and picture, and the design notes |

@@ -68,6 +68,23 @@ took 441 s at commit 8376eed. The late clock of three cells and the request gate
 points than the logic of c4d4bfa over the first 40 clocks of that conversion (14,424 against 12,809) and 16%
 more CPU (33.3 s against 28.6 s), both with Gear steps and Sparse 1.3.
 
+## Extracted core
+
+From commit 3b9f5c9 the whole-circuit benches run on the core as Magic extracts it: the same devices, the MIM
+array as 36 units (20 of them dummies with both plates on vss), and 131 wiring capacitors. The same command
+as above, alone on the machine, through tools/timed/ngspice:
+
+| Run | bded06a, schematic | 3b9f5c9, extracted core |
+|---|---|---|
+| operating point for vth | 0.7 s | 0.6 s |
+| packet pilot, one repetition | 4.2 s | 5.0 s |
+| packet measurement, 16 repetitions | 40.8 s | 54.8 s |
+| 256-clock conversion at 20 nA | 154.7 s | 163.3 s |
+
+The conversion takes 2.72 CPU-minutes against 2, and the packet measurement with its pilot 0.997 CPU-minutes
+against 1. The dummies cost nothing measurable: 40 clocks of the same conversion took 31.2 s of CPU with them
+and 31.4 s with them taken out of a copy of the extracted netlist.
+
 ## CI
 
 `.ci/run` on a clean clone of commit 6226228, with nothing else running, printed this from tools/run_times.py:

@@ -8,7 +8,8 @@ the replicas in the bias block, so the folding nodes sit at the 0.2 V drop of th
 mirror keeps 0.2 V across its devices. The top mirror (W = 8 um, L = 1 um) is kept small because its gate load
 sets the mirror pole. inn drives the output-side folding node, so vint rises when the summing node falls.
 
-In core, Cf is a 14 um square cap_mim_m3_1 (0.40 pF). Its top plate (c0) is on the summing node and its bottom
+In core, Cf is fourteen 30 fF units of cap_mim_m3_1 (0.42 pF), in one array with the packet capacitor's two
+units (doc/layout.md). It was a 14 um square (0.40 pF) when the results below were taken. Its top plate (c0) is on the summing node and its bottom
 plate (c1) on vint, so the bottom plate's larger parasitic to the substrate loads the OTA output rather than
 the summing node, where it would lower the feedback factor. The only OTA terminal on the summing node is the
 gate of xinn, so the OTA adds no junction there.
