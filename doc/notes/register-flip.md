@@ -100,3 +100,36 @@ The forced deck at the benches' settings, `signoff sim signoff/culmen_count.toml
 on the logic of commit 1341178 with trapezoidal steps: no clock differed at any corner, and vint was within
 0.29 mV at tt, 0.13 mV at ss_cold and 0.62 mV at ff_hot. power.sp and recharge.sp keep their pulse clocks of
 2 ns edges, which carry no knots.
+
+## Registers flipped off their clock in closed loop
+
+The mismatch run of the inl bench on the schematic at tt (`signoff sim signoff/culmen_count.toml inl --corner tt
+--samples 5 --schematic`, commit 68ffe53) gave no figure for sample 3: three dump pulses in clock 208 at 45 nA.
+A copy of that conversion that saved the logic's nodes, run to clock 209 with the same .spiceinit, showed one
+time point 0.5 ns long, 119 ns into the low phase, in which the decision, the enable and the request all fell
+near 0 V while cmp was still at 1.6 V. The request came back within 0.5 ns, and the pulse it sent down the delay
+line cut dump twice.
+
+The same copy showed the decision register changing state away from its clock edge 19 times in those 209
+clocks, 6 of them in the high phase, where the enable takes the wrong decision at the falling edge. Each was a
+single time point, mostly where cmp began to move. A dump in the wrong clock keeps the charge balance, so the
+count and the readings stay within their rows, but the dumps are not those of the circuit. The time_step rows
+force the decisions from a source, so they do not see this.
+
+The same 209 clocks with other settings (decision changes off the clock edge, CPU of the run):
+
+| Settings | Off-clock changes | CPU |
+|---|---|---|
+| the benches' own: trapezoidal, trtol=1, 20 ns maximum step | 19 | 164 s |
+| gear | 18 | 236 s |
+| reltol=5e-4 | 13 | 226 s |
+| vntol=1e-7 | 22 | 181 s |
+| abstol=1e-13 | 20 | 176 s |
+| chgtol=3e-15 | 29 | 256 s |
+| chgtol=1e-15 | 11 | 322 s |
+| chgtol=1e-16 | 8 | 492 s |
+| 1 ns maximum step | 6 | 377 s |
+| chgtol=1e-16 and a 1 ns maximum step | 0 | 619 s |
+
+Only the tight run is free of them, at 3.8 times the CPU, which would put CI far over its 30 minutes. The
+benches keep their settings, and the sim_logic row of signoff/pending carries the fault.
