@@ -7,15 +7,15 @@ recharge: packet top plate before each dump, after a dump against after an idle 
 .csparam reference={vref}
 .csparam period={period}
 
-* 1 MHz clock, 2 ns edges, sixteen pulses
-vclock clock_drive 0 pulse(0 {vdd} {first_edge} 2n 2n {period/2-2n} {period} 16)
+* 1 MHz clock, 2 ns edges, twenty-four pulses
+vclock clock_drive 0 pulse(0 {vdd} {first_edge} 2n 2n {period/2-2n} {period} 24)
 
-* At 45 nA three clocks in four dump, so the record holds dumps after dumps and dumps after idle clocks.
+* At 45 nA half the clocks or more dump, so the record holds dumps after dumps and dumps after idle clocks.
 xpd iin 0 photodiode iph=45n
 xchip vdd 0 iin vref clk vint dump rst_n culmen_count
 .ic v(vint)=0.83 v(iin)=0
 
-.tran 1n 16.2u 0 20n
+.tran 1n 24.2u 0 20n
 
 .control
 * the core is the extracted one, where the packet's top plate is the flat net xpacket_top
@@ -30,7 +30,7 @@ let sum_dump = 0
 let sum_idle = 0
 
 * The plate is read as dump starts to close, with phi1 already open. The first dump has no clock before it,
-* and sixteen clocks at 45 nA hold at least ten dumps.
+* and 24 clocks at 45 nA hold at least ten dumps with the 84 fC packet of the extracted core at ss_cold.
 let j = 2
 while j le 10
   unlet closing plate earlier
