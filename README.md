@@ -3,8 +3,9 @@ culmen-count
 
 culmen-count is a photodiode current-to-digital front end for the ambient-light peripheral of a
 microcontroller, on SKY130 at 1.8 V. It converts 0.5 nA to 45 nA into a count of charge packets by synchronous
-charge balancing. A packet is a 60 fF MIM capacitor charged to vref, with its wiring about 74 fC at typical. The integrator is never reset, so no photocharge is lost at any point of the clock, and
-the count plus the residue on the integrator gives the charge to a fraction of a packet.
+charge balancing. A packet is a 60 fF MIM capacitor charged to vref, about 74 fC at typical with its wiring.
+The integrator is never reset, so no photocharge is lost at any point of the clock, and the count plus the
+residue on the integrator gives the charge to a fraction of a packet.
 
 The photodiode cathode is the summing node of an integrator held at 0 V. Its current raises the integrator
 output vint by I·T/Cf in each 1 MHz clock. A continuous-time comparator compares vint with vth, and its output
@@ -36,43 +37,67 @@ fraction.
 Results
 -------
 
-Figures from the schematic with estimated wire loads, simulated in ngspice through signoff. Every figure is
-from `signoff run signoff/culmen_count.toml`, run by `.ci/run` on a clean clone of commit 6226228, which ended
-SIGNOFF OPEN; no layout is drawn or extracted yet. The specification's rows that are not met or not built yet
-are listed in signoff/pending, with the reason for each.
+Every figure below is from `signoff run`, run by `.ci/run` on a clean clone of commit f8297a1, which ended
+SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/culmen_count.toml. The rows that are not met or
+not built yet are listed in signoff/pending, with the reason for each.
+
+The core (OTA, Cf, packet capacitor and switches) is drawn (doc/layout.md). Every whole-circuit bench simulates
+it as Magic extracts it (capacitance only), beside the hand-written netlists of the bias block and the
+comparator and the Yosys netlist of the phase logic, with the estimated wire loads between blocks of
+spice/culmen_count.spice. signoff's own tables label such runs "schematic" because not every cell is extracted;
+the From column says which core each figure used.
 
 | Row | What | Limit | Figure (worst) | Corner of the worst | Corners run | From |
 |---|---|---|---|---|---|---|
-| convert_tt | count less I·N·T/Q, 20 nA over 256 clocks | at most 1 count | 0.126 | tt | tt | schematic |
-| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks, one Q a run | at most 1 count | 0.557 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0260 | tt | tt, ss_cold, ff_hot | schematic, not the extracted core that the row names |
-| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0252 | tt sample 5 | five samples at tt | schematic |
-| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0260 | tt | tt | schematic, not the extracted core that the row names |
-| leak | leakage into the summing node over 1,000 dark clocks | at most 2 pA | 0.0104 | ff_hot | ff_hot | schematic |
-| pm | integrator loop phase margin | at least 60° | 75.6 | ss_cold | tt, ss_cold, ff_hot | schematic |
-| startup | bias within 2% of final after a 10 µs supply ramp | at most 20 µs | 9.45 | ss_cold | tt, ss_cold, ff_hot | schematic |
-| power | supply power at 45 nA and 1 MHz | at most 150 µW | 60.9 | tt | tt | schematic |
-| time_step_dumps | clocks whose dumps differ from a tight run, 1 and 5 ns edges, 40% and 60% duty | at most 0 | 0 | all | tt, ss_cold, ff_hot | schematic |
-| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.622 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| gap_guard_dump | smallest gap between guard and dump edges | at least 2 ns | 2.53 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| gap_phi1_dump | smallest gap between phi1 and dump edges | at least 2 ns | 2.59 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| phi1_width | shortest phi1 phase | at least 450 ns | 494.8 | tt | tt, ss_cold, ff_hot | schematic |
-| dump_width | shortest dump phase | at least 450 ns | 495.8 | tt | tt, ss_cold, ff_hot | schematic |
-| idle_moves | clocks with a dump enable of 0 in which guard or dump moved | at most 0 | 0 | all | tt, ss_cold, ff_hot | schematic |
-| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 5.9 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| comparator_delay | comparator delay at 10 mV overdrive, both ends of the vint range | at most 100 ns | 51.8 | ss_cold | tt, ss_cold, ff_hot | schematic |
-| hysteresis_low | comparator hysteresis at vth - 0.34 V, % of Q/Cf | 1% to 2% | 1.81 | ff_hot | tt, ss_cold, ff_hot | schematic |
-| hysteresis_high | comparator hysteresis at vth + 0.34 V, % of Q/Cf | 1% to 2% | 1.10 | ss_cold | tt, ss_cold, ff_hot | schematic |
-| hysteresis_ff_low_supply | hysteresis at vth - 0.34 V, ff at 1.62 V and 85 C | 1% to 2% | 2.08, missed | ff_hot at 1.62 V | ff_hot at 1.62 V | schematic, pending |
-| hysteresis_ss_high_supply | hysteresis at vth + 0.34 V, ss at 1.98 V and -40 C | 1% to 2% | 0.95, missed | ss_cold at 1.98 V | ss_cold at 1.98 V | schematic, pending |
+| convert_tt | count less I·N·T/Q, 20 nA over 256 clocks | at most 1 count | 0.120 | tt | tt | extracted core |
+| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks, one Q a run | at most 1 count | 0.593 | ss_cold | tt, ss_cold, ff_hot | extracted core |
+| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0595 | tt | tt, ss_cold, ff_hot | extracted core |
+| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0688 | tt sample 3 | five samples at tt | extracted core |
+| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0595 | tt | tt | extracted core |
+| leak | leakage into the summing node over 1,000 dark clocks | at most 2 pA | 0.144 | ff_hot | ff_hot | extracted core |
+| pm | integrator loop phase margin | at least 60° | 75.3 | ss_cold | tt, ss_cold, ff_hot | schematic of the core's parts (the deck opens the loop inside the core) |
+| startup | bias within 2% of final after a 10 µs supply ramp | at most 20 µs | 9.45 | ss_cold | tt, ss_cold, ff_hot | bias block alone |
+| power | supply power at 45 nA and 1 MHz | at most 150 µW | 61.5 | tt | tt | extracted core |
+| time_step_dumps | clocks whose dumps differ from a tight run, 1 and 5 ns edges, 40% and 60% duty | at most 0 | 0 | all | tt, ss_cold, ff_hot | extracted core |
+| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.338 | ff_hot | tt, ss_cold, ff_hot | extracted core |
+| gap_guard_dump | smallest gap between guard and dump edges | at least 2 ns | 2.53 | ff_hot | tt, ss_cold, ff_hot | phase logic alone |
+| gap_phi1_dump | smallest gap between phi1 and dump edges | at least 2 ns | 2.59 | ff_hot | tt, ss_cold, ff_hot | phase logic alone |
+| phi1_width | shortest phi1 phase | at least 450 ns | 494.8 | tt | tt, ss_cold, ff_hot | phase logic alone |
+| dump_width | shortest dump phase | at least 450 ns | 495.8 | tt | tt, ss_cold, ff_hot | phase logic alone |
+| idle_moves | clocks with a dump enable of 0 in which guard or dump moved | at most 0 | 0 | all | tt, ss_cold, ff_hot | phase logic alone |
+| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 34.6 | ss_cold | tt, ss_cold, ff_hot | extracted core |
+| comparator_delay | comparator delay at 10 mV overdrive, both ends of the vint range | at most 100 ns | 51.9 | ss_cold | tt, ss_cold, ff_hot | comparator schematic |
+| hysteresis_low | comparator hysteresis at vth - 0.34 V, % of Q/Cf | 1% to 2% | 1.76 | ff_hot | tt, ss_cold, ff_hot | comparator schematic, Q/Cf of the extracted core |
+| hysteresis_high | comparator hysteresis at vth + 0.34 V, % of Q/Cf | 1% to 2% | 1.13 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, Q/Cf of the extracted core |
+| hysteresis_ff_low_supply | hysteresis at vth - 0.34 V, ff at 1.62 V and 85 C | 1% to 2% | 2.02, missed | ff_hot at 1.62 V | ff_hot at 1.62 V | as above, pending |
+| hysteresis_ss_high_supply | hysteresis at vth + 0.34 V, ss at 1.98 V and -40 C | 1% to 2% | 0.97, missed | ss_cold at 1.98 V | ss_cold at 1.98 V | as above, pending |
+| packet_step (signoff/core.toml) | fall of vint in one dump into the core alone | 0.12 V to 0.24 V | 0.159 to 0.165 | ss_cold (least) | tt, ss_cold, ff_hot | extracted core |
 
-The rows from convert_tt to power are the specification's; the rest are this project's own rows in
-signoff/culmen_count.toml. Schematic means the hand-written block netlists and the Yosys netlist of the phase
-logic, with estimated wire loads. The model, logic and flow rows of the specification (read_45pa, read_11pa,
-model_count, model_agree, logic_bench, logic_reset, flow_route, flow_setup, flow_hold) are not measured yet and
-stand in signoff/pending. The same run took 17.9 minutes of wall time and 136 CPU-minutes for `signoff run`,
-and 18.0 minutes for the whole of `.ci/run` (doc/notes/cpu-time.md). The planted start-up fault failed the
-startup row, as it must.
+The rows from convert_tt to power are the specification's; the rest are this project's own rows. The model,
+logic and flow rows of the specification (read_45pa, read_11pa, model_count, model_agree, logic_bench,
+logic_reset, flow_route, flow_setup, flow_hold) are not measured yet and stand in signoff/pending. signoff/core.toml
+also passed the kit's KLayout deck and Magic's DRC rules, LVS in netgen, and its planted layout fault, which
+LVS caught. The planted start-up fault failed the startup row, as it must.
+
+The same rows on the schematic of the same core (`signoff sim signoff/culmen_count.toml BENCH --corner CORNER
+--schematic`, commit 68ffe53, which has the same circuit):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| count_err, extracted | 0.440 | 0.593 | 0.584 |
+| count_err, schematic | 0.440 | 0.499 | 0.619 |
+| inl_pct, extracted | 0.0595 | 0.0594 | 0.0491 |
+| inl_pct, schematic | 0.0261 | 0.0423 | 0.0227 |
+| Q (fC), extracted | 74.3 | 84.3 | 65.3 |
+| Q (fC), schematic | 61.5 | 71.4 | 52.5 |
+
+Under mismatch at tt the worst inl_pct was 0.0688 (sample 3) on the extracted core and 0.0348 (sample 1) on the
+schematic, where sample 3 gave no figure (doc/notes/register-flip.md). leak_pa at ff_hot was 0.144 extracted
+against 0.0101 schematic (doc/notes/leak-first-charge.md), and power_uw at tt 61.5 against 61.0. The wiring
+of the packet's top plate carries about 10 fF to vss and vint, which is why Q is larger on the extracted core.
+
+`.ci/run` took 24.6 minutes, and the signoff run of culmen_count.toml 24.4 minutes and 188.7 CPU-minutes
+(doc/notes/cpu-time.md).
 
 Ports
 -----

@@ -47,11 +47,14 @@ plate is sum and its bottom plate (met3) is vint.
 `signoff run signoff/core.toml` passes the kit's KLayout deck and Magic's rules, matches the layout to
 spice/core.spice, spice/ota.spice and spice/packet.spice in netgen, and simulates the extracted netlist
 (capacitance only). Its row packet_step is the fall of vint in one dump into the extracted core, with the
-bias block, 0.2 pF on vint and the photodiode. Magic finds 447.7 fF of wiring capacitance.
+bias block, 0.2 pF on vint and the photodiode. Magic finds 447.7 fF of wiring capacitance. These figures are
+from the CI run of commit f8297a1 (`.ci/run`, which runs `signoff run signoff/core.toml`).
 
 The packet's top plate carries about 10 fF of wiring to vss and vint, which is charged to vref and dumped
-with the packet. Q at tt is 74.3 fC on the extracted core against 64.9 fC on the schematic, and the packet
-step Q/Cf rises from 0.147 V to 0.162 V. Both stay inside the 0.12 V to 0.24 V budget.
+with the packet. Q at tt is 74.3 fC on the extracted core against 61.5 fC on the schematic, and the packet
+step Q/Cf rises from 0.147 V to 0.162 V (`signoff sim signoff/core.toml core_step --corner tt`, with and without
+`--schematic`). Both stay inside the 0.12 V to 0.24 V budget. The same wiring couples 3.3 fF from the top plate
+to sum, which returns its charge within each clock.
 
 The planted fault tests/faults/layout_vint_via.patch leaves out the via2 that joins Cf's bottom plates to the
 line to the OTA output. LVS fails on it with vint split in two.

@@ -87,24 +87,30 @@ and 31.4 s with them taken out of a copy of the extracted netlist.
 
 ## CI
 
-`.ci/run` on a clean clone of commit 6226228, with nothing else running, printed this from tools/run_times.py:
+`.ci/run` on a clean clone of commit f8297a1, the first with the extracted core, with nothing else running,
+printed this from tools/run_times.py for signoff/culmen_count.toml:
 
 | bench | runs | CPU, longest run (min) | CPU, all runs (min) | wall, longest run (min) |
 |---|---|---|---|---|
-| comparator | 5 | 0.83 | 4.04 | 1.21 |
-| convert | 3 | 3.46 | 9.72 | 9.85 |
-| inl | 8 | 14.26 | 105.64 | 14.93 |
-| leak | 1 | 6.21 | 6.21 | 6.91 |
-| ota_pm | 3 | 0.02 | 0.04 | 0.03 |
-| phases | 3 | 0.66 | 1.89 | 0.77 |
-| power | 1 | 0.78 | 0.78 | 0.90 |
-| recharge | 3 | 0.28 | 0.79 | 0.41 |
+| comparator | 5 | 1.23 | 5.84 | 1.69 |
+| convert | 3 | 4.76 | 13.82 | 12.98 |
+| inl | 8 | 18.96 | 145.03 | 20.62 |
+| leak | 1 | 9.30 | 9.30 | 9.78 |
+| ota_pm | 3 | 0.02 | 0.05 | 0.03 |
+| phases | 3 | 0.70 | 2.04 | 0.88 |
+| power | 1 | 1.17 | 1.17 | 1.30 |
+| recharge | 3 | 0.58 | 1.49 | 0.69 |
 | startup | 3 | 0.01 | 0.03 | 0.02 |
-| time_step | 3 | 2.15 | 6.12 | 5.70 |
+| time_step | 3 | 3.22 | 8.79 | 8.78 |
 
-The signoff run took 17.9 minutes of wall time and 136.1 CPU-minutes with every process that it started
-(135.3 of them in ngspice), and the whole of `.ci/run` 18.0 minutes, against 30. At commit 8376eed the signoff
-run took 104.7 minutes. A CI run of commit a1c3866 (Gear steps and KLU) took 21.4 minutes and 155 CPU-minutes and failed on two dump
-pulses in one clock (register-flip.md),
-and one of commit 9205676 (Gear steps, the late clock, no priority for the longest bench) 33.2 minutes and 207
-CPU-minutes, of which the leak bench's 1,000 clocks waited behind the inl runs for most of the run.
+The signoff run took 24.4 minutes of wall time and 188.7 CPU-minutes with every process that it started, and
+signoff/core.toml 0.1 minutes. The whole of `.ci/run` took 24.6 minutes, against 30. In the CI run of commit
+6226228, on the schematic, the same signoff run took 17.9 minutes and 136.1 CPU-minutes. Alone, a conversion
+costs 6% more on the extracted core (the table above). Under CI's load it cost more: the 20 nA conversion of
+convert at tt took 199.9 s of CPU in the CI run of commit 53bb511 against 163.3 s alone, where on the schematic
+it had taken 146 s in CI against 154.7 s alone. The inl bench, whose conversions run eight at a time for most
+of the run, went from 105.6 to 145.0 CPU-minutes. The wall time follows the longest inl run, 20.6 minutes.
+
+The CI run before it (commit 53bb511) took 25.5 minutes and 197.8 CPU-minutes, and failed on the recharge deck
+at ss_cold, whose 16 clocks held fewer than ten dumps with the extracted core's larger packet.
+
