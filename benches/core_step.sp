@@ -1,7 +1,6 @@
 core: fall of vint in one dump, the core alone with the bias and its pin loads
 .include ../spice/bias.spice
 .include photodiode.spice
-.csparam reference={vref}
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 vbp vbn vcp vcn vth bias
@@ -32,7 +31,6 @@ meas tran before find v(vint) at=0.99u
 meas tran after find v(vint) at=2.3u
 meas tran threshold find v(vth) at=0.99u
 let step_v = before - after
-let charge_fc = step_v / reference
 print step_v
 echo "vint_before_v = $&before"
 echo "vth_v = $&threshold"

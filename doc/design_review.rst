@@ -29,8 +29,9 @@ added cases S1 to S5, which are listed after the first table.
        junction alone gives 2 pA.
      - fatal
      - Every junction on the summing node sits at zero bias while the dump switch is off.
-     - leak at ff_hot, and one run outside CI with gmin at 1e-15, which moved leak_pa by 0.00006 pA against
-       the 0.1 pA allowed (doc/notes/leak-gmin.md).
+     - leak at ff_hot, on the extracted core, whose only junction on sum is the dump switch's nmos half as in
+       the schematic (doc/layout.md), and one run outside CI with gmin at 1e-15, which moved leak_pa by
+       0.00006 pA against the 0.1 pA allowed (doc/notes/leak-gmin.md).
    * - R3
      - A guard released in every clock pumps its turn-off charge out of the summing node, up to 100 pA.
      - fatal
@@ -57,8 +58,8 @@ added cases S1 to S5, which are listed after the first table.
        depends on the idle clocks before it.
      - serious
      - The phi1 gate is built of low-threshold devices sized to settle within 0.01% at ss_cold.
-     - The recharge deck reads the packet's top plate just before each dump of a 45 nA conversion and
-       compares the dumps that follow a dump, where the plate started from 0 V, with those that follow an
+     - The recharge deck reads the packet's top plate just before each dump of a 24-clock conversion at 45 nA
+       and compares the dumps that follow a dump, where the plate started from 0 V, with those that follow an
        idle clock. Its row allows 100 ppm at every corner.
    * - R7
      - A window that starts anywhere in the loop interval lets the count miss I N T/Q by up to 1.4.

@@ -101,10 +101,20 @@ def via3(canvas, x, y):
 
 def stack(canvas, x, y, low, high):
     """Vias from one metal up to another at one point."""
-    steps = {("met1", "met2"): [via1], ("met2", "met3"): [via2], ("met3", "met4"): [via3]}
     order = ["met1", "met2", "met3", "met4"]
-    for level in range(order.index(low), order.index(high)):
-        steps[(order[level], order[level + 1])][0](canvas, x, y)
+    for via in [via1, via2, via3][order.index(low):order.index(high)]:
+        via(canvas, x, y)
+
+
+def reach(gates, bars):
+    """How far poly reaches below and above a row's diffusion: to a bar, or the gate's end cap."""
+    below = BAR_GAP + BAR if "bottom" in bars.values() else 0.13
+    above = BAR_GAP + BAR if "top" in bars.values() or None in gates else 0.13
+    return below, above
+
+
+def row_length(columns, gates, length):
+    return len(columns) * COLUMN + len(gates) * length
 
 
 class Row:
@@ -120,7 +130,7 @@ class Row:
         self.kind, self.width, self.length = kind, width, length
         self.columns, self.gates, self.bars = columns, gates, bars
         self.column_x = [snap(x0 + COLUMN / 2 + index * (COLUMN + length)) for index in range(len(columns))]
-        self.x1 = snap(x0 + len(columns) * COLUMN + len(gates) * length)
+        self.x1 = snap(x0 + row_length(columns, gates, length))
         self.y1 = snap(y0 + width)
         self.bus_y = {}
         self.bar_y = {}
@@ -135,11 +145,10 @@ class Row:
         canvas = self.canvas
         canvas.box("diff", self.x0, self.y0, self.x1, self.y1)
         implant = "nsdm" if self.kind == "n" else "psdm"
-        top_reach = self.y1 + BAR_GAP + BAR if "top" in self.bars.values() or None in self.gates else self.y1 + 0.13
-        bottom_reach = self.y0 - BAR_GAP - BAR if "bottom" in self.bars.values() else self.y0 - 0.13
+        below, above = reach(self.gates, self.bars)
         canvas.box(implant, self.x0 - SDM, self.y0 - SDM, self.x1 + SDM, self.y1 + SDM)
         if self.lvt:
-            canvas.box("lvtn", self.x0 - 0.18, bottom_reach - 0.18, self.x1 + 0.18, top_reach + 0.18)
+            canvas.box("lvtn", self.x0 - 0.18, self.y0 - below - 0.18, self.x1 + 0.18, self.y1 + above + 0.18)
 
         # source and drain columns
         for x in self.column_x:
@@ -206,7 +215,6 @@ class Row:
         canvas.box("npc", self.x0 - 0.1, low, self.x1 + 0.1, high)
         canvas.square("licon", x, (low + high) / 2, LICON)
         canvas.box("li", x - 0.085, self.y1, x + 0.085, high)
-        canvas.box("li", x - 0.085, low + 0.02, x + 0.085, high)
 
 
 
@@ -348,12 +356,10 @@ class Stack:
         self.canvas, self.centre, self.y = canvas, centre, y
 
     def row(self, kind, width, length, columns, gates, bars, buses, gap=0.6, offset=0.0, lvt=False):
-        bottom = BAR_GAP + BAR if "bottom" in bars.values() else 0.13
-        top = BAR_GAP + BAR if "top" in bars.values() or None in gates else 0.13
-        size = len(columns) * COLUMN + len(gates) * length
-        x0 = snap(self.centre + offset - size / 2)
-        row = Row(self.canvas, x0, snap(self.y + bottom), kind, width, length, columns, gates, bars, buses, lvt)
-        self.y = snap(row.y1 + top + gap)
+        below, above = reach(gates, bars)
+        x0 = snap(self.centre + offset - row_length(columns, gates, length) / 2)
+        row = Row(self.canvas, x0, snap(self.y + below), kind, width, length, columns, gates, bars, buses, lvt)
+        self.y = snap(row.y1 + above + gap)
         return row
 
     def tap(self, kind, x1, x2, gap=0.6):

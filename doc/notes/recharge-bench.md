@@ -48,3 +48,10 @@ Both columns are of the circuit of commit ca31930. The three corners of signoff 
 `signoff sim signoff/culmen_count.toml recharge --corner tt,ss_cold,ff_hot`, and the crossings with
 `python3 tools/crossings.py --jobs 2` (first column) and `python3 tools/crossings.py --jobs 2 --bench
 recharge` (second column).
+
+## Too few dumps at ss_cold on the extracted core
+
+On the extracted core the deck gave no figure at ss_cold in the CI run of commit 53bb511: the tenth dump it
+reads was not in the record. The drawn wiring makes the packet 84 fC there, so at 45 nA only about half the
+clocks dump, and 16 clocks held nine. The deck now runs 24 clocks, and gave 34.6 ppm at ss_cold (`signoff sim
+signoff/culmen_count.toml recharge --corner ss_cold`, commit f8297a1).
