@@ -38,7 +38,8 @@ Results
 -------
 
 Every figure below is from `signoff run`, run by `.ci/run` on a clean clone of commit f8297a1, which ended
-SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/culmen_count.toml. The rows that are not met or
+SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/culmen_count.toml. The same run on commit
+4d18525 (a tidier layout script, the same GDS) printed the same figures. The rows that are not met or
 not built yet are listed in signoff/pending, with the reason for each.
 
 The core (OTA, Cf, packet capacitor and switches) is drawn (doc/layout.md). Every whole-circuit bench simulates
@@ -97,7 +98,7 @@ against 0.0101 schematic (doc/notes/leak-first-charge.md), and power_uw at tt 61
 of the packet's top plate carries about 10 fF to vss and vint, which is why Q is larger on the extracted core.
 
 `.ci/run` took 24.6 minutes, and the signoff run of culmen_count.toml 24.4 minutes and 188.7 CPU-minutes
-(doc/notes/cpu-time.md).
+(doc/notes/cpu-time.md). On commit 4d18525 they took 23.5 minutes, 23.3 minutes and 179.8 CPU-minutes.
 
 Ports
 -----

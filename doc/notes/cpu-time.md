@@ -111,6 +111,9 @@ convert at tt took 199.9 s of CPU in the CI run of commit 53bb511 against 163.3 
 it had taken 146 s in CI against 154.7 s alone. The inl bench, whose conversions run eight at a time for most
 of the run, went from 105.6 to 145.0 CPU-minutes. The wall time follows the longest inl run, 20.6 minutes.
 
-The CI run before it (commit 53bb511) took 25.5 minutes and 197.8 CPU-minutes, and failed on the recharge deck
+The CI run of commit 4d18525, with the same circuit and benches, took 23.5 minutes for `.ci/run` and 23.3
+minutes and 179.8 CPU-minutes for the signoff run (inl 135.8 CPU-minutes).
+
+The CI run before f8297a1 (commit 53bb511) took 25.5 minutes and 197.8 CPU-minutes, and failed on the recharge deck
 at ss_cold, whose 16 clocks held fewer than ten dumps with the extracted core's larger packet.
 
