@@ -1,4 +1,4 @@
-"""Whole circuit converting 20 nA over 256 clocks, with Q from its own packet measurement."""
+"""Whole circuit converting 20 nA over one frame of 256 clocks, with Q from its own packet measurement."""
 
 import argparse
 import sys
@@ -21,11 +21,15 @@ def main():
     vth = circuit.threshold(corner)
     measured = circuit.packet_measurement(corner, CURRENT, vth)
     packet = measured.packet
-    window = circuit.conversion(corner, CURRENT, packet, vth, clocks)
+    window = circuit.frame_conversion(corner, CURRENT, packet, vth, clocks)
+    if window.tally != window.count:
+        raise MeasureError(f"count[16:0] reads {window.count}, but {window.tally} dump pulses fell in the counted clocks")
     error = count_error(window.count, CURRENT, clocks, circuit.PERIOD, packet.q)
 
     circuit.print_packet(measured, vth)
+    print(f"holdoff_clocks = {window.first}")
     print(f"count = {window.count}")
+    print(f"dump_tally = {window.tally}")
     print(f"ideal_count = {window.count - error:.6f}")
     print(f"count_err = {abs(error):.6f}")
     print(f"residue = {residue(window.vint_start, window.vint_end, packet.cf_over_q):.6f}")

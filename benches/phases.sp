@@ -20,7 +20,7 @@ vcmp cmp_drive 0 pwl(0 0 0.75u 0 0.752u {vdd} 2.25u {vdd} 2.252u 0 3.75u 0 3.752
 + 14.25u {vdd} 14.252u 0 14.75u 0 14.752u {vdd})
 rcmp cmp_drive cmp 1k
 
-xlogic vdd 0 clk rst_n cmp phi1 phi1_b dump dump_b guard ctrl_phase
+xlogic vdd 0 clk rst_n cmp phi1 phi1_b dump dump_b guard enable ctrl_phase
 
 * packet switch gates and wire, estimate
 cphi1 phi1 0 15f

@@ -8,7 +8,7 @@ culmen-count supply power at 45 nA
 vclock clock_drive 0 pulse(0 {vdd} {first_edge} 2n 2n {period/2-2n} {period})
 
 xpd iin 0 photodiode iph=45n
-xchip vdd 0 iin vref clk vint dump rst_n culmen_count
+xchip vdd 0 iin vref clk vint dump rst_n enable culmen_count
 .ic v(vint)=0.8 v(iin)=0
 
 * 40 us of start-up, then the mean over 20 clocks

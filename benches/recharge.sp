@@ -12,7 +12,7 @@ vclock clock_drive 0 pulse(0 {vdd} {first_edge} 2n 2n {period/2-2n} {period} 24)
 
 * At 45 nA half the clocks or more dump, so the record holds dumps after dumps and dumps after idle clocks.
 xpd iin 0 photodiode iph=45n
-xchip vdd 0 iin vref clk vint dump rst_n culmen_count
+xchip vdd 0 iin vref clk vint dump rst_n enable culmen_count
 .ic v(vint)=0.83 v(iin)=0
 
 .tran 1n 24.2u 0 20n

@@ -8,14 +8,14 @@ module ctrl_phase #(
     output logic phi1_b,
     output logic dump,
     output logic dump_b,
-    output logic guard
+    output logic guard,
+    output logic enable
 );
 
   logic clock;
   logic [3:0] clock_tap;
   logic late_clock;
   logic decision;
-  logic enable;
   logic request;
   logic [GAP_CELLS:0] tap;
   logic delayed;

@@ -4,11 +4,12 @@ import dataclasses
 import math
 import os
 import re
+import subprocess
 from pathlib import Path
 
 from . import MeasureError, ngspice
 from .packet import forced_decisions, packet_from_steps, vref_agreement
-from .reading import check_window, loop_centre, rising_edges, sample
+from .reading import check_window, falling_edges, loop_centre, rising_edges, sample
 
 ROOT = Path(__file__).resolve().parents[2]
 PERIOD = 1e-6
@@ -20,6 +21,10 @@ DECISION_LEAD = 250e-9
 METER_FARADS = 1e-12
 EDGE_KNOT = 0.5e-9
 OPENING_FALL = 50e-9
+FRAME_BITS = 17
+FRAME_SOURCES = ("benches/frame_cosim.sv", "rtl/ctrl_frame.sv")
+READ_DELAY = 100e-9
+SPARE_CLOCKS = 8
 
 
 @dataclasses.dataclass(frozen=True)
@@ -87,7 +92,8 @@ def clock_source(rising, rise=2e-9, duty=0.5):
     return "vclock clock_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level:.6g}*vdd}}" for at, level in points) + ")"
 
 
-def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9, saved=(), clock=None, options=None):
+def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9, saved=(), clock=None, options=None,
+         written=()):
     """A deck of the whole circuit with the bench's sources, run to stop with at most that time step.
 
     The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising, unless clock gives
@@ -108,16 +114,15 @@ def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9
 .include "{ROOT / 'benches/sources.spice'}"
 {clock or clock_source(range(clocks) if rising is None else rising)}
 
-xchip vdd 0 iin vref clk vint dump rst_n{extra} {top}
+xchip vdd 0 iin vref clk vint dump rst_n enable{extra} {top}
 {body}
 {f".option {options}" if options else ""}
-.save {" ".join(["v(vint)", "v(dump)", *saved])}
-.tran 1n {stop:.9g} 0 {step:.3g}
+.save {" ".join(["v(vint)", "v(dump)", *written, *saved])}
 .control
 set num_threads=1
 set wr_singlescale
-run
-wrdata {name}.txt v(vint) v(dump)
+tran 1n {stop:.9g} 0 {step:.3g}
+wrdata {name}.txt {" ".join(["v(vint)", "v(dump)", *written])}
 .endc
 .end
 """
@@ -162,7 +167,7 @@ vclock clk 0 0
 vreference vref 0 {{vref}}
 vreset rst_n 0 0
 xpd iin 0 photodiode iph=0
-xchip vdd 0 iin vref clk vint dump rst_n culmen_count
+xchip vdd 0 iin vref clk vint dump rst_n enable culmen_count
 .ic v(vint)=0.8 v(iin)=0
 .control
 set num_threads=1
@@ -295,3 +300,125 @@ def conversion(corner, current, packet, vth, clocks, name="conversion", hold=0.0
         low, high = sample(times, vint, [settled, stop])
         window.static_slope = (high - low) / (stop - settled)
     return window
+
+
+def frame_control(corner, frame, name="frame"):
+    """Deck lines that run ctrl_frame beside the circuit through d_cosim in Icarus, with frame set to a constant.
+
+    The counter takes clk, rst_n, start and the dump enable from the circuit's nodes, and gives counting, done
+    and count_0 to count_16 back as nodes.
+    """
+    if not 0 < frame < 2 ** FRAME_BITS or int(frame) != frame:
+        raise MeasureError(f"a frame of {frame} clocks does not fit the {FRAME_BITS}-bit frame input")
+    compiled = corner.folder / f"{name}.vvp"
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(compiled), *(str(ROOT / source) for source in FRAME_SOURCES)],
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasureError("iverilog is not on PATH, so the frame control can't run") from None
+    if done.returncode != 0 or not compiled.is_file():
+        raise MeasureError(f"iverilog failed on the frame control: {(done.stderr or done.stdout).strip()[:300]}")
+
+    threshold = corner.vdd / 2
+    frame_bits = [f"d_frame_{bit}" for bit in range(FRAME_BITS)]
+    count_bits = [f"d_count_{bit}" for bit in range(FRAME_BITS)]
+    inputs = frame_bits[::-1] + ["d_enable", "d_start", "d_rst_n", "d_clk"]
+    outputs = count_bits[::-1] + ["d_dark", "d_over", "d_done", "d_counting"]
+    lines = [
+        "* packet counter and frame control, ctrl_frame in Icarus",
+        "* A bridge's unknown state between two thresholds gave the registers a second rising edge, so each input",
+        "* bridge has one threshold. d_cosim takes the vectors most significant bit first.",
+        f".model frame_input adc_bridge(in_low={threshold:.6g} in_high={threshold:.6g})",
+        f".model frame_output dac_bridge(out_low=0 out_high={corner.vdd:.6g} t_rise=1n t_fall=1n)",
+        ".model frame_high d_pullup",
+        ".model frame_low d_pulldown",
+        f'.model frame_logic d_cosim simulation="ivlng" sim_args=["{compiled}"]',
+        "aframe_input [clk rst_n start enable] [d_clk d_rst_n d_start d_enable] frame_input",
+    ]
+    lines += [f"aframe_{bit} {node} {'frame_high' if frame >> bit & 1 else 'frame_low'}" for bit, node in enumerate(frame_bits)]
+    lines += [
+        f"aframe [{' '.join(inputs)}] [{' '.join(outputs)}] frame_logic",
+        f"aframe_output [d_counting d_done {' '.join(count_bits)}] "
+        f"[counting done {' '.join(bit[2:] for bit in count_bits)}] frame_output",
+    ]
+    return lines
+
+
+def count_value(levels, vdd):
+    """count[16:0] from the levels of its nodes, least significant first."""
+    if len(levels) != FRAME_BITS:
+        raise MeasureError(f"{len(levels)} count bits, {FRAME_BITS} expected")
+    value = 0
+    for bit, level in enumerate(levels):
+        if abs(level) < 0.1 * vdd:
+            continue
+        if abs(level - vdd) < 0.1 * vdd:
+            value |= 1 << bit
+            continue
+        raise MeasureError(f"count bit {bit} is at {level:.3f} V, neither low nor high")
+    return value
+
+
+def counted_clocks(times, counting, done, clocks, vdd):
+    """(first counted clock, time counting rises, time done rises) of one frame of `clocks` counted clocks."""
+    rises = rising_edges(times, counting, vdd / 2)
+    falls = falling_edges(times, counting, vdd / 2)
+    ends = rising_edges(times, done, vdd / 2)
+    if len(rises) != 1 or len(ends) != 1 or len(falls) != 1:
+        raise MeasureError(f"counting rose {len(rises)} times and fell {len(falls)} times and done rose {len(ends)} times; "
+                           "one frame needs one of each")
+
+    def clock_of(time, what):
+        clock = round((time - FIRST_EDGE) / PERIOD)
+        if not 0 <= time - edge(clock) < 0.1 * PERIOD:
+            raise MeasureError(f"{what} at {time * 1e6:.4f} us is not just after a rising edge")
+        return clock
+
+    first = clock_of(rises[0], "counting rises")
+    if clock_of(ends[0], "done rises") != first + clocks or clock_of(falls[0], "counting falls") != first + clocks:
+        raise MeasureError(f"counting rose at clock {first} and done rose at clock {clock_of(ends[0], 'done rises')}; "
+                           f"a frame of {clocks} clocks was set")
+    return first, rises[0], ends[0]
+
+
+@dataclasses.dataclass
+class Frame:
+    count: int
+    tally: int
+    first: int
+    vint_start: float
+    vint_end: float
+
+
+def frame_conversion(corner, current, packet, vth, clocks, name="conversion", spare=SPARE_CLOCKS):
+    """One frame of the product's control, converting a constant current from vint preset to the loop centre.
+
+    start is asserted at the first edge, so the hold-off runs from the preset, and the run lasts `spare` clocks
+    past the frame at most. vint is read READ_DELAY after counting rises and after done rises.
+    """
+    a = current * PERIOD / packet.q
+    preset = loop_centre(vth, a, packet.q_over_cf) - a * FIRST_EDGE / PERIOD * packet.q_over_cf
+    total = clocks + spare
+    body = "\n".join([
+        f"xpd iin 0 photodiode iph={current:.6g}",
+        f".ic v(vint)={preset:.6g} v(iin)=0",
+        "* start, sampled at the first rising edge alone",
+        f"vstart start_drive 0 pwl(0 0 {edge(0) - 0.3 * PERIOD:.12g} 0 {edge(0) - 0.3 * PERIOD + 2e-9:.12g} {{vdd}} "
+        f"{edge(0) + 0.3 * PERIOD:.12g} {{vdd}} {edge(0) + 0.3 * PERIOD + 2e-9:.12g} 0)",
+        "rstart start_drive start 100",
+        *frame_control(corner, clocks),
+        *(f".meas tran count_bit_{bit} find v(count_{bit}) when v(done)={corner.vdd / 2:.6g} fall=1" for bit in range(FRAME_BITS)),
+    ])
+    path = deck(name, corner, body, total + 1, edge(total) + 0.6 * PERIOD, written=["v(counting)", "v(done)"],
+                saved=[f"v(count_{bit})" for bit in range(FRAME_BITS)])
+    log = ngspice.run(path, corner.folder / f"{name}.log")
+    levels = ngspice.values(log, [f"count_bit_{bit}" for bit in range(FRAME_BITS)])
+    count = count_value([levels[f"count_bit_{bit}"] for bit in range(FRAME_BITS)], corner.vdd)
+
+    rows = ngspice.read_table(corner.folder / f"{name}.txt", 5)
+    times, vint, dump, counting, done = ([row[column] for row in rows] for column in range(5))
+    first, counting_rise, done_rise = counted_clocks(times, counting, done, clocks, corner.vdd)
+    check_window(sample(times, vint, [edge(clock) for clock in range(first + clocks + 1)]), vth, packet.q_over_cf)
+    vint_start, vint_end = sample(times, vint, [counting_rise + READ_DELAY, done_rise + READ_DELAY])
+    pulses = dumps_per_clock(times, dump, total, corner.vdd)
+    return Frame(count, sum(pulses[first:first + clocks]), first, vint_start, vint_end)

@@ -106,6 +106,11 @@ def rising_edges(times, values, threshold):
     return edges
 
 
+def falling_edges(times, values, threshold):
+    """Interpolated times at which the waveform crosses threshold downwards."""
+    return rising_edges(times, [-value for value in numbers("values", values, 2)], -number("threshold", threshold))
+
+
 def run_difference(reference_pulses, reference_vint, pulses, vint):
     """(clocks whose dump pulses differ, largest |vint difference|) between two runs of the same clocks."""
     if len(reference_pulses) != len(pulses) or not pulses:

@@ -1,0 +1,219 @@
+"""Block runs at one corner that give the real-number model its parameters."""
+
+import math
+import os
+
+from . import MeasureError, circuit, ngspice
+from .reading import falling_edges, number, numbers, rising_edges, sample
+
+OTA_SPAN = 20e-3
+TARGET_STEP = 20e-3
+RAMP_SPAN = 4e-3
+RAMP_RATE = 250.0
+OVERDRIVE = 10e-3
+STATIC_TIME = 60e-6
+STATIC_SETTLE = 10e-6
+CURRENT = 20e-9
+
+
+def _deck(corner, name, body, control):
+    text = f"""* {name}
+.include "{corner.header}"
+.include "{corner.netlist}"
+{body}
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+.endc
+.end
+"""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def ota_transfer(corner, vth, q_over_cf, name="ota_transfer"):
+    """(gain, offset, vint_low, vint_high, vint_fit_low, vint_fit_high) of the OTA inside the core.
+
+    A DC servo sets the summing node to vint less a target, and the target is swept over the range that vint
+    covers in use, from vth - Q/Cf - 0.25 V to vth + Q/Cf + 0.1 V. The gain is the slope of a straight line
+    through vint against the summing node, and the offset is the summing-node voltage at vint = vth. Two more
+    copies of the core have their summing node held OTA_SPAN below and above it, for the output limits.
+    """
+    fit_low, fit_high = fit_range(vth, q_over_cf)
+    body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vbp vbn vcp vcn vth bias",
+        "vreference reference_drive 0 {vref}",
+        "rreference reference_drive vref 1k",
+        "vphi1 phi1 0 {vdd}",
+        "vphi1_b phi1_b 0 0",
+        "vdump dump 0 0",
+        "vdump_b dump_b 0 {vdd}",
+        "vguard guard 0 {vdd}",
+        "* servo, DC only",
+        "vtarget target 0 0",
+        "eservo sum 0 vint target 1",
+        "xcore vdd 0 sum vint vref phi1 phi1_b dump dump_b guard vbp vbn vcp vcn core",
+        "* output limits",
+        f"vsum_low sum_low 0 {OTA_SPAN:.6g}",
+        "xcore_low vdd 0 sum_low vint_low vref phi1 phi1_b dump dump_b guard vbp vbn vcp vcn core",
+        f"vsum_high sum_high 0 {-OTA_SPAN:.6g}",
+        "xcore_high vdd 0 sum_high vint_high vref phi1 phi1_b dump dump_b guard vbp vbn vcp vcn core",
+    ])
+    control = (f"dc vtarget {fit_low:.6g} {fit_high:.6g} {TARGET_STEP:.6g}\n"
+               f"wrdata {name}.txt v(sum) v(vint) v(vint_low) v(vint_high)")
+    path = _deck(corner, name, body, control)
+    ngspice.run(path, corner.folder / f"{name}.log")
+    rows = ngspice.read_table(corner.folder / f"{name}.txt", 5)
+    columns = [[row[column] for row in rows] for column in (1, 2, 3, 4)]
+    gain, offset = transfer_figures(columns[0], columns[1], vth)
+    vint_low, vint_high = min(columns[2]), max(columns[3])
+    if not vint_low < fit_low or not vint_high > fit_high:
+        raise MeasureError(f"vint swings only from {vint_low:.3f} V to {vint_high:.3f} V, "
+                           f"inside the range {fit_low:.3f} V to {fit_high:.3f} V that it must cover")
+    return gain, offset, vint_low, vint_high, fit_low, fit_high
+
+
+def fit_range(vth, q_over_cf):
+    """The range that vint covers in use, over which the OTA gain is taken."""
+    vth, q_over_cf = number("vth", vth), number("Q/Cf", q_over_cf)
+    if q_over_cf <= 0:
+        raise MeasureError(f"Q/Cf is {q_over_cf} V; it must be positive")
+    return vth - q_over_cf - 0.25, vth + q_over_cf + 0.1
+
+
+def transfer_figures(sums, vints, vth):
+    """(gain, offset) from vint against the summing node: the slope of a straight line, and the node at vint = vth."""
+    sums, vints = numbers("summing-node voltages", sums, 3), numbers("vint", vints, 3)
+    vth = number("vth", vth)
+    if len(sums) != len(vints):
+        raise MeasureError(f"{len(sums)} summing-node voltages against {len(vints)} vint values")
+    mean_sum = sum(sums) / len(sums)
+    mean_vint = sum(vints) / len(vints)
+    spread = sum((found - mean_sum) ** 2 for found in sums)
+    if spread == 0:
+        raise MeasureError("the summing node did not move over the sweep")
+    slope = sum((found - mean_sum) * (vint - mean_vint) for found, vint in zip(sums, vints)) / spread
+    if slope >= 0:
+        raise MeasureError(f"vint rises with the summing node (slope {slope:.4g}); the OTA must invert")
+    return -slope, mean_sum + (vth - mean_vint) / slope
+
+
+def comparator_timing(corner, vth, name="comparator_timing"):
+    """(delay, hysteresis) of the comparator alone, fed from 5 kohm with 0.2 pF as from the OTA.
+
+    A ramp of RAMP_RATE V/s up and down across vth gives the two trip points, less the drift of the ramp over
+    the delay. The delay is the later of the two outputs' crossings after steps from OVERDRIVE below vth to
+    OVERDRIVE above it and back.
+    """
+    vth = number("vth", vth)
+    ramp = 2 * RAMP_SPAN / RAMP_RATE
+    low, high = vth - RAMP_SPAN, vth + RAMP_SPAN
+    start = 5e-6
+    top = start + ramp
+    bottom = top + ramp
+    step_up = bottom + 5e-6
+    step_down = step_up + 2e-6
+    stop = step_down + 2e-6
+    drive = [(0, low), (start, low), (top, high), (bottom, low),
+             (step_up, vth - OVERDRIVE), (step_up + 1e-9, vth + OVERDRIVE),
+             (step_down, vth + OVERDRIVE), (step_down + 1e-9, vth - OVERDRIVE), (stop, vth - OVERDRIVE)]
+    body = "\n".join([
+        "vsupply vdd 0 {vdd}",
+        "xbias vdd 0 vbp vbn vcp vcn vth bias",
+        "vinput input_drive 0 pwl(" + " ".join(f"{at:.12g} {level:.6g}" for at, level in drive) + ")",
+        "rinput input_drive inp 5k",
+        "cinput inp 0 0.2p",
+        f"vreference_input threshold_drive 0 {vth:.6g}",
+        "rreference_input threshold_drive inn 5k",
+        "xcomparator vdd 0 inp inn out vbn vbp comparator",
+        "xregister 0 out vdd 0 0 vdd vdd decision sky130_fd_sc_hd__dfrtp_1",
+        "cout out 0 5f",
+        ".option method=gear",
+    ])
+    control = "\n".join([
+        "save v(inp) v(out) v(input_drive)",
+        f"tran 1n {stop:.9g} 0 5n",
+        f"wrdata {name}.txt v(input_drive) v(out)",
+    ])
+    path = _deck(corner, name, body, control)
+    ngspice.run(path, corner.folder / f"{name}.log")
+    rows = ngspice.read_table(corner.folder / f"{name}.txt", 3)
+    times, drive_levels, out = ([row[column] for row in rows] for column in range(3))
+    return timing_figures(times, drive_levels, out, corner.vdd, [start, top, bottom, step_up, step_down, stop])
+
+
+def timing_figures(times, drive_levels, out, vdd, marks):
+    """(delay, hysteresis) from the input drive and the output over the ramp and the two steps."""
+    start, top, bottom, step_up, step_down, stop = numbers("marks", marks, 6)
+    times, out = numbers("times", times, 3), numbers("output", out, 3)
+    middle = number("vdd", vdd) / 2
+
+    def one(edges, after, before, what):
+        found = [time for time in edges if after <= time < before]
+        if len(found) != 1:
+            raise MeasureError(f"the comparator output {what} {len(found)} times where it must once")
+        return found[0]
+
+    rises, falls = rising_edges(times, out, middle), falling_edges(times, out, middle)
+    rise_ramp = one(rises, start, top, "rose on the upward ramp")
+    fall_ramp = one(falls, top, bottom, "fell on the downward ramp")
+    rise_step = one(rises, step_up, step_down, "rose after the step up")
+    fall_step = one(falls, step_down, stop, "fell after the step down")
+    delay = max(rise_step - step_up, fall_step - step_down)
+    if not 0 < delay < 1e-6:
+        raise MeasureError(f"a comparator delay of {delay * 1e9:.1f} ns is outside 0 to 1000 ns")
+
+    # the trip points lie where the input was one delay before each crossing
+    trip_rise, trip_fall = sample(times, drive_levels, [rise_ramp - delay, fall_ramp - delay])
+    hysteresis = trip_rise - trip_fall
+    if not 0 < hysteresis < 0.02:
+        raise MeasureError(f"a hysteresis of {hysteresis * 1e3:.3f} mV is outside 0 to 20 mV")
+    return delay, hysteresis
+
+
+def static_leak(corner, vth, cf, name="static_leak"):
+    """Dark current into the summing node with the clock stopped low, from the slope of vint, positive when it falls.
+
+    The clock starts high, so the packet is charged, and stops low 50 ns in, with phi1 and dump open and guard
+    closed. The first STATIC_SETTLE of the run is left out of the slope.
+    """
+    cf = number("Cf", cf)
+    if cf <= 0:
+        raise MeasureError(f"Cf is {cf} F; it must be positive")
+    clock = "vclock clock_drive 0 pwl(0 {vdd} " + f"{circuit.OPENING_FALL:.9g} " + "{vdd} " + f"{circuit.OPENING_FALL + 2e-9:.9g} 0)"
+    body = "\n".join([
+        "xpd iin 0 photodiode iph=0",
+        f".ic v(vint)={number('vth', vth):.6g} v(iin)=0",
+    ])
+    # a stopped clock leaves nothing to resolve, so the step is long
+    path = circuit.deck(name, corner, body, 0, STATIC_TIME, clock=clock, step=500e-9)
+    ngspice.run(path, corner.folder / f"{name}.log")
+    times, vint, _ = circuit.waveforms(corner, name)
+    settled, end = sample(times, vint, [STATIC_SETTLE, STATIC_TIME])
+    return -cf * (end - settled) / (STATIC_TIME - STATIC_SETTLE)
+
+
+def model_parameters(corner):
+    """Every parameter of the model from block runs at this corner, with the packet measurement behind q and cf."""
+    temperature = os.environ.get("SIGNOFF_TEMP")
+    if temperature is None:
+        raise MeasureError("SIGNOFF_TEMP is not set: run this bench through signoff")
+    vth = circuit.threshold(corner)
+    measured = circuit.packet_measurement(corner, CURRENT, vth)
+    packet = measured.packet
+    gain, offset, vint_low, vint_high, fit_low, fit_high = ota_transfer(corner, vth, packet.q_over_cf)
+    delay, hysteresis = comparator_timing(corner, vth)
+    cf = packet.q * packet.cf_over_q
+    leak = static_leak(corner, vth, cf)
+    parameters = {
+        "q": packet.q, "cf": cf, "vth": vth, "gain": gain, "offset": offset, "vint_low": vint_low,
+        "vint_high": vint_high, "vint_fit_low": fit_low, "vint_fit_high": fit_high, "delay": delay,
+        "hysteresis": hysteresis, "leak": leak, "temp": float(temperature),
+    }
+    for key, value in parameters.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"model parameter {key} is {value}")
+    return parameters, measured
