@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= 8
 
-.PHONY: all logic layout plot test demo crossings clean
+.PHONY: all logic layout plot test demo crossings flow sweep clean
 .DELETE_ON_ERROR:
 
 all: logic layout
@@ -69,6 +69,20 @@ CROSSING_JOBS ?= 4
 
 crossings: logic layout
 	python3 tools/crossings.py --jobs $(CROSSING_JOBS)
+
+# OpenROAD flow of the control logic, by hand (in CI the flow bench runs the same script)
+flow:
+	flow/run.sh build/flow
+
+# the real-number model over the whole range at each corner, outside CI, recorded in doc/model-sweep.csv with
+# failures marked
+SWEEP_CORNERS := tt ss_cold ff_hot
+
+sweep: logic layout
+	@for corner in $(SWEEP_CORNERS); do \
+		signoff sim signoff/culmen_count.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
+	done
+	python3 tools/sweep_record.py build/sweep doc/model-sweep.csv --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -1,9 +1,11 @@
-"""Whole circuit converting 20 nA over one frame of 256 clocks, with Q from its own packet measurement."""
+"""Whole circuit converting 20 nA over one frame of 256 clocks, with Q from its own packet measurement, beside the
+real-number model of the same frame with parameters from block runs at the same corner."""
 
 import argparse
 import sys
 
-from measure import MeasureError, circuit, ngspice
+from measure import MeasureError, blocks, circuit, ngspice
+from measure.realnumber import model
 from measure.reading import count_error, reading, residue, state
 
 CURRENT = 20e-9
@@ -25,6 +27,8 @@ def main():
     if window.tally != window.count:
         raise MeasureError(f"count[16:0] reads {window.count}, but {window.tally} dump pulses fell in the counted clocks")
     error = count_error(window.count, CURRENT, clocks, circuit.PERIOD, packet.q)
+    parameters = blocks.model_parameters(corner, vth, measured)
+    modelled = model.conversion(parameters, CURRENT, clocks, corner.folder / "model")
 
     circuit.print_packet(measured, vth)
     print(f"holdoff_clocks = {window.first}")
@@ -36,10 +40,13 @@ def main():
     print(f"reading = {reading(window.count, window.vint_start, window.vint_end, packet.cf_over_q):.6f}")
     print(f"x_start = {state(window.vint_start, vth, packet.cf_over_q):.6f}")
     print(f"x_end = {state(window.vint_end, vth, packet.cf_over_q):.6f}")
+    blocks.print_parameters(parameters)
+    print(f"model_count = {modelled.count}")
+    print(f"model_diff = {abs(modelled.count - window.count)}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
+    except (MeasureError, model.ModelError) as error:
         sys.exit(f"convert: {error}")

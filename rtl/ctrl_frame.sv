@@ -50,8 +50,8 @@ module ctrl_frame (
   // frame boundaries
   assign busy = holding || counting;
   assign last = counting && remaining == 17'd1;
-  assign follow = (pending || start) && (start ? frame : pending_length) != '0;
-  assign follow_length = start ? frame : pending_length;
+  assign follow = pending || (start && frame != '0);
+  assign follow_length = (start && frame != '0) ? frame : pending_length;
 
   // hold-off
   // A start that does not follow a running frame waits for a 1 and then a 0, so the loop state is back in
@@ -81,8 +81,8 @@ module ctrl_frame (
       done <= 1'b0;
 
       // queued start
-      if (busy && start && !last) begin
-        pending <= frame != '0;
+      if (busy && start && frame != '0 && !last) begin
+        pending <= 1'b1;
         pending_length <= frame;
       end
 

@@ -8,8 +8,9 @@ from .reading import falling_edges, number, numbers, rising_edges, sample
 
 OTA_SPAN = 20e-3
 TARGET_STEP = 20e-3
-RAMP_SPAN = 4e-3
-RAMP_RATE = 250.0
+RAMP_SPAN = 10e-3
+RAMP_RATE = 500.0
+RESET_DRIVE = 30e-3
 OVERDRIVE = 10e-3
 STATIC_TIME = 60e-6
 STATIC_SETTLE = 10e-6
@@ -104,8 +105,9 @@ def transfer_figures(sums, vints, vth):
 def comparator_timing(corner, vth, name="comparator_timing"):
     """(delay, hysteresis) of the comparator alone, fed from 5 kohm with 0.2 pF as from the OTA.
 
-    A ramp of RAMP_RATE V/s up and down across vth gives the two trip points, less the drift of the ramp over
-    the delay. The delay is the later of the two outputs' crossings after steps from OVERDRIVE below vth to
+    The input starts RESET_DRIVE below vth, so the output starts low whatever state the operating point left it
+    in. A ramp of RAMP_RATE V/s up and down across vth then gives the two trip points, less the drift of the ramp
+    over the delay. The delay is the later of the two outputs' crossings after steps from OVERDRIVE below vth to
     OVERDRIVE above it and back.
     """
     vth = number("vth", vth)
@@ -117,7 +119,7 @@ def comparator_timing(corner, vth, name="comparator_timing"):
     step_up = bottom + 5e-6
     step_down = step_up + 2e-6
     stop = step_down + 2e-6
-    drive = [(0, low), (start, low), (top, high), (bottom, low),
+    drive = [(0, vth - RESET_DRIVE), (start - 1e-6, vth - RESET_DRIVE), (start, low), (top, high), (bottom, low),
              (step_up, vth - OVERDRIVE), (step_up + 1e-9, vth + OVERDRIVE),
              (step_down, vth + OVERDRIVE), (step_down + 1e-9, vth - OVERDRIVE), (stop, vth - OVERDRIVE)]
     body = "\n".join([
@@ -196,24 +198,30 @@ def static_leak(corner, vth, cf, name="static_leak"):
     return -cf * (end - settled) / (STATIC_TIME - STATIC_SETTLE)
 
 
-def model_parameters(corner):
-    """Every parameter of the model from block runs at this corner, with the packet measurement behind q and cf."""
+def model_parameters(corner, vth, measured):
+    """Every parameter of the model from block runs at this corner, with q and cf from a packet measurement."""
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
         raise MeasureError("SIGNOFF_TEMP is not set: run this bench through signoff")
-    vth = circuit.threshold(corner)
-    measured = circuit.packet_measurement(corner, CURRENT, vth)
     packet = measured.packet
     gain, offset, vint_low, vint_high, fit_low, fit_high = ota_transfer(corner, vth, packet.q_over_cf)
     delay, hysteresis = comparator_timing(corner, vth)
     cf = packet.q * packet.cf_over_q
-    leak = static_leak(corner, vth, cf)
     parameters = {
         "q": packet.q, "cf": cf, "vth": vth, "gain": gain, "offset": offset, "vint_low": vint_low,
         "vint_high": vint_high, "vint_fit_low": fit_low, "vint_fit_high": fit_high, "delay": delay,
-        "hysteresis": hysteresis, "leak": leak, "temp": float(temperature),
+        "hysteresis": hysteresis, "leak": static_leak(corner, vth, cf), "temp": number("SIGNOFF_TEMP", temperature),
     }
     for key, value in parameters.items():
         if not math.isfinite(value):
             raise MeasureError(f"model parameter {key} is {value}")
-    return parameters, measured
+    return parameters
+
+
+def print_parameters(parameters, prefix=""):
+    units = {"q": 1e15, "cf": 1e15, "leak": 1e12, "delay": 1e9, "hysteresis": 1e3, "offset": 1e6}
+    names = {"q": "q_fc", "cf": "cf_ff", "leak": "leak_pa", "delay": "delay_ns", "hysteresis": "hysteresis_mv",
+             "offset": "offset_uv", "vth": "vth_v", "vint_low": "vint_low_v", "vint_high": "vint_high_v",
+             "vint_fit_low": "vint_fit_low_v", "vint_fit_high": "vint_fit_high_v", "temp": "temp_c"}
+    for key, value in parameters.items():
+        print(f"{prefix}model_{names.get(key, key)} = {value * units.get(key, 1):.6g}")

@@ -1,0 +1,67 @@
+# phase edges on the routed design
+# Each edge of phi1, dump and guard is reported from the clk edge that starts it, at the earliest and the
+# latest, through the pins that make it in a dump clock. The request edges are taken through the late
+# clock (request_gate/A_N), so the enable must settle before the late clock falls. The enable is
+# reported too, and the bench judges it against the late clock's arrival in guard_fall.
+set report $::env(REPORTS_DIR)/6_phase_edges.rpt
+set handle [open $report w]
+puts $handle "phase edges and worst slack of each corner, written by flow/phase_edges.tcl"
+close $handle
+
+proc phase_section { report title } {
+  set handle [open $report a]
+  puts $handle "=========================================================================="
+  puts $handle $title
+  puts $handle "--------------------------------------------------------------------------"
+  close $handle
+}
+
+# kept cells
+set kept 0
+foreach inst [[ord::get_db_block] getInsts] {
+  set name [$inst getName]
+  if { [string match "phase.*" $name] && ![string match "*\$*" $name] && [$inst isDoNotTouch] } {
+    incr kept
+  }
+}
+if { $kept != 20 } {
+  error "phase_edges: $kept kept cells of ctrl_phase in the routed design, expected 20"
+}
+
+set edges {
+  phi1_fall  fall {phase.phi1_gate/B} phi1 fall
+  guard_fall fall {phase.request_gate/A_N phase.guard_gate/A} guard fall
+  dump_rise  fall {phase.request_gate/A_N phase.dump_gate/B} dump rise
+  dump_fall  rise {phase.request_gate/A_N phase.dump_gate/A} dump fall
+  guard_rise rise {phase.request_gate/A_N phase.guard_gate/B} guard rise
+  phi1_rise  rise {phase.request_gate/A_N phase.phi1_gate/A_N} phi1 rise
+}
+
+foreach corner {slow fast} {
+  set setup [worst_slack -corner $corner -max]
+  set hold [worst_slack -corner $corner -min]
+  phase_section $report "worst slack corner $corner"
+  set handle [open $report a]
+  puts $handle [format "setup %.4f" $setup]
+  puts $handle [format "hold %.4f" $hold]
+  close $handle
+
+  foreach {edge start pins port end} $edges {
+    set through {}
+    foreach pin $pins {
+      lappend through -through [get_pins $pin]
+    }
+    foreach delay {min max} {
+      phase_section $report "edge $edge corner $corner delay $delay"
+      report_checks -corner $corner -unconstrained -path_delay $delay \
+        -${start}_from [get_ports clk] {*}$through -${end}_to [get_ports $port] \
+        -format full_clock_expanded -fields {input_pin} -digits 4 >> $report
+    }
+  }
+
+  # enable at the request gate, against the late clock in guard_fall
+  phase_section $report "edge enable corner $corner delay max"
+  report_checks -corner $corner -unconstrained -path_delay max \
+    -fall_from [get_clocks clk] -to [get_pins phase.request_gate/B] \
+    -format full_clock_expanded -fields {input_pin} -digits 4 >> $report
+}
