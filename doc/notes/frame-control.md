@@ -1,0 +1,38 @@
+# Frame control
+
+rtl/ctrl_frame.sv holds the packet counter and the frame rules. In the transistor runs of the convert bench
+it runs in Icarus beside the circuit through d_cosim (benches/frame_cosim.sv), and in the real-number model
+it runs with the rest of the control as the kit's functional cell models. Four faults were found on the way.
+
+## Two rising edges from one clock edge
+
+The first convert deck fed clk to the counter through an adc_bridge with in_low at 30% and in_high at 70% of
+vdd. An 8-clock frame ended after 4 clocks, and done lasted 0.8 ns. The bridge puts out the unknown state
+while its input lies between the two thresholds, so the counter's registers saw 0 to X and then X to 1, two
+rising edges for one clock edge. Every input bridge now has a single threshold at vdd/2, as ngspice's own
+d_cosim examples do. The frame then ran its 8 clocks, with done high for one clock.
+
+## A start with frame 0 cleared the queued frame
+
+The logic bench's case frame_zero_queued queues a start with frame 256 inside a running frame, then asserts
+start again with frame 0. Only one frame ran. The queued start was stored as `pending <= frame != 0`, and the
+frame that follows the last counted clock took `frame` whenever start was high, so the second start, which
+must be ignored, overwrote the first. A start with frame 0 is now ignored in both places, and the bench gives
+failures = 0.
+
+## Zero-width dump pulses in the functional models
+
+The kit's functional cell models have no delay, so the model's late clock equals the clock. At the falling
+edge after every dump clock, dump pulses for zero time before the enable register takes the new decision.
+Counted as dumps, these pulses doubled the model's packets. The model's packet ignores a pulse shorter than
+1 ns, and the logic bench reports these pulses beside each case, since on the kit's transistors the late clock
+keeps the request low at that edge (doc/notes/phase-logic.md).
+
+## Packet measurement ran twice
+
+Every whole-circuit deck held a .tran line and started the run with `run` in its control section. A deck with
+.meas lines then ran its transient twice in ngspice's batch mode, once for the batch run of the .meas lines and
+once for `run`. The packet measurement and its pilot, the only decks with .meas lines, had always run twice,
+and the convert deck with the counter's .meas lines ran twice when first written. The decks now start the
+transient with `tran` in the control section alone, and each runs once. The packet measurement with its pilot
+fell from about 60 s to 31 s of elapsed time at tt with other runs on the machine.
