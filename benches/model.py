@@ -25,7 +25,7 @@ def main():
 
     errors = []
     for current in CURRENTS:
-        result = model.conversion(parameters, current, CLOCKS, folder / f"conversion_{current:.3g}")
+        result = model.window(parameters, current, CLOCKS, folder / f"window_{current:.3g}")
         label = f"{current * 1e9:g}na".replace(".", "p")
         print(f"{label}_count = {result.count}")
         print(f"{label}_count_minus_na = {result.count_error:.6f}")

@@ -1,6 +1,6 @@
 """The real-number model over the whole range at this corner, with its parameters from block runs at the corner.
 
-Run outside CI by `make sweep`. Each current is a 256-clock frame from the centre preset, and the readings from
+Run outside CI by `make sweep`. Each current is a 256-clock window from the centre preset, as in the inl bench, and the readings from
 0.5 nA up give the endpoint INL.
 """
 
@@ -35,7 +35,7 @@ def main():
     parameters = blocks.model_parameters(corner, vth, measured)
     blocks.print_parameters(parameters)
 
-    results = [model.conversion(parameters, current, CLOCKS, corner.folder / "sweep" / f"{current:.4g}")
+    results = [model.window(parameters, current, CLOCKS, corner.folder / "sweep" / f"{current:.4g}")
                for current in currents()]
     inl_points = [result for result in results if result.current >= INL_FROM]
     inl, deviations = endpoint_inl([result.current for result in inl_points], [result.reading for result in inl_points])

@@ -175,6 +175,17 @@ def conversion(parameters, current, clocks=256, folder="build/model"):
                       reading=count + residue, count_error=count - current * clocks * PERIOD / values["q"])
 
 
+def window(parameters, current, clocks=256, folder="build/model"):
+    """Dump pulses over `clocks` clocks from a rising edge with vint at the centre of the loop interval, no frame."""
+    values, found = run_testbench(parameters, "window", current, clocks, folder)
+    count = field(found, "count", int)
+    vint_start, vint_end = field(found, "vint_start"), field(found, "vint_end")
+    residue = (vint_end - vint_start) * values["cf"] / values["q"]
+    return Conversion(current=current, clocks=clocks, count=count, tally=count, over=0, dark=0, vint_start=vint_start,
+                      vint_end=vint_end, residue=residue, reading=count + residue,
+                      count_error=count - current * clocks * PERIOD / values["q"])
+
+
 def light_dark(parameters, current, frame=100_000, folder="build/model"):
     """A light frame at `current` and a dark frame back to back, each read as count plus residue."""
     current = finite("current", current)

@@ -48,6 +48,13 @@ module model_tb;
   always @(posedge dump) dump_rise = $realtime;
   always @(negedge dump) if (counting && $realtime > dump_rise) tally++;
 
+  // dumps that begin in the clocks of a window of the bench's own
+  real opening = -1.0;
+  int unsigned window_tally = 0;
+  always @(negedge dump)
+    if ($realtime > dump_rise && opening >= 0.0 && dump_rise >= opening && dump_rise < opening + length * PERIOD)
+      window_tally++;
+
   always @(vint) if (watching) begin
     if (vint < lowest) lowest = vint;
     if (vint > highest) highest = vint;
@@ -83,6 +90,30 @@ module model_tb;
     $display("counted_clocks %0d", clocks - first);
     $display("over %0d", over);
     $display("dark %0d", dark);
+    $display("vint_start %.9e", vint_start);
+    $display("vint_end %.9e", vint_end);
+  endtask
+
+  // The window starts at a rising edge with vint at the centre of the loop interval and counts the dump pulses
+  // of its own clocks, as the transistor inl bench does, so no frame and no hold-off is involved. Reset is held
+  // until a quarter period before that edge.
+  task automatic window();
+    real vint_start;
+    real vint_end;
+    real a;
+
+    a = current * PERIOD * 1.0e-9 / q;
+    @(posedge clk);
+    #(PERIOD * 0.75);
+    model.core.preset(vth + (a - 0.5 - 0.25 * a) * q / cf);
+    rst_n = 1'b1;
+    @(posedge clk);
+    opening = $realtime;
+    read_vint(vint_start);
+    repeat (length) @(posedge clk);
+    read_vint(vint_end);
+    #(PERIOD / 4.0);
+    $display("count %0d", window_tally);
     $display("vint_start %.9e", vint_start);
     $display("vint_end %.9e", vint_end);
   endtask
@@ -142,11 +173,12 @@ module model_tb;
     model.core.preset(vth + (current * PERIOD * 1.0e-9 / q - 0.5) * q / cf);
     // reset over two rising edges, since rst_n starts low with no edge of its own
     repeat (2) @(posedge clk);
-    #(PERIOD / 4.0) rst_n = 1'b1;
+    if (mode != "window") #(PERIOD / 4.0) rst_n = 1'b1;
 
-    if (mode == "conversion") conversion();
+    if (mode == "window") window();
+    else if (mode == "conversion") conversion();
     else if (mode == "light_dark") light_dark();
-    else $fatal(1, "model_tb: mode %s is neither conversion nor light_dark", mode);
+    else $fatal(1, "model_tb: mode %s is not window, conversion or light_dark", mode);
     $display("end");
     $finish;
   end

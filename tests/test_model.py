@@ -25,6 +25,14 @@ def test_conversion_at_20na(tmp_path):
     assert result.over == 0 and result.dark == 0
 
 
+@pytest.mark.parametrize("current", [0.5e-9, 45e-9])
+def test_window_from_the_centre_preset(current, tmp_path):
+    result = model.window(TYPICAL, current, 256, tmp_path)
+    ideal = current * 256 * 1e-6 / TYPICAL["q"]
+    assert abs(result.count - ideal) <= 0.5 + 0.05
+    assert result.reading == pytest.approx(ideal, abs=0.01)
+
+
 def test_conversion_follows_the_packet(tmp_path):
     doubled = dict(TYPICAL, q=2 * TYPICAL["q"], cf=2 * TYPICAL["cf"])
     result = model.conversion(doubled, 20e-9, 256, tmp_path)
