@@ -31,9 +31,11 @@ def main():
     modelled = model.conversion(parameters, CURRENT, clocks, corner.folder / "model")
 
     circuit.print_packet(measured, vth)
-    print(f"holdoff_clocks = {window.first}")
+    print(f"holdoff_clocks = {window.holdoff}")
     print(f"count = {window.count}")
     print(f"dump_tally = {window.tally}")
+    print(f"over = {window.over}")
+    print(f"dark = {window.dark}")
     print(f"ideal_count = {window.count - error:.6f}")
     print(f"count_err = {abs(error):.6f}")
     print(f"residue = {residue(window.vint_start, window.vint_end, packet.cf_over_q):.6f}")

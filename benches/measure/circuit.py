@@ -305,8 +305,8 @@ def conversion(corner, current, packet, vth, clocks, name="conversion", hold=0.0
 def frame_control(corner, frame, name="frame"):
     """Deck lines that run ctrl_frame beside the circuit through d_cosim in Icarus, with frame set to a constant.
 
-    The counter takes clk, rst_n, start and the dump enable from the circuit's nodes, and gives counting, done
-    and count_0 to count_16 back as nodes.
+    The counter takes clk, rst_n, start and the dump enable from the circuit's nodes, and gives counting, done,
+    over, dark and count_0 to count_16 back as nodes.
     """
     if not 0 < frame < 2 ** FRAME_BITS or int(frame) != frame:
         raise MeasureError(f"a frame of {frame} clocks does not fit the {FRAME_BITS}-bit frame input")
@@ -338,8 +338,8 @@ def frame_control(corner, frame, name="frame"):
     lines += [f"aframe_{bit} {node} {'frame_high' if frame >> bit & 1 else 'frame_low'}" for bit, node in enumerate(frame_bits)]
     lines += [
         f"aframe [{' '.join(inputs)}] [{' '.join(outputs)}] frame_logic",
-        f"aframe_output [d_counting d_done {' '.join(count_bits)}] "
-        f"[counting done {' '.join(bit[2:] for bit in count_bits)}] frame_output",
+        f"aframe_output [d_counting d_done d_over d_dark {' '.join(count_bits)}] "
+        f"[counting done over dark {' '.join(bit[2:] for bit in count_bits)}] frame_output",
     ]
     return lines
 
@@ -385,40 +385,53 @@ def counted_clocks(times, counting, done, clocks, vdd):
 class Frame:
     count: int
     tally: int
-    first: int
+    holdoff: int
     vint_start: float
     vint_end: float
+    over: int
+    dark: int
 
 
-def frame_conversion(corner, current, packet, vth, clocks, name="conversion", spare=SPARE_CLOCKS):
+def frame_conversion(corner, current, packet, vth, clocks, name="conversion", spare=SPARE_CLOCKS, before=None):
     """One frame of the product's control, converting a constant current from vint preset to the loop centre.
 
     start is asserted at the first edge, so the hold-off runs from the preset, and the run lasts `spare` clocks
-    past the frame at most. vint is read READ_DELAY after counting rises and after done rises.
+    past the frame at most. vint is read READ_DELAY after counting rises and after done rises. With before =
+    (clocks, current), that current flows first for that many clocks from vint preset to vth, and start is
+    asserted at the edge where the current steps.
     """
-    a = current * PERIOD / packet.q
-    preset = loop_centre(vth, a, packet.q_over_cf) - a * FIRST_EDGE / PERIOD * packet.q_over_cf
-    total = clocks + spare
+    opening, lead = 0, current
+    if before is not None:
+        opening, lead = before
+    a = lead * PERIOD / packet.q
+    preset = loop_centre(vth, a, packet.q_over_cf) - a * FIRST_EDGE / PERIOD * packet.q_over_cf if before is None else vth
+    total = opening + clocks + spare
+    at = edge(opening)
+    photocurrent = (f"xpd iin 0 photodiode iph=0\nistep iin 0 pwl(0 {lead:.6g} {at - 1e-9:.12g} {lead:.6g} {at:.12g} "
+                    f"{current:.6g})" if before is not None else f"xpd iin 0 photodiode iph={current:.6g}")
+    threshold = corner.vdd / 2
     body = "\n".join([
-        f"xpd iin 0 photodiode iph={current:.6g}",
+        photocurrent,
         f".ic v(vint)={preset:.6g} v(iin)=0",
-        "* start, sampled at the first rising edge alone",
-        f"vstart start_drive 0 pwl(0 0 {edge(0) - 0.3 * PERIOD:.12g} 0 {edge(0) - 0.3 * PERIOD + 2e-9:.12g} {{vdd}} "
-        f"{edge(0) + 0.3 * PERIOD:.12g} {{vdd}} {edge(0) + 0.3 * PERIOD + 2e-9:.12g} 0)",
+        "* start, sampled at one rising edge alone",
+        f"vstart start_drive 0 pwl(0 0 {at - 0.3 * PERIOD:.12g} 0 {at - 0.3 * PERIOD + 2e-9:.12g} {{vdd}} "
+        f"{at + 0.3 * PERIOD:.12g} {{vdd}} {at + 0.3 * PERIOD + 2e-9:.12g} 0)",
         "rstart start_drive start 100",
         *frame_control(corner, clocks),
-        *(f".meas tran count_bit_{bit} find v(count_{bit}) when v(done)={corner.vdd / 2:.6g} fall=1" for bit in range(FRAME_BITS)),
+        *(f".meas tran count_bit_{bit} find v(count_{bit}) when v(done)={threshold:.6g} fall=1" for bit in range(FRAME_BITS)),
+        *(f".meas tran {flag}_level find v({flag}) when v(done)={threshold:.6g} fall=1" for flag in ("over", "dark")),
     ])
     path = deck(name, corner, body, total + 1, edge(total) + 0.6 * PERIOD, written=["v(counting)", "v(done)"],
-                saved=[f"v(count_{bit})" for bit in range(FRAME_BITS)])
+                saved=[f"v(count_{bit})" for bit in range(FRAME_BITS)] + ["v(over)", "v(dark)"])
     log = ngspice.run(path, corner.folder / f"{name}.log")
-    levels = ngspice.values(log, [f"count_bit_{bit}" for bit in range(FRAME_BITS)])
+    levels = ngspice.values(log, [f"count_bit_{bit}" for bit in range(FRAME_BITS)] + ["over_level", "dark_level"])
     count = count_value([levels[f"count_bit_{bit}"] for bit in range(FRAME_BITS)], corner.vdd)
+    over, dark = (count_value([levels[f"{flag}_level"]] + [0.0] * (FRAME_BITS - 1), corner.vdd) for flag in ("over", "dark"))
 
     rows = ngspice.read_table(corner.folder / f"{name}.txt", 5)
     times, vint, dump, counting, done = ([row[column] for row in rows] for column in range(5))
     first, counting_rise, done_rise = counted_clocks(times, counting, done, clocks, corner.vdd)
-    check_window(sample(times, vint, [edge(clock) for clock in range(first + clocks + 1)]), vth, packet.q_over_cf)
+    check_window(sample(times, vint, [edge(clock) for clock in range(first, first + clocks + 1)]), vth, packet.q_over_cf)
     vint_start, vint_end = sample(times, vint, [counting_rise + READ_DELAY, done_rise + READ_DELAY])
     pulses = dumps_per_clock(times, dump, total, corner.vdd)
-    return Frame(count, sum(pulses[first:first + clocks]), first, vint_start, vint_end)
+    return Frame(count, sum(pulses[first:first + clocks]), first - opening, vint_start, vint_end, over, dark)
