@@ -79,10 +79,11 @@ flow:
 SWEEP_CORNERS := tt ss_cold ff_hot
 
 sweep: logic layout
-	@for corner in $(SWEEP_CORNERS); do \
+	@commit=$$(git rev-parse --short HEAD); \
+	for corner in $(SWEEP_CORNERS); do \
 		signoff sim signoff/culmen_count.toml sweep --corner $$corner --out build/sweep/$$corner || exit 1; \
-	done
-	python3 tools/sweep_record.py build/sweep doc/model-sweep.csv --commit $$(git rev-parse --short HEAD)
+	done; \
+	python3 tools/sweep_record.py build/sweep doc/model-sweep.csv --commit $$commit
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Light above full scale, then a frame: 80 nA for 50 clocks, then 45 nA with start asserted at the step."""
+"""Light above full scale, then a frame: 160 nA for 50 clocks, then 45 nA with start asserted at the step."""
 
 import sys
 
@@ -6,7 +6,9 @@ from measure import MeasureError, circuit, ngspice
 from measure.reading import count_error, reading, state
 
 PACKET_CURRENT = 20e-9
-OVER_CURRENT = 80e-9
+# Twice the 80 nA of the design review's case, because the drawn packet's full scale (Q/T) is 74 nA at tt and
+# 84 nA at ss_cold, where 80 nA barely rails vint. 160 nA drives vint to its rail and the photodiode forward.
+OVER_CURRENT = 160e-9
 OVER_CLOCKS = 50
 CURRENT = 45e-9
 CLOCKS = 256

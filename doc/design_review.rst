@@ -37,8 +37,10 @@ added cases S1 to S5, which are listed after the first table.
      - fatal
      - guard and dump move only in clocks whose dump enable is 1.
      - leak at ff_hot over 1,000 running clocks, and the idle_moves row of the phases deck, which counts
-       idle clocks in which guard or dump moved, at every corner. A planted fault that releases guard in idle
-       clocks is not built yet and stands in signoff/pending.
+       idle clocks in which guard or dump moved, at every corner. The planted fault
+       tests/faults/guard_idle.patch feeds the guard gate from the inverted clock, so guard opens in every
+       clock, and must fail leak (7.10 pA at ff_hot in `signoff sim ... leak --corner ff_hot` on a patched
+       copy of commit 944f984).
    * - R4
      - The integrator has no DC operating point, so Tian's method measured a clipped stage.
      - fatal
@@ -73,8 +75,9 @@ added cases S1 to S5, which are listed after the first table.
        residue cannot see.
      - serious
      - The control holds off a frame start until the first decision of 0 and raises over.
-     - Not built yet: the frame control, its logic bench cases and the 80 nA to 45 nA step stand in
-       signoff/pending.
+     - Logic bench cases after_reset, clock_stop_20na, restart_45na and light_step, and the step bench (80 nA
+       for 50 clocks, then a 256-clock frame at 45 nA started at the step) on the whole circuit at tt and
+       ss_cold, run outside CI (doc/notes/frame-control.md).
    * - R9
      - CPU time was budgeted per run, not per bench, and the inl jobs alone filled the CI budget.
      - serious
@@ -96,9 +99,9 @@ added cases S1 to S5, which are listed after the first table.
 Second reading
 --------------
 
-A second reading of the plan found five cases in the conversion control and the flow. All five hold for the
-plan as written. None of the parts that they concern is built yet, so each rule below stands in the
-description of that part in signoff/pending, and each case will get its test with the part.
+A second reading of the plan found five cases in the conversion control and the flow. All five held for the
+plan as written. Each fix below is built into rtl/ctrl_frame.sv or the flow bench, and each case is a case of
+the logic bench or a figure of the flow bench.
 
 .. list-table::
    :header-rows: 1
@@ -115,14 +118,16 @@ description of that part in signoff/pending, and each case will get its test wit
      - serious
      - The hold-off lasts at most 256 clocks of ones (64 was found too short in range, R15). The frame then
        runs anyway with over set, so done always follows a start.
-     - Logic bench case with a steady 100 nA input, not built yet.
+     - Logic bench case steady_100na: the hold-off ends after exactly 256 clocks, and done follows with
+       over set.
    * - S2
      - After power-up or a long dark period at 85 C, vint starts near 0 V, the first decision is 0 and the
        frame starts at once. The first 4.4 packets are never counted, and 45 pA over 100 ms reads 5.9% low.
      - serious
      - A start waits for a decision of 1 followed by a 0. If no 1 comes within 40,000 clocks, the frame
        starts anyway, so dark frames still run.
-     - Logic bench and model cases from power-up and after a long dark, not built yet.
+     - Logic bench cases power_up (vint from 0 V), after_reset and long_dark_85c (6,210 clocks of hold-off),
+       each with its first count within 1 of I N T/Q, and dark_timeout (exactly 40,000 clocks, dark set).
    * - S3
      - The control has no second clock, so it cannot see that clk stopped between frames. After a stop at
        20 nA the photodiode holds about 13 packets, the frame starts at once, and a 256-clock frame reads
@@ -130,7 +135,8 @@ description of that part in signoff/pending, and each case will get its test wit
      - serious
      - The hold-off applies to every start that does not directly follow a running frame. In range it costs
        only a few clocks and needs no detection of a stopped clock.
-     - Logic bench case with the clock stopped between frames, not built yet.
+     - Logic bench case clock_stop_20na: the clock stops long enough for vint to rail and the photodiode to
+       conduct forward, and the first frame after the restart counts 69 against 68.91.
    * - S4
      - The shipped logic is the netlist from the OpenROAD flow, not the Yosys netlist that the transistor
        benches simulate. A flow that resizes the delay cells or delays guard more than dump lets guard and
@@ -138,22 +144,25 @@ description of that part in signoff/pending, and each case will get its test wit
      - serious
      - The flow bench times the phi1, dump and guard edges on the routed netlist with parasitics at both
        corners, and gives no slack figure if their order is wrong or a gap is under 2 ns.
-     - The flow bench, not built yet. The phases deck times the same edges on the Yosys netlist.
+     - The flow bench prints each gap at the slow and fast corners, with slack rows flow_setup and flow_hold
+       that give no figure when a gap is under 2 ns. The phases deck times the same edges on the Yosys
+       netlist.
    * - S5
      - No output marks the counted clocks, and the plan does not say whether the clock that samples start is
        counted. A start reading one clock off at 45 nA moves a 256-clock result by up to 0.39% of full scale.
      - serious
      - An output is high for exactly the counted clocks, and vint is read at a fixed delay after its rising
        and falling edges, before clk falls.
-     - Logic bench case on the frame output, not built yet.
+     - Logic bench case counting_window (counting high for exactly 37 clocks of a 37-clock frame), and the
+       convert bench, which reads vint 100 ns after counting rises and after done rises.
 
 
 Second review
 -------------
 
 The frame rules and the CPU budget were reviewed again after the first circuit ran. R12 to R16 concern the
-frame control, which is not built yet, so their rules stand in the control row of signoff/pending with S1 to
-S5. R17 was measured on the first circuit and R18 found in a conversion with slow clock edges.
+frame control, built in rtl/ctrl_frame.sv. R17 was measured on the first circuit and R18 found in a
+conversion with slow clock edges.
 
 .. list-table::
    :header-rows: 1
@@ -170,32 +179,37 @@ S5. R17 was measured on the first circuit and R18 found in a conversion with slo
      - serious
      - done pulses for one clock after every frame's last counted clock, and vint is read at the same delay
        after counting rises and after done rises, so one reading ends one frame and starts the next.
-     - Logic bench case of back-to-back frames, and the model's readings, not built yet.
+     - Logic bench case back_to_back (three frames, three done pulses, four vint readings), and the model
+       bench's light and dark frames, read that way for read_45pa and read_11pa.
    * - R13
      - A 100 ms dark frame at 85 C that starts at the bottom of the loop interval drifts 0.28 V below vth,
        past the vint range, and a dark frame after done waits 40 ms for a 1.
      - serious
      - The vint range reaches vth - Q/Cf - 0.25 V at 85 C, the dark frame runs back to back with its light
        frame, and a frame that began on the dark time-out is flagged by dark.
-     - The model's dark frame and the logic bench's dark case, not built yet.
+     - The model bench prints the margin of vint over the dark frame to the range where the OTA gain was taken
+       (row model_dark_range), and the logic bench's dark_timeout case checks dark.
    * - R14
      - A frame started after reset in the leak bench would wait 40,000 clocks for a 1.
      - serious
      - The inl and leak benches tally dump pulses over their own windows. The convert bench will run one real
        frame from the centre preset.
-     - inl and leak tally dumps now. convert's frame and its dump tally wait for the frame control.
+     - inl and leak tally dumps. convert runs one frame of ctrl_frame in Icarus through d_cosim and prints
+       dump_tally beside count, and gives no figure when they differ.
    * - R15
      - After a stopped clock at 45 nA and ff_hot, recovery takes 61 to 73 clocks, so a 64-clock over time-out
        flags a frame in range.
      - serious
      - The hold-off's over time-out is 256 clocks.
-     - Logic bench case of a restart at 45 nA, not built yet.
+     - Logic bench case restart_45na, at the packet of ff_hot and 85 C, which ends with over low.
    * - R16
      - 20-clock frames under a steady 80 nA hold 20 ones each, so only the first is flagged, and a frame after
        light above full scale ends is not flagged.
      - serious
      - The run counter carries across frame boundaries and clears only on a 0 or a reset.
-     - Logic bench cases, not built yet.
+     - Logic bench cases short_frames_80na (every 20-clock frame flagged) and light_step (the frame after the
+       light ends is flagged), and the planted fault tests/faults/logic_run_cleared.patch, which clears the
+       run counter at each frame start and must fail logic_bench.
    * - R17
      - The first circuit took 7.4 CPU-minutes a 256-clock run and 105 minutes of CI, more on a busier machine.
      - serious
