@@ -74,12 +74,23 @@ module model_tb;
     start = 1'b0;
   endtask
 
+  // As in the transistor convert bench, reset is released and start asserted a quarter period before the
+  // edge that samples start, with vint then at the centre of the loop interval.
   task automatic conversion();
     real vint_start;
     real vint_end;
+    real a;
     int unsigned first;
 
-    pulse_start(length);
+    a = current * PERIOD * 1.0e-9 / q;
+    @(posedge clk);
+    #(PERIOD * 0.75);
+    model.core.preset(vth + (a - 0.5 - 0.25 * a) * q / cf);
+    rst_n = 1'b1;
+    frame = 17'(length);
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
     @(posedge counting);
     first = clocks;
     #(READ_DELAY) read_vint(vint_start);
@@ -173,7 +184,7 @@ module model_tb;
     model.core.preset(vth + (current * PERIOD * 1.0e-9 / q - 0.5) * q / cf);
     // reset over two rising edges, since rst_n starts low with no edge of its own
     repeat (2) @(posedge clk);
-    if (mode != "window") #(PERIOD / 4.0) rst_n = 1'b1;
+    if (mode == "light_dark") #(PERIOD / 4.0) rst_n = 1'b1;
 
     if (mode == "window") window();
     else if (mode == "conversion") conversion();

@@ -32,6 +32,9 @@ fraction.
        vss  │     vss──(+)┘          │        │                              │
             └─────────────────────────────────┘                              ▼
    clk ──► phase generator ──► phi1, phi1_b, dump, dump_b, guard ◄── dump enable
+                                                                          │
+                                                                          ▼
+   start, frame ──────────────────────────► packet counter, frame control ──► count, done, over, dark, counting
 ```
 
 Results
@@ -109,17 +112,21 @@ Ports
 | iin | analog in | 0 V | Photodiode cathode and summing node |
 | vref | analog in | 1.0 V | Packet reference, driven from outside through its source impedance |
 | clk | in | 1 MHz | Conversion clock |
-| rst_n | in | logic | Reset of the decision and dump enable registers, active low |
-| vint | analog out | vth ± (Q/Cf + 0.1 V) | Integrator output, read just before a rising clock edge at both ends of a window |
+| rst_n | in | logic | Asynchronous reset of the control, active low |
+| start, frame[16:0] | in | logic | Start of a frame, and its length in clocks |
+| vint | analog out | vth ± (Q/Cf + 0.1 V) | Integrator output, read at both ends of a frame for the residue |
+| count[16:0], done, over, dark | out | logic | Packets in the last frame, a one-clock pulse at its end, over-range in that frame, and a frame that began on the dark time-out |
+| counting | out | logic | High for exactly the clocks whose packets are counted |
 | dump | out | logic | One pulse for each packet dumped |
 
-The packet counter and the frame control (start, frame, count, done, over) are not built yet.
+doc/datasheet.md gives the frame sequence for firmware and the reading of count plus residue.
 
 Use
 ---
 
-The project needs the `signoff` command of this workplace, ngspice, Yosys, the klayout Python module (in
-$PYTHON_EXE, or installed by `.ci/run`) and the SKY130 PDK under $PDK_ROOT. `signoff` judges every figure against the locked limits, and only a run that ends in
+The project needs the `signoff` command of this workplace, ngspice with d_cosim for Icarus, Icarus Verilog,
+Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, the klayout Python module (in $PYTHON_EXE, or installed
+by `.ci/run`) and the SKY130 PDK under $PDK_ROOT. `signoff` judges every figure against the locked limits, and only a run that ends in
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list.
 
 | Command | What it does |
@@ -128,6 +135,8 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on
 | `make layout` | draws the core into build/layout/core.gds with layout/core.py |
 | `make plot` | redraws doc/layout.png from that GDS |
 | `make test` | the CI run: the logic netlist, the core's GDS, the unit tests, `signoff run` on every configuration in signoff/, the CPU of every bench and of each signoff run, and signoff/pending |
+| `make flow` | the stock OpenROAD flow of the control logic on sky130hd into build/flow, as the flow bench runs it |
+| `make sweep` | outside CI: the real-number model at 124 currents from 11 pA to 45 nA at each corner, with its parameters from block runs at that corner, recorded in doc/model-sweep.csv |
 | `make crossings` | outside CI: the shortest bench of each block at the five crossings of supply, temperature and passives, with one table of figures (doc/notes/crossings.md) |
 
 `.ci/run` installs what `make test` needs and then runs it. During `make test` every simulation runs through
@@ -140,11 +149,12 @@ Files
 | Folder | Contents |
 |---|---|
 | spice/ | one block a file: bias, ota, packet, core, comparator and the top level culmen_count |
-| rtl/ | phase generator, decision register and dump enable, as SystemVerilog with kit cells instantiated (doc/notes/phase-logic.md) |
+| rtl/ | the control: ctrl_phase (phase generator, decision register and dump enable, with kit cells instantiated, doc/notes/phase-logic.md), ctrl_frame (packet counter and frame control, doc/notes/frame-control.md) and control, which holds both |
+| model/ | the real-number model in SystemVerilog around the same control, and model.py, which runs it in Icarus |
 | layout/ | core.py, the klayout.db script that draws the core, and plot.py, which draws doc/layout.png (doc/layout.md) |
-| flow/ | the Yosys script and the netlist writer that turn rtl/ into build/logic/ctrl_phase.spice |
+| flow/ | the Yosys script and the netlist writer that turn ctrl_phase into build/logic/ctrl_phase.spice, and the OpenROAD flow script, configuration, constraints and hooks of the control |
 | benches/ | ngspice decks, the photodiode model, the bench sources and the command benches with their measurement code |
 | tests/ | unit tests of the measurement code and tools, and faults/ (planted patches) |
-| tools/ | the ngspice wrapper that times each simulation, the CPU report of a signoff run, and the crossing runs |
+| tools/ | the ngspice wrapper that times each simulation, the CPU report of a signoff run, the crossing runs, the sweep's recorder and the datasheet's plots |
 | signoff/ | the two configurations (culmen_count.toml, core.toml), the locked limits copy and the pending list |
-| doc/ | design_review.rst, the core's layout note and picture, and the design notes |
+| doc/ | the datasheet with its plots, design_review.rst, the core's layout note and picture, the model sweep and the design notes |

@@ -57,6 +57,14 @@ yet. Slices with equal shares of both pairs (a pmos slice of 1.58 um) did not re
 of that variant that fed the inverters from a supply of their own put about half of the change on the
 inverters' supply and half on the rest.
 
+A static run was tried next, in a hand-run deck at commit 8e977da: the comparator with its steering gates
+held in one state or the other by sources, and a DC sweep of the input in 2 uV steps, the trip point of each
+state being where outb crosses half the supply. At ss and -40 C with the inputs at 1.14 V the two trip points
+lay 1.858 mV apart at 1.62 V and 1.885 mV at 1.98 V, so the static loop has almost no supply dependence. At ff,
+85 C and 0.46 V they lay 3.89 mV apart at 1.62 V, against about 2.95 mV from the deck's ramps, and at 1.98 V the
+sweep of 10 mV each way found no trip point for one state. The supply dependence therefore arises while the
+output switches, not in the steady steering, and it is still open.
+
 ## Failures met on the way
 
 The first cut switched each slice in series with its source. At ff_hot the output chattered at vth + 0.34 V.

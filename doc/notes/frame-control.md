@@ -36,3 +36,23 @@ once for `run`. The packet measurement and its pilot, the only decks with .meas 
 and the convert deck with the counter's .meas lines ran twice when first written. The decks now start the
 transient with `tran` in the control section alone, and each runs once. The packet measurement with its pilot
 fell from about 60 s to 31 s of elapsed time at tt with other runs on the machine.
+
+## Light above full scale on the whole circuit
+
+The step bench (benches/step.py, outside CI) runs 80 nA for 50 clocks, then 45 nA with start asserted at the
+step, and checks the first frame. At commit a722a52 (`signoff sim signoff/culmen_count.toml step --corner
+CORNER`) it gave:
+
+| Corner | Hold-off (clocks) | count | count_err | over |
+|---|---|---|---|---|
+| tt | 11 | 155 | 0.030 | 0 |
+| ss_cold | 3 | 136 | 0.557 | 0 |
+
+The drawn packet is about 74 fC at tt and 84 fC at ss_cold, so full scale (Q/T) is 74 nA and 84 nA, and
+80 nA barely moves vint off its interval. A step from 160 nA was tried to put vint on its rail and the
+photodiode into forward conduction, as the design review's case intends. At tt and at ss_cold the run stopped
+on a time step too small at 11.65 us, with vint at 1.799 V and the summing node at -0.267 V, with trapezoidal
+and Gear steps and with rshunt=1e12, gmin=1e-10, reltol=1e-4, abstol=1e-10, a 5 ns maximum step, xmu=0.4,
+chgtol=1e-16 with maxord=2, and fc=0.9 on the bench photodiode's capacitance. The recovery from a railed vint
+and a forward-biased photodiode is shown on the model alone (logic bench cases clock_stop_20na and
+restart_45na), and the whole circuit above full scale stands in signoff/pending.
