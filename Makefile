@@ -10,6 +10,9 @@ LOGIC_RTL := rtl/ctrl_phase.sv
 PYTHON_EXE ?= python3
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# command benches that run Icarus or OpenROAD and no ngspice, so tools/run_times.py times their wall alone
+UNSIMULATED := logic flow
 JOBS ?= 8
 
 .PHONY: all logic layout plot test demo crossings flow sweep clean
@@ -55,7 +58,7 @@ test: logic layout
 		PATH="$(CURDIR)/tools/timed:$$PATH" signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log || true; \
 		wall=$$(( $$(date +%s) - start )); times > build/times-after.txt; \
 		cpu=$$(awk -v after=$$(seconds build/times-after.txt) -v before=$$(seconds build/times-before.txt) 'BEGIN { print after - before }'); \
-		echo; python3 tools/run_times.py build/signoff/$$name --wall $$wall --cpu $$cpu || status=1; \
+		echo; python3 tools/run_times.py build/signoff/$$name --wall $$wall --cpu $$cpu --unsimulated $(UNSIMULATED) || status=1; \
 		case "$$(tail -n 1 build/signoff-$$name.log)" in \
 			"SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; \
 			*) echo "make test: signoff run $$config did not end in PASS or OPEN" >&2; status=1 ;; \

@@ -24,9 +24,9 @@ esac
 mkdir -p "$out"
 rm -rf "$out/logs" "$out/objects" "$out/reports" "$out/results" "$out/flow.log"
 
-# two cores, since the flow runs beside simulations
+# one core, since the flow runs beside simulations that fill the others
 make -f "$FLOW_HOME/Makefile" -C "$FLOW_HOME" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$out" \
-  NUM_CORES=2 \
+  NUM_CORES=1 \
   finish 2>&1 | tee "$out/flow.log"

@@ -49,3 +49,20 @@ def test_report_gives_minutes(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "convert" in out and "1.50" in out
     assert "10.0 min wall, 20.0 CPU-min" in out
+
+
+def test_a_bench_that_runs_no_ngspice_is_timed_by_its_wall_alone(tmp_path, capsys):
+    run_folder(tmp_path, "convert", "tt", ["90 91"])
+    (run_folder(tmp_path, "logic", "tt", None) / "other.log").write_text("log\n")
+    main([str(tmp_path), "--wall", "600", "--cpu", "1200", "--unsimulated", "logic"])
+    out = capsys.readouterr().out
+    assert "no ngspice" in out and "costliest run: convert" in out
+
+
+def test_an_unlisted_bench_without_a_record_fails_and_a_listed_one_with_a_record_fails(tmp_path):
+    run_folder(tmp_path, "logic", "tt", None)
+    with pytest.raises(TimesError):
+        bench_times(tmp_path / "spec")
+    run_folder(tmp_path, "flow", "tt", ["10 11"])
+    with pytest.raises(TimesError):
+        bench_times(tmp_path / "spec", ["logic", "flow"])

@@ -38,8 +38,12 @@ def run_wall(folder):
     return max(stamps) - min(stamps)
 
 
-def bench_times(spec):
-    """{bench: (runs, cpu of the longest run, cpu of all runs, wall of the longest run)} in seconds."""
+def bench_times(spec, unsimulated=()):
+    """{bench: (runs, cpu of the longest run, cpu of all runs, wall of the longest run)} in seconds.
+
+    The benches named in unsimulated run no ngspice, so their CPU is None. One of them that did record an
+    ngspice run is an error, since then the list is wrong.
+    """
     if not spec.is_dir():
         raise TimesError(f"{spec} is missing, so the run left no bench folders")
     benches = {}
@@ -47,8 +51,14 @@ def bench_times(spec):
         runs = sorted(path for path in bench.iterdir() if path.is_dir())
         if not runs:
             raise TimesError(f"{bench} holds no run folder")
-        cpu = [sum(seconds for seconds, _ in simulations(run)) for run in runs]
         wall = [run_wall(run) for run in runs]
+        if bench.name in unsimulated:
+            recorded = [run for run in runs if (run / LOG).exists()]
+            if recorded:
+                raise TimesError(f"{recorded[0] / LOG} exists, but {bench.name} is listed as running no ngspice")
+            benches[bench.name] = (len(runs), None, None, max(wall))
+            continue
+        cpu = [sum(seconds for seconds, _ in simulations(run)) for run in runs]
         benches[bench.name] = (len(runs), max(cpu), sum(cpu), max(wall))
     if not benches:
         raise TimesError(f"{spec} holds no bench folder")
@@ -58,10 +68,16 @@ def bench_times(spec):
 def table(benches, wall, cpu):
     lines = [f"{'bench':<14} {'runs':>5} {'CPU, longest run (min)':>23} {'CPU, all runs (min)':>20} {'wall, longest run (min)':>24}"]
     for name, (runs, longest, total, slowest) in benches.items():
+        if longest is None:
+            lines.append(f"{name:<14} {runs:>5} {'no ngspice':>23} {'no ngspice':>20} {slowest / 60:>24.2f}")
+            continue
         lines.append(f"{name:<14} {runs:>5} {longest / 60:>23.2f} {total / 60:>20.2f} {slowest / 60:>24.2f}")
-    costliest = max(benches, key=lambda name: benches[name][1])
+    simulated = [name for name in benches if benches[name][1] is not None]
+    if not simulated:
+        raise TimesError("no bench ran ngspice")
+    costliest = max(simulated, key=lambda name: benches[name][1])
     lines.append(f"costliest run: {costliest}, {benches[costliest][1] / 60:.2f} CPU-min")
-    lines.append(f"ngspice CPU of all benches: {sum(item[2] for item in benches.values()) / 60:.1f} min")
+    lines.append(f"ngspice CPU of all benches: {sum(benches[name][2] for name in simulated) / 60:.1f} min")
     lines.append(f"signoff run: {wall / 60:.1f} min wall, {cpu / 60:.1f} CPU-min with every process that it started")
     return "\n".join(lines)
 
@@ -71,9 +87,10 @@ def main(argv=None):
     parser.add_argument("folder", type=Path, help="build/signoff/NAME")
     parser.add_argument("--wall", type=float, required=True, help="wall time of the whole signoff run in seconds")
     parser.add_argument("--cpu", type=float, required=True, help="CPU time of the signoff run and its children in seconds")
+    parser.add_argument("--unsimulated", nargs="*", default=[], help="benches that run no ngspice")
     arguments = parser.parse_args(argv)
     try:
-        print(table(bench_times(arguments.folder / "spec"), arguments.wall, arguments.cpu))
+        print(table(bench_times(arguments.folder / "spec", arguments.unsimulated), arguments.wall, arguments.cpu))
     except TimesError as error:
         sys.exit(f"run_times: {error}")
 

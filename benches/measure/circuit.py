@@ -182,13 +182,20 @@ print v(xchip.vth)
     return ngspice.values(log, ["v(xchip.vth)"])["v(xchip.vth)"]
 
 
-def packet_measurement(corner, current, vth, name="packet", repetitions=16):
+def packet_pilot(corner, current, vth, name="packet"):
+    """Q and Cf/Q from one repetition, which sizes the stretches of the packet measurement."""
+    pilot, _, _ = _packet_run(corner, current, vth, f"{name}_pilot", 1, CHARGE, Q_OVER_CF)
+    return pilot
+
+
+def packet_measurement(corner, current, vth, name="packet", repetitions=16, pilot=None):
     """Q and Cf/Q at this current: stretches of current alone worth about one packet, each followed by one forced dump.
 
-    A pilot of one repetition sizes the stretches first. Q and Cf both move by about 11% with the capacitor
-    corner, and stretches worth a fixed charge would walk vint out of its window within 16 repetitions.
+    A pilot of one repetition sizes the stretches first, unless one is given. Q and Cf both move by about 11%
+    with the capacitor corner, and stretches worth a fixed charge would walk vint out of its window within 16
+    repetitions.
     """
-    pilot, _, _ = _packet_run(corner, current, vth, f"{name}_pilot", 1, CHARGE, Q_OVER_CF)
+    pilot = pilot or packet_pilot(corner, current, vth, name)
     packet, drawn, dumps = _packet_run(corner, current, vth, name, repetitions, pilot.q, pilot.q_over_cf)
     return Measured(packet, drawn / dumps, vref_agreement(packet.q, drawn, dumps))
 
