@@ -97,8 +97,6 @@ def dynamic_range(spec, out, run):
         axis.plot([current * 1e9 for current in currents], errors, "o-", color=COLOURS[corner],
                   label=f"{corner}, extracted core, 256 clocks")
         log = spec / "model" / f"{corner}_temp_85" / "command.log"
-        if corner == "ff_hot":
-            log = spec / "model" / corner / "command.log"
         found = figures(log)
         low = [45e-12, 11e-12]
         errors = [need(found, "err45_signed_pct", log), need(found, "err11_signed_pct", log)]
@@ -126,6 +124,7 @@ def gain_error(spec, out, run):
     for bar, error in zip(bars, errors):
         axis.text(bar.get_x() + bar.get_width() / 2, error, f"{error:+.1f}%", ha="center", va="bottom", fontsize=8)
     axis.axhline(0, color="0.3", linewidth=0.8)
+    axis.set_ylim(min(0, min(errors)) * 1.2, max(0, max(errors)) * 1.2)
     axis.set_ylabel("Q against 60 fC (%)")
     axis.grid(alpha=0.3, axis="y")
     stamp(figure, f"packet measurement of the inl bench, {run}")

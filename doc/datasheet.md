@@ -79,7 +79,66 @@ applied to the reading.
 
 ## Results
 
-RESULTS
+Every figure below comes from `bash .ci/run` on a clean clone of commit COMMIT (`signoff run
+signoff/culmen_count.toml`), unless it names another run. Transistor figures are from ngspice with the core as
+Magic extracts it (capacitance only) and the bias block, the comparator and the phase logic as netlists.
+Model figures are from the real-number model in Icarus, with every parameter taken from block runs at the
+same corner by the same bench run.
+
+| Figure | Condition | Limit | Result (worst) | Where | Source |
+|---|---|---|---|---|---|
+| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | INL_WORST | INL_WHERE | extracted core |
+| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | MISMATCH_WORST | MISMATCH_WHERE | extracted core |
+| INL at typical | stretch row | 0.1 %FS | INL_TT | tt | extracted core |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | COUNT_WORST | COUNT_WHERE | extracted core |
+| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | CONVERT_TT | tt | extracted core |
+| summing-node leakage | dark, clock running, 1,000 clocks | 2 pA | LEAK | ff_hot | extracted core |
+| integrator phase margin | both switch states | 60° min | PM_WORST | PM_WHERE | schematic of the core's parts |
+| bias start-up | 10 us supply ramp, to 2% | 20 us | STARTUP_WORST | STARTUP_WHERE | bias block |
+| supply power | 45 nA, 1 MHz | 150 uW | POWER | tt | extracted core |
+| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | READ45_WORST | READ45_WHERE | model |
+| 11 pA reading | the same, stretch row | 5% | READ11_WORST | READ11_WHERE | model |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | MODELCOUNT_WORST | MODELCOUNT_WHERE | model |
+| model against transistors | one frame at 20 nA | 1 count | AGREE_WORST | AGREE_WHERE | model and extracted core |
+
+Q, the gain of the converter, is measured by the packet measurement of each bench run:
+
+| Corner | Q (fC) | Cf/Q (1/V) | Full scale Q/T (nA) |
+|---|---|---|---|
+QTABLE
+
+### Transfer and INL
+
+![transfer and INL](transfer-inl.png)
+
+The points are the inl bench's readings on transistors at each corner. The lines are the model over 124
+currents from 11 pA to 45 nA (`make sweep` at commit 683d8ba, recorded in doc/model-sweep.csv), whose own INL
+is under 0.001 %FS at every corner, because the model has no device that bends the transfer. The transistor
+INL comes mainly from Q moving with the current through the packet's top-plate wiring and the OTA's finite
+gain.
+
+### Range
+
+![range](range.png)
+
+From 0.5 nA to 45 nA the points are the inl bench's readings on transistors, as reading·Q/(N·T) against the
+current, with Q from the same bench's packet measurement. At 45 pA and 11 pA they are the model's 100 ms light
+frame less a 100 ms dark frame at 85 C.
+
+### Gain error before trim
+
+![gain error](gain-error.png)
+
+Q is larger than 60 fC at every corner, mostly from about 10 fF of wiring on the packet's top plate and from
+the MIM corner. The count is 1/Q times the charge, so its gain error is of the same size and opposite sign.
+
+### Against a reset converter
+
+![charge balancing against integrate and reset](reset-converter.png)
+
+The model's transfer at tt is set beside a light-to-frequency converter that integrates on the same Cf to one
+packet's worth of charge and then resets for 1 us. The reset converter loses the photocharge of every reset,
+so its transfer bends by I·t_reset/Q, 37% at 45 nA. Charge balancing has no reset and no such bend.
 
 ## Noise
 
