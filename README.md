@@ -40,36 +40,49 @@ fraction.
 Results
 -------
 
-Every figure below is from `signoff run`, run by `.ci/run` on a clean clone of commit f8297a1, which ended
-SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/culmen_count.toml. The same run on commit
-4d18525 (a tidier layout script, the same GDS) printed the same figures. The rows that are not met or
-not built yet are listed in signoff/pending, with the reason for each.
+Every figure below is from `signoff run`, run by `.ci/run` on a clean clone of commit ba558f6, which ended
+SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/culmen_count.toml. The rows that are not met
+are listed in signoff/pending, with the reason for each. doc/datasheet.md gives the same results with their
+plots.
 
 The core (OTA, Cf, packet capacitor and switches) is drawn (doc/layout.md). Every whole-circuit bench simulates
 it as Magic extracts it (capacitance only), beside the hand-written netlists of the bias block and the
 comparator and the Yosys netlist of the phase logic, with the estimated wire loads between blocks of
-spice/culmen_count.spice. signoff's own tables label such runs "schematic" because not every cell is extracted;
-the From column says which core each figure used.
+spice/culmen_count.spice. The convert bench runs the packet counter and frame control (rtl/ctrl_frame.sv)
+beside them in Icarus through d_cosim. The model rows come from the real-number model (model/) in Icarus, with
+its parameters from block runs made by the same bench at the same corner. signoff's own tables label
+whole-circuit runs "schematic" because not every cell is extracted, and Icarus and flow runs "configured"; the
+From column says what each figure used.
 
 | Row | What | Limit | Figure (worst) | Corner of the worst | Corners run | From |
 |---|---|---|---|---|---|---|
-| convert_tt | count less I·N·T/Q, 20 nA over 256 clocks | at most 1 count | 0.120 | tt | tt | extracted core |
-| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks, one Q a run | at most 1 count | 0.593 | ss_cold | tt, ss_cold, ff_hot | extracted core |
-| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0595 | tt | tt, ss_cold, ff_hot | extracted core |
-| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0688 | tt sample 3 | five samples at tt | extracted core |
-| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0595 | tt | tt | extracted core |
+| convert_tt | count less I·N·T/Q, one frame at 20 nA | at most 1 count | 0.124 | tt | tt | extracted core, ctrl_frame in Icarus |
+| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks, one Q a run | at most 1 count | 0.578 | ff_hot | tt, ss_cold, ff_hot | extracted core |
+| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0582 | ss_cold | tt, ss_cold, ff_hot | extracted core |
+| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0664 | tt sample 2 | five samples at tt | extracted core |
+| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0576 | tt | tt | extracted core |
 | leak | leakage into the summing node over 1,000 dark clocks | at most 2 pA | 0.144 | ff_hot | ff_hot | extracted core |
 | pm | integrator loop phase margin | at least 60° | 75.3 | ss_cold | tt, ss_cold, ff_hot | schematic of the core's parts (the deck opens the loop inside the core) |
 | startup | bias within 2% of final after a 10 µs supply ramp | at most 20 µs | 9.45 | ss_cold | tt, ss_cold, ff_hot | bias block alone |
-| power | supply power at 45 nA and 1 MHz | at most 150 µW | 61.5 | tt | tt | extracted core |
+| power | supply power at 45 nA and 1 MHz | at most 150 µW | 61.3 | tt | tt | extracted core |
+| read_45pa | 45 pA, 100 ms light less 100 ms dark, 85 C | at most 5% | 0.0045 | ff_hot at 85 C | each corner at 85 C | model |
+| read_11pa | 11 pA, the same, stretch limit | at most 5% | 0.0320 | tt at 85 C | each corner at 85 C | model |
+| model_count | count less I·N·T/Q at the five currents | at most 1 count | 0.483 | ss_cold | tt, ss_cold, ff_hot | model |
+| model_agree | model count against transistor count, one frame at 20 nA | at most 1 count | 1 | ss_cold | tt, ss_cold, ff_hot | model and extracted core |
+| logic_bench | failing cases of the logic bench | 0 | 0 | | once | control RTL around the model, Icarus |
+| logic_reset | outputs unknown after reset | 0 | 0 | | once | control RTL, Icarus |
+| flow_route | routing and antenna violations | 0 | 0 | | once | OpenROAD flow, sky130hd |
+| flow_setup | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 100.96 | | once | routed netlist with parasitics |
+| flow_hold | worst hold slack, the same | at least 0 ns | 0.230 | | once | routed netlist with parasitics |
+| model_dark_range | margin of vint over the dark frame to the range where the OTA gain was taken | at least 0 V | 0.260 | ss_cold at 85 C | each corner at 85 C | model |
 | time_step_dumps | clocks whose dumps differ from a tight run, 1 and 5 ns edges, 40% and 60% duty | at most 0 | 0 | all | tt, ss_cold, ff_hot | extracted core |
-| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.338 | ff_hot | tt, ss_cold, ff_hot | extracted core |
+| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.309 | ff_hot | tt, ss_cold, ff_hot | extracted core |
 | gap_guard_dump | smallest gap between guard and dump edges | at least 2 ns | 2.53 | ff_hot | tt, ss_cold, ff_hot | phase logic alone |
 | gap_phi1_dump | smallest gap between phi1 and dump edges | at least 2 ns | 2.59 | ff_hot | tt, ss_cold, ff_hot | phase logic alone |
 | phi1_width | shortest phi1 phase | at least 450 ns | 494.8 | tt | tt, ss_cold, ff_hot | phase logic alone |
 | dump_width | shortest dump phase | at least 450 ns | 495.8 | tt | tt, ss_cold, ff_hot | phase logic alone |
 | idle_moves | clocks with a dump enable of 0 in which guard or dump moved | at most 0 | 0 | all | tt, ss_cold, ff_hot | phase logic alone |
-| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 34.6 | ss_cold | tt, ss_cold, ff_hot | extracted core |
+| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 33.9 | ff_hot | tt, ss_cold, ff_hot | extracted core |
 | comparator_delay | comparator delay at 10 mV overdrive, both ends of the vint range | at most 100 ns | 51.9 | ss_cold | tt, ss_cold, ff_hot | comparator schematic |
 | hysteresis_low | comparator hysteresis at vth - 0.34 V, % of Q/Cf | 1% to 2% | 1.76 | ff_hot | tt, ss_cold, ff_hot | comparator schematic, Q/Cf of the extracted core |
 | hysteresis_high | comparator hysteresis at vth + 0.34 V, % of Q/Cf | 1% to 2% | 1.13 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, Q/Cf of the extracted core |
@@ -77,31 +90,29 @@ the From column says which core each figure used.
 | hysteresis_ss_high_supply | hysteresis at vth + 0.34 V, ss at 1.98 V and -40 C | 1% to 2% | 0.97, missed | ss_cold at 1.98 V | ss_cold at 1.98 V | as above, pending |
 | packet_step (signoff/core.toml) | fall of vint in one dump into the core alone | 0.12 V to 0.24 V | 0.159 to 0.165 | ss_cold (least) | tt, ss_cold, ff_hot | extracted core |
 
-The rows from convert_tt to power are the specification's; the rest are this project's own rows. The model,
-logic and flow rows of the specification (read_45pa, read_11pa, model_count, model_agree, logic_bench,
-logic_reset, flow_route, flow_setup, flow_hold) are not measured yet and stand in signoff/pending. signoff/core.toml
-also passed the kit's KLayout deck and Magic's DRC rules, LVS in netgen, and its planted layout fault, which
-LVS caught. The planted start-up fault failed the startup row, as it must.
+The rows from convert_tt to flow_hold are the specification's; the rest are this project's own rows. The flow
+bench also printed the phase gaps on the routed netlist: at least 3.25 ns (dump falling to guard rising, fast
+corner), against 2.53 ns on the Yosys netlist in ngspice, where the kit's delay cells are faster than their
+Liberty. signoff/core.toml also passed the kit's KLayout deck and Magic's DRC rules, LVS in netgen, and its
+planted layout fault, which LVS caught.
 
-The same rows on the schematic of the same core (`signoff sim signoff/culmen_count.toml BENCH --corner CORNER
---schematic`, commit 68ffe53, which has the same circuit):
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy, all caught in the same run:
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| count_err, extracted | 0.440 | 0.593 | 0.584 |
-| count_err, schematic | 0.440 | 0.499 | 0.619 |
-| inl_pct, extracted | 0.0595 | 0.0594 | 0.0491 |
-| inl_pct, schematic | 0.0261 | 0.0423 | 0.0227 |
-| Q (fC), extracted | 74.3 | 84.3 | 65.3 |
-| Q (fC), schematic | 61.5 | 71.4 | 52.5 |
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| startup_disconnected | the start-up device's drain on a misspelt net | startup |
+| guard_idle | the guard gate fed by the inverted clock, so guard opens in idle clocks | leak (7.10 pA at ff_hot by hand) |
+| guard_source_vref, twice | the guard device's source on vref, in the schematic and the layout | leak (5.30 pA by hand) and read_45pa (6.13% at ff_hot by hand, since the model takes its hot leakage, 5.42 pA, from the circuit) |
+| logic_run_cleared | the run-of-ones counter cleared at each frame start | logic_bench |
+| layout_vint_via (signoff/core.toml) | the via from Cf's bottom plates to the OTA output left out | lvs |
 
-Under mismatch at tt the worst inl_pct was 0.0688 (sample 3) on the extracted core and 0.0348 (sample 1) on the
-schematic, where sample 3 gave no figure (doc/notes/register-flip.md). leak_pa at ff_hot was 0.144 extracted
-against 0.0101 schematic (doc/notes/leak-first-charge.md), and power_uw at tt 61.5 against 61.0. The wiring
-of the packet's top plate carries about 10 fF to vss and vint, which is why Q is larger on the extracted core.
+The hand figures are from `signoff sim signoff/culmen_count.toml BENCH --corner ff_hot` on patched copies of
+commit 944f984.
 
-`.ci/run` took 24.6 minutes, and the signoff run of culmen_count.toml 24.4 minutes and 188.7 CPU-minutes
-(doc/notes/cpu-time.md). On commit 4d18525 they took 23.5 minutes, 23.3 minutes and 179.8 CPU-minutes.
+`.ci/run` took 33.0 minutes, over the 30-minute aim, and the signoff run of culmen_count.toml 32.7 minutes and
+210.9 CPU-minutes, over the 200 CPU-minute budget: 25.6 minutes for the rows and 7.1 minutes for the planted
+faults, whose two leak runs of 1,000 clocks each take about 7 minutes after every row has run
+(doc/notes/cpu-time.md, and the cpu_time row of signoff/pending).
 
 Ports
 -----

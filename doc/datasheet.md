@@ -4,7 +4,8 @@ culmen-count converts the current of a photodiode into a count of charge packets
 peripheral of a microcontroller. It is built on SKY130 and runs from one supply of 1.62 V to 1.98 V with a
 1 MHz clock. The photodiode's cathode is the summing node of an integrator whose output (vint) is never
 reset. Each rising clock edge samples a comparator that watches vint against a threshold, and each decision of
-1 dumps one packet of about 60 fC into the summing node in the second half of that clock. The packet counter
+1 dumps one packet, a 60 fF capacitor charged to vref (65 fC to 84 fC across the corners with its wiring),
+into the summing node in the second half of that clock. The packet counter
 adds the dumps of a frame of up to 131,071 clocks.
 
 No photocharge is lost at any point of the clock, so over the counted clocks
@@ -28,7 +29,7 @@ frame recovers the fraction as the residue, (vint(end) − vint(start))·Cf/Q, a
 | vint | analog out | vth ± (Q/Cf + 0.1 V) | Integrator output, read at the frame edges for the residue |
 | count[16:0] | out | logic | Packets dumped in the counted clocks of the last frame |
 | done | out | logic | High for one clock after the last counted clock of a frame |
-| over | out | logic | The last frame held a run of 32 or more decisions of 1, or began on the over time-out |
+| over | out | logic | In the last frame a counted clock carried the 32nd or a later decision of 1 in a row, counting from earlier frames too, or the frame began on the over time-out |
 | dark | out | logic | The last frame began on the dark time-out |
 | counting | out | logic | High for exactly the clocks whose packets are counted |
 | dump | out | logic | One pulse for each packet dumped |
@@ -67,7 +68,7 @@ dark frame that is subtracted from a light frame must follow it this way.
 |---|---|
 | frame = 0 | The start is ignored. No frame begins and done does not follow. A running or queued frame is not affected. |
 | start during the hold-off | Queues the next frame, as during a running frame |
-| light above 60 nA in a frame | over is set for that frame and the next, since the run of ones carries across frame boundaries |
+| light above full scale (Q/T, 65 nA to 84 nA) | over is set for every frame with a counted clock in the run of ones once the run reaches 32, and the run carries across frame boundaries |
 | clock stopped | The loop stops with it. The next start is held off as above. |
 | reset during a frame | Every output clears and no done follows |
 
@@ -79,7 +80,7 @@ applied to the reading.
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit COMMIT (`signoff run
+Every figure below comes from `bash .ci/run` on a clean clone of commit ba558f6 (`signoff run
 signoff/culmen_count.toml`), unless it names another run. Transistor figures are from ngspice with the core as
 Magic extracts it (capacitance only) and the bias block, the comparator and the phase logic as netlists.
 Model figures are from the real-number model in Icarus, with every parameter taken from block runs at the
@@ -87,25 +88,27 @@ same corner by the same bench run.
 
 | Figure | Condition | Limit | Result (worst) | Where | Source |
 |---|---|---|---|---|---|
-| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | INL_WORST | INL_WHERE | extracted core |
-| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | MISMATCH_WORST | MISMATCH_WHERE | extracted core |
-| INL at typical | stretch row | 0.1 %FS | INL_TT | tt | extracted core |
-| count less I·N·T/Q | five currents, 256 clocks | 1 count | COUNT_WORST | COUNT_WHERE | extracted core |
-| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | CONVERT_TT | tt | extracted core |
-| summing-node leakage | dark, clock running, 1,000 clocks | 2 pA | LEAK | ff_hot | extracted core |
-| integrator phase margin | both switch states | 60° min | PM_WORST | PM_WHERE | schematic of the core's parts |
-| bias start-up | 10 us supply ramp, to 2% | 20 us | STARTUP_WORST | STARTUP_WHERE | bias block |
-| supply power | 45 nA, 1 MHz | 150 uW | POWER | tt | extracted core |
-| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | READ45_WORST | READ45_WHERE | model |
-| 11 pA reading | the same, stretch row | 5% | READ11_WORST | READ11_WHERE | model |
-| count less I·N·T/Q | five currents, 256 clocks | 1 count | MODELCOUNT_WORST | MODELCOUNT_WHERE | model |
-| model against transistors | one frame at 20 nA | 1 count | AGREE_WORST | AGREE_WHERE | model and extracted core |
+| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | 0.0582 | ss_cold | extracted core |
+| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0664 | tt sample 2 | extracted core |
+| INL at typical | stretch row | 0.1 %FS | 0.0576 | tt | extracted core |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.578 | ff_hot | extracted core |
+| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | 0.124 | tt | extracted core |
+| summing-node leakage | dark, clock running, 1,000 clocks | 2 pA | 0.144 | ff_hot | extracted core |
+| integrator phase margin | both switch states | 60° min | 75.3 | ss_cold | schematic of the core's parts |
+| bias start-up | 10 us supply ramp, to 2% | 20 us | 9.45 | ss_cold | bias block |
+| supply power | 45 nA, 1 MHz | 150 uW | 61.3 | tt | extracted core |
+| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0045 | ff_hot at 85 C | model |
+| 11 pA reading | the same, stretch row | 5% | 0.0320 | tt at 85 C | model |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.483 | ss_cold | model |
+| model against transistors | one frame at 20 nA | 1 count | 1 | ss_cold | model and extracted core |
 
 Q, the gain of the converter, is measured by the packet measurement of each bench run:
 
 | Corner | Q (fC) | Cf/Q (1/V) | Full scale Q/T (nA) |
 |---|---|---|---|
-QTABLE
+| tt | 74.3 | 6.163 | 74.3 |
+| ss_cold | 84.4 | 6.290 | 84.4 |
+| ff_hot | 65.3 | 6.017 | 65.3 |
 
 ### Transfer and INL
 
@@ -113,9 +116,8 @@ QTABLE
 
 The points are the inl bench's readings on transistors at each corner. The lines are the model over 124
 currents from 11 pA to 45 nA (`make sweep` at commit 683d8ba, recorded in doc/model-sweep.csv), whose own INL
-is under 0.001 %FS at every corner, because the model has no device that bends the transfer. The transistor
-INL comes mainly from Q moving with the current through the packet's top-plate wiring and the OTA's finite
-gain.
+is under 0.001 %FS at every corner. The model holds no device that bends the transfer, so its lines show the
+loop alone, and the transistor INL of about 0.06 %FS belongs to the devices.
 
 ### Range
 

@@ -117,3 +117,35 @@ minutes and 179.8 CPU-minutes for the signoff run (inl 135.8 CPU-minutes).
 The CI run before f8297a1 (commit 53bb511) took 25.5 minutes and 197.8 CPU-minutes, and failed on the recharge deck
 at ss_cold, whose 16 clocks held fewer than ten dumps with the extracted core's larger packet.
 
+
+## Frame control, model, flow and faults
+
+The CI run of commit ba558f6 added the model bench (six runs: each corner at its own temperature and at 85 C),
+the logic and flow benches, the model's block runs inside convert, and four planted faults, three of them on
+the leak and model rows. `.ci/run` took 33.0 minutes and the signoff run of culmen_count.toml 32.7 minutes and
+210.9 CPU-minutes, over both the 30-minute aim and the 200 CPU-minute budget. tools/run_times.py printed:
+
+| bench | runs | CPU, longest run (min) | CPU, all runs (min) | wall, longest run (min) |
+|---|---|---|---|---|
+| comparator | 5 | 1.28 | 6.08 | 1.30 |
+| convert | 3 | 5.02 | 13.91 | 15.97 |
+| flow | 1 | no ngspice | no ngspice | 3.58 |
+| inl | 8 | 19.87 | 139.84 | 19.44 |
+| leak | 1 | 8.27 | 8.27 | 8.73 |
+| logic | 1 | no ngspice | no ngspice | 0.10 |
+| model | 6 | 0.91 | 4.71 | 8.12 |
+| ota_pm | 3 | 0.02 | 0.04 | 0.02 |
+| phases | 3 | 0.76 | 2.16 | 1.14 |
+| power | 1 | 1.20 | 1.20 | 1.36 |
+| recharge | 3 | 0.54 | 1.46 | 0.70 |
+| startup | 3 | 0.01 | 0.02 | 0.02 |
+| time_step | 3 | 3.29 | 9.37 | 2.80 |
+
+The rows took 25.6 minutes and the faults 7.1 minutes. signoff plants the faults only once every row has run,
+and plants them side by side, so the fault phase lasts as long as its longest run, the leak bench's 1,000 dark
+clocks on a patched copy, about 7 minutes even with the machine otherwise idle. Two changes were made for it.
+The packet measurement and its pilot, whose decks ran their transient twice (frame-control.md), now run once,
+which saved about 30 s in each bench run that measures a packet. The leak bench runs its dark window
+beside its packet measurement, from the pilot's Q/Cf, which kept leak_pa at 0.14362 pA at ff_hot. A maximum
+step of 100 ns in place of 20 ns on 200 dark clocks at ff_hot saved only 11% of the CPU (64.2 s against 72.4 s,
+with other runs beside them) and moved vint's drift over the window from 73 uV to 22 uV, so it was not taken.
