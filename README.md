@@ -150,6 +150,9 @@ SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on
 | `make sweep` | outside CI: the real-number model at 124 currents from 11 pA to 45 nA at each corner, with its parameters from block runs at that corner, recorded in doc/model-sweep.csv |
 | `make crossings` | outside CI: the shortest bench of each block at the five crossings of supply, temperature and passives, with one table of figures (doc/notes/crossings.md) |
 
+The datasheet's plots are drawn outside CI by `python3 tools/datasheet_plots.py build/signoff/culmen_count/spec
+--run "NAME OF THE RUN"` after `make test`, which needs matplotlib.
+
 `.ci/run` installs what `make test` needs and then runs it. During `make test` every simulation runs through
 tools/timed/ngspice, which records its CPU in its run folder. The whole-circuit benches run at most as many
 simulations at once as the machine has cores, the longest bench first.
