@@ -74,19 +74,14 @@ module model_tb;
     start = 1'b0;
   endtask
 
-  // As in the transistor convert bench, reset is released and start asserted a quarter period before the
-  // edge that samples start, with vint then at the centre of the loop interval.
+  // As in the transistor convert bench, start is asserted with the release, so the edge where vint is at the
+  // centre samples it.
   task automatic conversion();
     real vint_start;
     real vint_end;
-    real a;
     int unsigned first;
 
-    a = current * PERIOD * 1.0e-9 / q;
-    @(posedge clk);
-    #(PERIOD * 0.75);
-    model.core.preset(vth + (a - 0.5 - 0.25 * a) * q / cf);
-    rst_n = 1'b1;
+    release_at_centre();
     frame = 17'(length);
     start = 1'b1;
     @(negedge clk);
@@ -105,12 +100,9 @@ module model_tb;
     $display("vint_end %.9e", vint_end);
   endtask
 
-  // The window starts at a rising edge with vint at the centre of the loop interval and counts the dump pulses
-  // of its own clocks, as the transistor inl bench does, so no frame and no hold-off is involved. Reset is held
-  // until a quarter period before that edge.
-  task automatic window();
-    real vint_start;
-    real vint_end;
+  // Reset is held until a quarter period before a rising edge, and vint is preset then so that it reaches the
+  // centre of the loop interval at that edge.
+  task automatic release_at_centre();
     real a;
 
     a = current * PERIOD * 1.0e-9 / q;
@@ -118,6 +110,15 @@ module model_tb;
     #(PERIOD * 0.75);
     model.core.preset(vth + (a - 0.5 - 0.25 * a) * q / cf);
     rst_n = 1'b1;
+  endtask
+
+  // The window starts at that edge and counts the dump pulses of its own clocks, as the transistor inl bench
+  // does, so no frame and no hold-off is involved.
+  task automatic window();
+    real vint_start;
+    real vint_end;
+
+    release_at_centre();
     @(posedge clk);
     opening = $realtime;
     read_vint(vint_start);

@@ -1,15 +1,11 @@
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from measure.realnumber import model
 
-# loaded by path, because benches/model.py has the same module name
-spec = importlib.util.spec_from_file_location("realnumber_model", ROOT / "model/model.py")
-model = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(model)
+ROOT = Path(__file__).resolve().parents[1]
 
 TYPICAL = dict(model.TYPICAL)
 

@@ -190,7 +190,8 @@ def static_leak(corner, vth, cf, name="static_leak"):
         "xpd iin 0 photodiode iph=0",
         f".ic v(vint)={number('vth', vth):.6g} v(iin)=0",
     ])
-    # a stopped clock leaves nothing to resolve, so the step is long
+    # A stopped clock leaves nothing to resolve, so the step is long. At ff_hot and 85 C it read -0.2919 pA,
+    # against -0.2898 pA with a 20 ns step and with a 1 ns step at chgtol=1e-16, with no dump pulse in any.
     path = circuit.deck(name, corner, body, 0, STATIC_TIME, clock=clock, step=500e-9)
     ngspice.run(path, corner.folder / f"{name}.log")
     times, vint, _ = circuit.waveforms(corner, name)

@@ -351,19 +351,20 @@ def frame_control(corner, frame, name="frame"):
     return lines
 
 
+def logic_level(name, level, vdd):
+    """0 or 1 from the level of a logic node, within 10% of a rail."""
+    if abs(level) < 0.1 * vdd:
+        return 0
+    if abs(level - vdd) < 0.1 * vdd:
+        return 1
+    raise MeasureError(f"{name} is at {level:.3f} V, neither low nor high")
+
+
 def count_value(levels, vdd):
     """count[16:0] from the levels of its nodes, least significant first."""
     if len(levels) != FRAME_BITS:
         raise MeasureError(f"{len(levels)} count bits, {FRAME_BITS} expected")
-    value = 0
-    for bit, level in enumerate(levels):
-        if abs(level) < 0.1 * vdd:
-            continue
-        if abs(level - vdd) < 0.1 * vdd:
-            value |= 1 << bit
-            continue
-        raise MeasureError(f"count bit {bit} is at {level:.3f} V, neither low nor high")
-    return value
+    return sum(logic_level(f"count bit {bit}", level, vdd) << bit for bit, level in enumerate(levels))
 
 
 def counted_clocks(times, counting, done, clocks, vdd):
@@ -433,7 +434,7 @@ def frame_conversion(corner, current, packet, vth, clocks, name="conversion", sp
     log = ngspice.run(path, corner.folder / f"{name}.log")
     levels = ngspice.values(log, [f"count_bit_{bit}" for bit in range(FRAME_BITS)] + ["over_level", "dark_level"])
     count = count_value([levels[f"count_bit_{bit}"] for bit in range(FRAME_BITS)], corner.vdd)
-    over, dark = (count_value([levels[f"{flag}_level"]] + [0.0] * (FRAME_BITS - 1), corner.vdd) for flag in ("over", "dark"))
+    over, dark = (logic_level(flag, levels[f"{flag}_level"], corner.vdd) for flag in ("over", "dark"))
 
     rows = ngspice.read_table(corner.folder / f"{name}.txt", 5)
     times, vint, dump, counting, done = ([row[column] for row in rows] for column in range(5))
