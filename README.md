@@ -112,7 +112,9 @@ commit 944f984.
 `.ci/run` took 33.0 minutes, over the 30-minute aim, and the signoff run of culmen_count.toml 32.7 minutes and
 210.9 CPU-minutes, over the 200 CPU-minute budget: 25.6 minutes for the rows and 7.1 minutes for the planted
 faults, whose two leak runs of 1,000 clocks each take about 7 minutes after every row has run
-(doc/notes/cpu-time.md, and the cpu_time row of signoff/pending).
+(doc/notes/cpu-time.md, and the cpu_time row of signoff/pending). The same command on commit 29f4402, which
+only merges duplicated code, printed the same figures and took 34.7 minutes, with the signoff run at 34.3
+minutes and 221.7 CPU-minutes.
 
 Ports
 -----

@@ -149,3 +149,7 @@ which saved about 30 s in each bench run that measures a packet. The leak bench 
 beside its packet measurement, from the pilot's Q/Cf, which kept leak_pa at 0.14362 pA at ff_hot. A maximum
 step of 100 ns in place of 20 ns on 200 dark clocks at ff_hot saved only 11% of the CPU (64.2 s against 72.4 s,
 with other runs beside them) and moved vint's drift over the window from 73 uV to 22 uV, so it was not taken.
+
+The same command on commit 29f4402, with the same circuit and benches, took 34.7 minutes for `.ci/run` and
+34.3 minutes and 221.7 CPU-minutes for the signoff run (rows 26.3 minutes, faults 8.1 minutes), with the same
+figures, so the time of one CI run moves by a few percent with the machine's load.
