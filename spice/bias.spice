@@ -11,9 +11,15 @@ xrb3 rb2 rb3 vss sky130_fd_pr__res_high_po w=0.69 l=30  $ segment
 xrb4 rb3 vss vss sky130_fd_pr__res_high_po w=0.69 l=30  $ segment
 
 * start-up
-* In the zero-current state vcp floats near vdd while vth sits at vss, so xkick pulls vbp down and the mirrors
-* start. Once started, vcp sits 0.17 v to 0.57 v below vth at every corner, and xkick carries no current.
-xkick vbp vcp vth vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong enough to start within the supply ramp at ss_cold
+* kickon is pulled up by a weak device that is always on and pulled down by a copy of the reference, so it
+* is high whenever the reference is off, whatever the bias lines held through a supply dip. While high,
+* xkick pulls vbp down. Once started, the copy holds kickon within millivolts of vss and xkick is off.
+xpullup1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ four in series keep the pull-up near 0.17 ua at tt, since l=20 stops ngspice at ss
+xpullup2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series
+xpullup3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series
+xpullup4 kickon vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series
+xsensor kickon vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ 2 units, kick stops below a tenth of the final current
+xkick vbp kickon vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong enough to start within the supply ramp at ss_cold
 
 * nmos cascode gate
 xcnp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit, 1 ua

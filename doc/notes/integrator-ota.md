@@ -58,6 +58,79 @@ At ff_hot vint keeps ramping at 152 V/s through the dump phase, because about 56
 the off phi1 gate of the packet and the closed dump switch into the summing node. Measured against that ramp,
 vint settled in 221 ns. This transient deck was run by hand and is not in the repository.
 
+## Random input offset
+
+In the kit's models the mismatch of nfet_01v8 and pfet_01v8 is a threshold shift alone, with sigma(Vt)
+= A/sqrt(W·L·mult), W and L in um, A = 3.356 mV·um for the nfet and 5.856 mV·um for the pfet. The nfet's shift
+is further scaled by the factor of width and length that also scales its corner shift (1.128 for the 2 um
+unit). The models' current-factor term (through the oxide thickness) is commented out, so no group adds offset
+through its current factor. Each group's term below is sigma(Vt) of one side times the offset that 1 mV of Vt
+on that side moves, times sqrt(2) for the two sides. That offset per mV was taken by shifting each device's
+delvto by 1 mV in an operating point of the schematic with the servo of benches/ota_offset.sp (a deck run by
+hand with ngspice on the model header that signoff writes, not kept). It is close to the group's gm over the
+pair's: the sinks' 160 uS against the pair's 114 uS at tt gives 1.40, and 1.396 was found.
+
+| Group | Devices, each side | sigma(Vt) of one side (mV) | Offset per mV, tt / ff_hot | Term at tt (mV) | Term at ff_hot (mV) |
+|---|---|---|---|---|---|
+| input pair | xinp, xinn: pfet 60/1 | 0.756 | 1.006 / 1.008 | 1.076 | 1.078 |
+| folding sinks | xsink1, xsink2: 10 units nfet 2/2 | 0.599 | 1.396 / 1.374 | 1.182 | 1.163 |
+| top mirror | xtop1, xtop2: pfet 8/1 | 2.070 | 0.327 / 0.330 | 0.957 | 0.966 |
+| nmos cascodes | xncas1, xncas2: 3 units nfet 2/2 | 1.093 | 0.019 / 0.018 | 0.029 | 0.028 |
+| pmos cascodes | xpcas1, xpcas2: 3 units pfet 4/2 | 1.195 | 0.004 / 0.003 | 0.006 | 0.006 |
+| tail and bias block | xtail and every device of bias | | below 0.002 | 0.003 | 0.003 |
+| sum in quadrature | | | | 1.86 | 1.86 |
+
+The sinks, the pair and the top mirror dominate, each near 1 mV. The design review's estimate (1.5 mV, the
+sinks at 0.7 mV) took the sinks' gm below the pair's, but near weak inversion the sinks' 9.3 uA against the
+pair's 6.8 uA gives them the larger gm.
+
+benches/ota_offset.sp holds the OTA in the core at vint = vth with a dc servo from vint to the summing node, as
+the OTA transfer of the block benches does, and prints the summing-node voltage as offset_uv. It runs on the
+extracted core, which draws the pair as eight 7.5 um fingers a side, the top mirror as two 4 um fingers a side
+and every unit as a device of its own, each with its own draw, so each side's expected sigma(Vt) is the
+schematic's. The runs were on commit c3eff89 with the bench uncommitted.
+
+| Command | Samples | Mean (mV) | Sigma (mV) | Least and greatest (mV) |
+|---|---|---|---|---|
+| `signoff sim signoff/culmen_count.toml ota_offset --corner ff_hot --samples 30 --seed 1` | 30 | -0.62 | 1.73 | -6.00, 2.41 |
+| the same with `--samples 200` | 200 | 0.11 | 1.95 | -6.00, 5.55 |
+| the same at `--corner tt` | 200 | 0.09 | 1.96 | -6.15, 5.55 |
+
+Without mismatch the deck gave -7 uV at tt and 20 uV at ff_hot. The systematic offset in the Results table is
+larger (-193 uV at tt) because the 20 nA photocurrent of benches/ota_pm.sp is drawn from the OTA output
+through its servo, which takes about I/gm at the input. A copy of that deck run by hand at ss_cold read
+-252 uV on the summing node with its photodiode and -47 uV without it, which is what ota_offset gives on the
+schematic at ss_cold. A sigma taken from 200 samples is known to about 10% at 95% confidence, so the sum of
+the terms (1.86 mV) agrees with the sampled 1.95 mV and 1.96 mV. The 200 samples took 83 s of CPU at ff_hot
+and 92 s at tt, three at a time. The same samples moved vth by 14 mV sigma through the bias block's own
+mismatch.
+
+signoff drew these samples although the bench feeds no row. Each sample's deck carries
+`.param MC_MM_SWITCH=1` and `.option seed=N`, where N is 10,000 times the --seed value plus the sample's
+number from 1 (20001 and 20002 for `--seed 2`), and the run without mismatch carries MC_MM_SWITCH=0 and seed
+1. A given seed repeats its draws: sample 10001 gave -141.1 uV in both the 30-sample and the 200-sample run.
+
+At 85 C each mV of offset turns into 0.345 pA of diode current, so the sampled sigma is 0.67 pA and 3 sigma
+is 2.0 pA, against the random-offset budget of sigma ≤ 0.6 mV (the architecture, Budgets, OTA input offset,
+random). The OTA misses that budget by a factor of 3.3, and ota.spice is unchanged here.
+
+Keeping each group's W/L keeps its current, gm and Vdsat to first order, so the gate area alone moves its
+term. The sizes below reach the budget by the same terms and were not simulated.
+
+| Group | Now | For sigma ≤ 0.6 mV | Gate area a side | Term at tt (mV) |
+|---|---|---|---|---|
+| input pair | W = 60 um, L = 1 um | W = 162 um, L = 2.7 um | 437 um2, 7.3 times | 0.40 |
+| folding sinks | 10 units of W = 2 um, L = 2 um | 10 units of W = 7 um, L = 7 um | 490 um2, 12 times | 0.30 |
+| top mirror | W = 8 um, L = 1 um | W = 24 um, L = 3 um | 72 um2, 9 times | 0.32 |
+| sum with the cascodes | | | | 0.59 |
+
+Their capacitance moves what the present sizes were chosen for. The pair's gate is on the summing node, where
+it lowers the loop's feedback factor and unity-gain frequency. The sinks' drains load the folding nodes. The
+top mirror's gate sets the mirror pole, and a mirror of W = 24 um and L = 2 um already cut the open-loop
+unity-gain frequency from 35 MHz to 21 MHz (see Failures met on the way). A sink unit of another size also no
+longer copies the bias block's 2 um unit exactly, so the cascode branch current must be checked. Any such
+resize needs the pm row, the packet settling and the OTA gain run again.
+
 ## Failures met on the way
 
 Widened devices did not carry k unit currents. At tt an nfet_01v8 of W = 16 um on vbn carried 1.25 uA per unit
