@@ -58,11 +58,11 @@ module logic_tb;
   real done_width = 0.0;
   real boundary = 0.0;
   real dump_rise = -1.0;
-  int unsigned frame_count[MOST_FRAMES];
+  logic [16:0] frame_count[MOST_FRAMES];
   int unsigned frame_tally[MOST_FRAMES];
   int unsigned frame_counted[MOST_FRAMES];
-  bit frame_over[MOST_FRAMES];
-  bit frame_dark[MOST_FRAMES];
+  logic frame_over[MOST_FRAMES];
+  logic frame_dark[MOST_FRAMES];
   real frame_start_vint[MOST_FRAMES];
   real frame_end_vint[MOST_FRAMES];
 
@@ -77,6 +77,29 @@ module logic_tb;
     if (edges > MOST_CLOCKS) begin
       expect_that(0, $sformatf("the case ran past %0d clocks", MOST_CLOCKS));
       finish_case();
+    end
+  end
+
+  // unknown outputs, at both clock edges once reset has first been released
+  // The outputs are copied to a variable first, because Icarus 13.0 gave $isunknown true for their
+  // concatenation written in place while every output was known.
+  bit released = 1'b0;
+  int unsigned checked_edges = 0;
+  int unsigned unknown_edges = 0;
+  string first_unknown = "";
+  logic [25:0] outputs;
+
+  always @(posedge rst_n) released = 1'b1;
+
+  always @(clk) if (released) begin
+    outputs = {model.phi1, model.phi1_b, dump, model.dump_b, model.guard, count, done, over, dark, counting};
+    checked_edges++;
+    if ($isunknown(outputs)) begin
+      if (unknown_edges == 0)
+        first_unknown = $sformatf("at %.1f us phi1 %b phi1_b %b dump %b dump_b %b guard %b count %b done %b over %b dark %b counting %b",
+                                  $realtime * 1.0e-3, model.phi1, model.phi1_b, dump, model.dump_b, model.guard, count,
+                                  done, over, dark, counting);
+      unknown_edges++;
     end
   end
 
@@ -150,6 +173,9 @@ module logic_tb;
   endtask
 
   task automatic finish_case();
+    expect_that(checked_edges > 0, "no clock edge was checked for unknown outputs");
+    expect_that(unknown_edges == 0, $sformatf("%0d of %0d clock edges with an unknown output, first %s", unknown_edges,
+                                              checked_edges, first_unknown));
     if (failed == "") $display("result pass %s", details);
     else if (details == "") $display("result fail %s", failed);
     else $display("result fail %s; %s", failed, details);
@@ -183,10 +209,10 @@ module logic_tb;
                    frame_tally[index], frame_counted[index], frame_over[index], frame_dark[index]));
     expect_that(frame_counted[index] == length, $sformatf("frame %0d counted %0d clocks", index + 1,
                                                           frame_counted[index]));
-    expect_that(frame_count[index] == frame_tally[index], $sformatf("frame %0d count is not its dump tally",
-                                                                    index + 1));
-    expect_that(frame_over[index] == over_expected, $sformatf("frame %0d over %0d", index + 1, frame_over[index]));
-    expect_that(frame_dark[index] == dark_expected, $sformatf("frame %0d dark %0d", index + 1, frame_dark[index]));
+    expect_that(frame_count[index] === 17'(frame_tally[index]),
+                $sformatf("frame %0d count %0d is not its dump tally", index + 1, frame_count[index]));
+    expect_that(frame_over[index] === over_expected, $sformatf("frame %0d over %b", index + 1, frame_over[index]));
+    expect_that(frame_dark[index] === dark_expected, $sformatf("frame %0d dark %b", index + 1, frame_dark[index]));
     if (in_range) begin
       note($sformatf("ideal %.3f reading %.3f less leakage %.3f", expected, reading, net));
       expect_that(distance(frame_count[index], expected) <= 1.0,
@@ -335,7 +361,7 @@ module logic_tb;
     idle_clocks(3);
     note($sformatf("hold-off %0d clocks", counting_edge - edge_index));
     expect_that(counting_edge - edge_index == OVER_CLOCKS, "the frame did not begin on the over time-out");
-    expect_that(frame_count[0] == length, $sformatf("count %0d in a frame of ones", frame_count[0]));
+    expect_that(frame_count[0] === 17'(length), $sformatf("count %0d in a frame of ones", frame_count[0]));
     expect_that(done_pulses == 1, $sformatf("%0d done pulses", done_pulses));
     check_frame(0, current, length, 0, 1, 0);
   endtask

@@ -56,3 +56,62 @@ and Gear steps and with rshunt=1e12, gmin=1e-10, reltol=1e-4, abstol=1e-10, a 5 
 chgtol=1e-16 with maxord=2, and fc=0.9 on the bench photodiode's capacitance. The recovery from a railed vint
 and a forward-biased photodiode is shown on the model alone (logic bench cases clock_stop_20na and
 restart_45na), and the whole circuit above full scale stands in signoff/pending.
+
+## Registers without a reset passed the reset test
+
+The reset test ran the clock from time 0 with cmp held at 0 and read the outputs after two rising edges, by
+which time every register had been clocked to a known value. With the dump enable register's reset removed,
+it still gave no unknown output. The test now holds two copies of the control in reset, one with the clock
+stopped low and one with it stopped high, with cmp, start and frame unknown, and reads every output bit
+before any clock edge. It reads them again after one dump clock and after a 4-clock frame, and
+logic.reset_unknown is the sum of the unknown bits over the six reports. rst_n is asserted from the unknown
+state only after the clock has settled at its level, because the step of a net out of the unknown state at
+time 0 is an edge in Verilog and could load a register that has no reset. A first draft gave rst_n its 0 as
+a declaration value, which fires no negedge, so no register was reset and 21 to 24 bits read unknown in
+reset.
+
+The planted fault enable_no_reset (tests/faults/enable_no_reset.patch) removes that register's reset. On a
+patched copy of commit c3eff89 with the new benches (uncommitted), `signoff sim signoff/culmen_count.toml
+logic` gave reset_unknown = 3 (dump, dump_b and guard with the clock stopped low) and failures = 0. The
+earlier reset test and logic bench on the same copy gave 0 and 0.
+
+## An unknown output read as 0
+
+The logic bench copied count, over and dark into two-state records at done and compared them with ==, so an
+unknown output read as 0. With over_seen left out of the reset list of rtl/ctrl_frame.sv and not loaded at
+the release from the hold-off, the first frame's over is unknown at done, and all 18 cases passed. The
+records are now four-state and compared with ===, and every output of the control (the five phase outputs, count,
+done, over, dark and counting) is checked for unknown bits at both edges of every clock once reset has first
+been released. The outputs are copied into a variable before $isunknown is applied. Applied to their
+concatenation in place, Icarus 13.0 returned true at 720 of 1,445 clock edges of reset_mid_frame, from
+364 µs on, while every output printed as 0 or 1 and $isunknown of each output alone was 0, and a probe
+module added beside the bench moved the first such edge.
+
+The slip was run on a patched copy of commit c3eff89 with the new benches (uncommitted), with
+`signoff sim signoff/culmen_count.toml logic --out build/logic_tests/run_over_seen` from the copy.
+
+| Bench | failures | reset_unknown |
+|---|---|---|
+| before (two-state records, two reports after reset) | 0 | 0 |
+| four-state records, unknown check at every edge, new reset test | 15 | 2 |
+
+The three cases that still pass (steady_100na, short_frames_80na and light_step) have a first frame above
+full scale, where over is set by the run of ones whatever over_seen holds. The reset test's two reports after
+a frame read over as unknown.
+
+## Model parameters from recorded runs
+
+The logic bench typed its model parameters, with Cf/Q at 6.8 where the packet measurement gives 6.0 to 6.3.
+It now reads them from tests/cases/model_parameters.toml, written by tests/cases/record_model.py from the
+model_* lines of model bench runs at commit c3eff89 (`signoff sim signoff/culmen_count.toml model --corner
+tt`, and `--corner ff_hot`). Each case names its run in CASES of benches/logic.py, and the bench stops if
+the file, a run or a parameter that the model takes is missing or is not a number.
+
+| Run | Q (fC) | Cf/Q | Temperature (C) | Cases |
+|---|---|---|---|---|
+| tt | 74.34 | 6.163 | 27 | all but three |
+| tt_temp_85 | 74.42 | 6.156 | 85 | long_dark_85c, dark_timeout |
+| ff_hot | 65.32 | 6.017 | 85 | restart_45na |
+
+With these parameters all 18 cases pass and the reset test reads no unknown bit (`signoff sim
+signoff/culmen_count.toml logic`, commit c3eff89 with this bench uncommitted).
