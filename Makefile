@@ -20,8 +20,8 @@ JOBS ?= 8
 
 all: logic layout
 
-# phase logic as kit cells
-logic: build/logic/ctrl_phase.spice
+# phase logic as kit cells, and its event form for the closed-loop benches
+logic: build/logic/ctrl_phase.spice build/logic/ctrl_phase_events.spice
 
 build/logic/ctrl_phase.json: $(LOGIC_RTL) flow/spice_netlist.tcl
 	@mkdir -p $(@D)
@@ -31,6 +31,9 @@ build/logic/ctrl_phase.json: $(LOGIC_RTL) flow/spice_netlist.tcl
 
 build/logic/ctrl_phase.spice: build/logic/ctrl_phase.json flow/spice_netlist.py
 	python3 flow/spice_netlist.py $< $(KIT_SPICE) $@ --source $(LOGIC_RTL)
+
+build/logic/ctrl_phase_events.spice: build/logic/ctrl_phase.json flow/spice_netlist.py
+	python3 flow/spice_netlist.py $< $(KIT_SPICE) $@ --source $(LOGIC_RTL) --events
 
 # drawn core, and the picture of it in doc/
 layout: build/layout/core.gds

@@ -1,5 +1,5 @@
 """Whole circuit converting 20 nA over one frame of 256 clocks, with Q from its own packet measurement, beside the
-real-number model of the same frame with parameters from block runs at the same corner."""
+real-number model of the same frame, from the same preset, with parameters from block runs at the same corner."""
 
 import argparse
 import sys
@@ -43,8 +43,17 @@ def main():
     print(f"x_start = {state(window.vint_start, vth, packet.cf_over_q):.6f}")
     print(f"x_end = {state(window.vint_end, vth, packet.cf_over_q):.6f}")
     blocks.print_parameters(parameters)
+
+    # the model's frame, read as the transistors' is
+    transistor_reading = reading(window.count, window.vint_start, window.vint_end, packet.cf_over_q)
+    model_cf_over_q = parameters["cf"] / parameters["q"]
+    print(f"model_holdoff_over = {modelled.over}")
     print(f"model_count = {modelled.count}")
+    print(f"model_reading = {modelled.reading:.6f}")
+    print(f"model_x_start = {state(modelled.vint_start, vth, model_cf_over_q):.6f}")
+    print(f"model_x_end = {state(modelled.vint_end, vth, model_cf_over_q):.6f}")
     print(f"model_diff = {abs(modelled.count - window.count)}")
+    print(f"model_reading_diff = {abs(modelled.reading - transistor_reading):.6f}")
 
 
 if __name__ == "__main__":

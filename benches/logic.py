@@ -19,7 +19,8 @@ PRINTED = {
     "q": ("model_q_fc", 1e-15), "cf": ("model_cf_ff", 1e-15), "vth": ("model_vth_v", 1.0),
     "gain": ("model_gain", 1.0), "offset": ("model_offset_uv", 1e-6), "vint_low": ("model_vint_low_v", 1.0),
     "vint_high": ("model_vint_high_v", 1.0), "delay": ("model_delay_ns", 1e-9),
-    "hysteresis": ("model_hysteresis_mv", 1e-3), "leak": ("model_leak_pa", 1e-12), "temp": ("model_temp_c", 1.0),
+    "hysteresis": ("model_hysteresis_mv", 1e-3), "trip_centre": ("model_trip_centre_v", 1.0),
+    "leak": ("model_leak_pa", 1e-12), "temp": ("model_temp_c", 1.0),
 }
 
 # recorded model-bench run of each case

@@ -3,6 +3,7 @@
 import sys
 
 from measure import MeasureError, blocks, circuit, ngspice
+from measure.reading import state
 from measure.realnumber import model
 
 CURRENTS = (0.5e-9, 10e-9, 20e-9, 30e-9, 45e-9)
@@ -32,6 +33,21 @@ def main():
         print(f"{label}_reading = {result.reading:.6f}")
         errors.append(abs(result.count_error))
     print(f"count_err = {max(errors):.6f}")
+
+    # The product's frame starts after a decision of 1 then 0, near the bottom of the loop interval, not at
+    # its centre, so the same currents are counted through it as well.
+    frame_errors = []
+    cf_over_q = parameters["cf"] / parameters["q"]
+    for current in CURRENTS:
+        result = model.conversion(parameters, current, CLOCKS, folder / f"frame_{current:.3g}")
+        label = f"{current * 1e9:g}na".replace(".", "p")
+        print(f"{label}_frame_count = {result.count}")
+        print(f"{label}_frame_count_minus_na = {result.count_error:.6f}")
+        print(f"{label}_frame_reading = {result.reading:.6f}")
+        print(f"{label}_frame_x_start = {state(result.vint_start, parameters['vth'], cf_over_q):.6f}")
+        print(f"{label}_frame_x_end = {state(result.vint_end, parameters['vth'], cf_over_q):.6f}")
+        frame_errors.append(abs(result.count_error))
+    print(f"frame_count_err = {max(frame_errors):.6f}")
 
     # The dark frame must stay where the OTA gain was taken, so the margin to the fitted range is printed.
     margins = []

@@ -11,8 +11,20 @@ xpd iin 0 photodiode iph=45n
 xchip vdd 0 iin vref clk vint dump rst_n enable culmen_count
 .ic v(vint)=0.8 v(iin)=0
 
+* The phase logic is every cell a transistor, so its own supply current counts. At the whole-circuit
+* benches' settings its registers flipped off their clock edges, so the charge tolerance and the step are
+* tightened, and benches/registers.py gives the figure only if no register output changed away from its edge.
+.option chgtol=1e-16
+
 * 40 us of start-up, then the mean over 20 clocks
-.tran 1n 60.2u 0 20n
+.tran 1n 60.2u 0 1n
 .meas tran supply_current avg i(vsupply) from=40.2u to=60.2u
-.meas tran power_uw param='-supply_current*vdd*1e6'
+.meas tran supply_power_uw param='-supply_current*vdd*1e6'
+
+.control
+save v(dump) i(vsupply) v(xchip.xlogic.clock) v(xchip.xlogic.clock_tap_3) v(xchip.xlogic.decision) v(enable) v(rst_n)
+run
+set wr_singlescale
+wrdata registers.txt v(xchip.xlogic.clock) v(xchip.xlogic.clock_tap_3) v(xchip.xlogic.decision) v(enable) v(rst_n)
+.endc
 .end

@@ -1,4 +1,5 @@
-"""The whole circuit at the benches' time step against a tight one, for slow and fast clock edges and uneven duty."""
+"""The whole circuit as the benches run it, with the phase logic's event form, against every cell a transistor at a
+tight time step: forced decisions for slow and fast clock edges and uneven duty, and a short closed loop."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -19,6 +20,11 @@ CHANGES = (0.3, 0.8)
 # the settings that showed no runt dump where the benches' settings once did
 TIGHT_STEP = 1e-9
 TIGHT_OPTIONS = "chgtol=1e-16"
+
+# closed loop at a current where most clocks dump, from vint near vth
+LOOP_CURRENT = 45e-9
+LOOP_CLOCKS = 16
+LOOP_PRESET = 0.80
 
 
 def label(rise, duty):
@@ -44,21 +50,39 @@ def run(corner, rise, duty, tight):
         "rdecision decision_drive decision 1k",
         f".ic v(vint)={PRESET} v(iin)=0",
     ])
+    logic = "cells" if tight else "events"
     path = circuit.deck(name, corner, body, clocks + 1, circuit.edge(clocks) + 0.1 * circuit.PERIOD, forced=True,
                         clock=circuit.clock_source(range(clocks + 1), rise, duty),
-                        step=TIGHT_STEP if tight else 20e-9, options=TIGHT_OPTIONS if tight else None)
-    ngspice.run(path, corner.folder / f"{name}.log")
+                        step=TIGHT_STEP if tight else circuit.STEP, options=TIGHT_OPTIONS if tight else None, logic=logic)
+    circuit.simulate(path, corner, logic)
     times, vint, dump = circuit.waveforms(corner, name)
     readings = sample(times, vint, [circuit.edge(clock) for clock in range(clocks + 1)])
     return circuit.pulses_per_clock(times, dump, clocks, corner.vdd), readings
 
 
+def closed_loop(corner, tight):
+    name = f"{'tight' if tight else 'bench'}_closed_loop"
+    logic = "cells" if tight else "events"
+    body = "\n".join([
+        f"xpd iin 0 photodiode iph={LOOP_CURRENT:.6g}",
+        f".ic v(vint)={LOOP_PRESET} v(iin)=0",
+    ])
+    path = circuit.deck(name, corner, body, LOOP_CLOCKS + 1, circuit.edge(LOOP_CLOCKS) + 0.1 * circuit.PERIOD,
+                        step=TIGHT_STEP if tight else circuit.STEP, options=TIGHT_OPTIONS if tight else None, logic=logic)
+    circuit.simulate(path, corner, logic)
+    times, vint, dump = circuit.waveforms(corner, name)
+    readings = sample(times, vint, [circuit.edge(clock) for clock in range(LOOP_CLOCKS + 1)])
+    return circuit.pulses_per_clock(times, dump, LOOP_CLOCKS, corner.vdd), readings
+
+
 def main():
     corner = circuit.corner()
-    ngspice.set_priority(len(DECISIONS))
+    ngspice.set_priority(LOOP_CLOCKS)
     jobs = [(rise, duty, tight) for rise, duty in SHAPES for tight in (False, True)]
-    with ThreadPoolExecutor(len(jobs)) as pool:
+    with ThreadPoolExecutor(len(jobs) + 2) as pool:
+        loops = {tight: pool.submit(closed_loop, corner, tight) for tight in (True, False)}
         results = dict(zip(jobs, pool.map(lambda job: run(corner, *job), jobs)))
+        loop, tight_loop = loops[False].result(), loops[True].result()
 
     worst_clocks, worst_vint = 0, 0.0
     print(f"forced decisions: {' '.join(map(str, DECISIONS))}")
@@ -73,6 +97,12 @@ def main():
         worst_clocks, worst_vint = max(worst_clocks, clocks), max(worst_vint, difference)
     print(f"differing_clocks = {worst_clocks}")
     print(f"vint_difference_mv = {worst_vint * 1e3:.4f}")
+
+    clocks, difference = run_difference(tight_loop[0], tight_loop[1], loop[0], loop[1])
+    print(f"closed loop at {LOOP_CURRENT * 1e9:g} nA: dump pulses a clock {' '.join(map(str, loop[0]))}, "
+          f"tight {' '.join(map(str, tight_loop[0]))}")
+    print(f"closed_loop_differing_clocks = {clocks}")
+    print(f"closed_loop_vint_difference_mv = {difference * 1e3:.4f}")
 
 
 if __name__ == "__main__":

@@ -10,7 +10,7 @@ module comparator (
 
   localparam real IDLE = 1.0e-3;
 
-  real vth;
+  real centre;
   real hysteresis;
   real delay;
   real rising_trip;
@@ -22,13 +22,13 @@ module comparator (
   bit ready;
 
   initial begin
-    vth = required("vth");
+    centre = required("trip_centre");
     hysteresis = required("hysteresis");
     delay = required("delay");
     check(hysteresis >= 0.0, "hysteresis >= 0");
     check(delay >= 0.0, "delay >= 0");
-    rising_trip = vth + hysteresis / 2.0;
-    falling_trip = vth - hysteresis / 2.0;
+    rising_trip = centre + hysteresis / 2.0;
+    falling_trip = centre - hysteresis / 2.0;
     decided = 1'b0;
     out = 1'b0;
     origin = 0.0;

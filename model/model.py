@@ -10,7 +10,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 1e-6
-NAMES = ("q", "cf", "vth", "gain", "offset", "vint_low", "vint_high", "delay", "hysteresis", "leak", "temp")
+NAMES = ("q", "cf", "vth", "gain", "offset", "vint_low", "vint_high", "delay", "hysteresis", "trip_centre", "leak",
+         "temp")
 MODEL_SOURCES = ("parameters.sv", "photodiode.sv", "leakage.sv", "packet.sv", "integrator.sv", "comparator.sv",
                  "culmen_model.sv")
 RTL_SOURCES = ("ctrl_phase.sv", "ctrl_frame.sv", "control.sv")
@@ -19,7 +20,7 @@ CELL_SOURCES = ("primitives.v", "sky130_fd_sc_hd.v")
 # tt with the extracted core, for a sweep by hand
 TYPICAL = {
     "q": 74.3e-15, "cf": 74.3e-15 * 6.8, "vth": 0.80, "gain": 3000.0, "offset": -0.3e-3, "vint_low": 0.25,
-    "vint_high": 1.45, "delay": 40e-9, "hysteresis": 2.2e-3, "leak": 0.15e-12, "temp": 27.0,
+    "vint_high": 1.45, "delay": 40e-9, "hysteresis": 2.2e-3, "trip_centre": 0.80, "leak": 0.15e-12, "temp": 27.0,
 }
 
 
@@ -81,8 +82,9 @@ def checked(parameters):
     for name in ("q", "cf", "gain"):
         if values[name] <= 0:
             raise ModelError(f"{name} is {values[name]}; it must be positive")
-    if not values["vint_low"] < values["vth"] < values["vint_high"]:
-        raise ModelError(f"vth {values['vth']} V lies outside vint_low to vint_high")
+    for name in ("vth", "trip_centre"):
+        if not values["vint_low"] < values[name] < values["vint_high"]:
+            raise ModelError(f"{name} {values[name]} V lies outside vint_low to vint_high")
     return values
 
 

@@ -77,8 +77,17 @@ def comparator(trip_rise, trip_fall, rise_delay, fall_delay, vth=0.8, step=1e-9)
 @pytest.mark.parametrize("rise_delay, fall_delay", [(30e-9, 50e-9), (50e-9, 30e-9)])
 def test_delay_is_the_later_edge_and_hysteresis_the_trip_difference(rise_delay, fall_delay):
     times, levels, out, marks = comparator(0.8012, 0.7988, rise_delay, fall_delay)
-    delay, hysteresis = timing_figures(times, levels, out, VDD, marks)
+    delay, hysteresis, centre = timing_figures(times, levels, out, VDD, marks)
     assert delay == pytest.approx(50e-9, abs=3e-9)
+    assert hysteresis == pytest.approx(2.4e-3, abs=0.1e-3)
+    assert centre == pytest.approx(0.8, abs=0.1e-3)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3])
+def test_trip_centre_carries_the_offset_with_its_sign(offset):
+    times, levels, out, marks = comparator(0.8012 + offset, 0.7988 + offset, 40e-9, 40e-9)
+    _, hysteresis, centre = timing_figures(times, levels, out, VDD, marks)
+    assert centre == pytest.approx(0.8 + offset, abs=0.1e-3)
     assert hysteresis == pytest.approx(2.4e-3, abs=0.1e-3)
 
 

@@ -29,6 +29,13 @@ def test_window_from_the_centre_preset(current, tmp_path):
     assert result.reading == pytest.approx(ideal, abs=0.01)
 
 
+def test_trip_centre_moves_the_loop_state_and_not_the_reading(tmp_path):
+    centred = model.conversion(TYPICAL, 20e-9, 256, tmp_path / "centred")
+    raised = model.conversion(dict(TYPICAL, trip_centre=TYPICAL["vth"] + 20e-3), 20e-9, 256, tmp_path / "raised")
+    assert raised.vint_start - centred.vint_start > 10e-3
+    assert raised.reading == pytest.approx(centred.reading, abs=0.01)
+
+
 def test_conversion_follows_the_packet(tmp_path):
     doubled = dict(TYPICAL, q=2 * TYPICAL["q"], cf=2 * TYPICAL["cf"])
     result = model.conversion(doubled, 20e-9, 256, tmp_path)

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from measure import MeasureError
-from measure.packet import forced_decisions, packet_from_steps, vref_agreement
+from measure.packet import forced_decisions, packet_from_steps, vref_agreement, recharge_ppm
 
 Q = 60.3e-15
 CF = 0.41e-12
@@ -124,3 +124,44 @@ def test_vref_agreement_refuses_more_than_two_percent(charge):
 def test_vref_agreement_refuses_bad_input(q, packets):
     with pytest.raises(MeasureError):
         vref_agreement(q, 16 * 60e-15, packets)
+
+
+def plate_record(levels, period=1e-6, vdd=1.8):
+    """Times, dump and plate of clocks whose dumps are the non-None levels, the plate read at each dump's start."""
+    times, dump, plate = [], [], []
+    for clock, level in enumerate(levels):
+        start = clock * period
+        high = level is not None
+        for offset, dump_level in ((0.0, 0.0), (0.5 * period, 0.0), (0.5 * period + 1e-9, vdd if high else 0.0),
+                                   (period - 1e-9, vdd if high else 0.0)):
+            times.append(start + offset)
+            dump.append(dump_level)
+            plate.append(level if high else 1.0)
+    return times, dump, plate
+
+
+def test_recharge_sorts_dumps_by_the_clock_before():
+    # dumps after a dump read 1 mV low, those after an idle clock read the reference
+    levels = [1.0, 0.999, None, 1.0, 0.999, 0.999, None, 1.0, None, 1.0, 0.999, None]
+    times, dump, plate = plate_record(levels)
+    ppm, after_dump, after_idle = recharge_ppm(times, dump, plate, 1.8, 1.0, 1e-6, dumps=(2, 8))
+    assert (after_dump, after_idle) == (4, 3)
+    assert ppm == pytest.approx(1000, rel=1e-3)
+
+
+def test_recharge_is_the_same_whichever_side_is_lower():
+    levels = [1.0, 1.001, None, 1.0, 1.001, 1.001, None, 1.0, None, 1.0, 1.001, None]
+    times, dump, plate = plate_record(levels)
+    assert recharge_ppm(times, dump, plate, 1.8, 1.0, 1e-6, dumps=(2, 8))[0] == pytest.approx(1000, rel=1e-3)
+
+
+def test_recharge_needs_both_kinds_of_dump():
+    times, dump, plate = plate_record([1.0] * 12)
+    with pytest.raises(MeasureError):
+        recharge_ppm(times, dump, plate, 1.8, 1.0, 1e-6, dumps=(2, 8))
+
+
+def test_recharge_needs_enough_dumps():
+    times, dump, plate = plate_record([1.0, None, 1.0])
+    with pytest.raises(MeasureError):
+        recharge_ppm(times, dump, plate, 1.8, 1.0, 1e-6)

@@ -4,7 +4,7 @@ import math
 import os
 
 from . import MeasureError, circuit, ngspice
-from .reading import falling_edges, number, numbers, rising_edges, sample
+from .reading import falling_edges, number, numbers, reading, rising_edges, sample
 
 OTA_SPAN = 20e-3
 TARGET_STEP = 20e-3
@@ -15,6 +15,7 @@ OVERDRIVE = 10e-3
 STATIC_TIME = 60e-6
 STATIC_SETTLE = 10e-6
 CURRENT = 20e-9
+DARK_CLOCKS = 300
 
 
 def _deck(corner, name, body, control):
@@ -103,7 +104,7 @@ def transfer_figures(sums, vints, vth):
 
 
 def comparator_timing(corner, vth, name="comparator_timing"):
-    """(delay, hysteresis) of the comparator alone, fed from 5 kohm with 0.2 pF as from the OTA.
+    """(delay, hysteresis, trip-point centre) of the comparator alone, fed from 5 kohm with 0.2 pF as from the OTA.
 
     The input starts RESET_DRIVE below vth, so the output starts low whatever state the operating point left it
     in. A ramp of RAMP_RATE V/s up and down across vth then gives the two trip points, less the drift of the ramp
@@ -148,7 +149,7 @@ def comparator_timing(corner, vth, name="comparator_timing"):
 
 
 def timing_figures(times, drive_levels, out, vdd, marks):
-    """(delay, hysteresis) from the input drive and the output over the ramp and the two steps."""
+    """(delay, hysteresis, trip-point centre) from the input drive and the output over the ramp and the two steps."""
     start, top, bottom, step_up, step_down, stop = numbers("marks", marks, 6)
     times, out = numbers("times", times, 3), numbers("output", out, 3)
     middle = number("vdd", vdd) / 2
@@ -173,7 +174,7 @@ def timing_figures(times, drive_levels, out, vdd, marks):
     hysteresis = trip_rise - trip_fall
     if not 0 < hysteresis < 0.02:
         raise MeasureError(f"a hysteresis of {hysteresis * 1e3:.3f} mV is outside 0 to 20 mV")
-    return delay, hysteresis
+    return delay, hysteresis, (trip_rise + trip_fall) / 2
 
 
 def static_leak(corner, vth, cf, name="static_leak"):
@@ -193,25 +194,40 @@ def static_leak(corner, vth, cf, name="static_leak"):
     # A stopped clock leaves nothing to resolve, so the step is long. At ff_hot and 85 C it read -0.2919 pA,
     # against -0.2898 pA with a 20 ns step and with a 1 ns step at chgtol=1e-16, with no dump pulse in any.
     path = circuit.deck(name, corner, body, 0, STATIC_TIME, clock=clock, step=500e-9)
-    ngspice.run(path, corner.folder / f"{name}.log")
+    circuit.simulate(path, corner)
     times, vint, _ = circuit.waveforms(corner, name)
     settled, end = sample(times, vint, [STATIC_SETTLE, STATIC_TIME])
     return -cf * (end - settled) / (STATIC_TIME - STATIC_SETTLE)
 
 
+def dark_reading(corner, vth, packet, clocks=DARK_CLOCKS, name="dark"):
+    """Current into the summing node from a dark reading with the clock running, positive when vint falls.
+
+    It is (count + residue)*Q/(N*T) over `clocks` clocks from the centre of the loop interval, as the leak bench
+    reads it, with the sign of a current into the node (the opposite of a photocurrent's).
+    """
+    window = circuit.conversion(corner, 0.0, packet, vth, clocks, name=name)
+    return -reading(window.count, window.vint_start, window.vint_end, packet.cf_over_q) * packet.q / (clocks * circuit.PERIOD)
+
+
 def model_parameters(corner, vth, measured):
-    """Every parameter of the model from block runs at this corner, with q and cf from a packet measurement."""
+    """Every parameter of the model from block runs at this corner, with q and cf from a packet measurement.
+
+    The hot leakage is the running-clock dark reading. The slope with the clock stopped is returned beside it as
+    static_leak, which the model does not take: a stopped clock cannot see what acts in idle clocks.
+    """
     temperature = os.environ.get("SIGNOFF_TEMP")
     if temperature is None:
         raise MeasureError("SIGNOFF_TEMP is not set: run this bench through signoff")
     packet = measured.packet
     gain, offset, vint_low, vint_high, fit_low, fit_high = ota_transfer(corner, vth, packet.q_over_cf)
-    delay, hysteresis = comparator_timing(corner, vth)
+    delay, hysteresis, centre = comparator_timing(corner, vth)
     cf = packet.q * packet.cf_over_q
     parameters = {
         "q": packet.q, "cf": cf, "vth": vth, "gain": gain, "offset": offset, "vint_low": vint_low,
         "vint_high": vint_high, "vint_fit_low": fit_low, "vint_fit_high": fit_high, "delay": delay,
-        "hysteresis": hysteresis, "leak": static_leak(corner, vth, cf), "temp": number("SIGNOFF_TEMP", temperature),
+        "hysteresis": hysteresis, "trip_centre": centre, "leak": dark_reading(corner, vth, packet),
+        "static_leak": static_leak(corner, vth, cf), "temp": number("SIGNOFF_TEMP", temperature),
     }
     for key, value in parameters.items():
         if not math.isfinite(value):
@@ -220,9 +236,10 @@ def model_parameters(corner, vth, measured):
 
 
 def print_parameters(parameters, prefix=""):
-    units = {"q": 1e15, "cf": 1e15, "leak": 1e12, "delay": 1e9, "hysteresis": 1e3, "offset": 1e6}
-    names = {"q": "q_fc", "cf": "cf_ff", "leak": "leak_pa", "delay": "delay_ns", "hysteresis": "hysteresis_mv",
-             "offset": "offset_uv", "vth": "vth_v", "vint_low": "vint_low_v", "vint_high": "vint_high_v",
-             "vint_fit_low": "vint_fit_low_v", "vint_fit_high": "vint_fit_high_v", "temp": "temp_c"}
+    units = {"q": 1e15, "cf": 1e15, "leak": 1e12, "static_leak": 1e12, "delay": 1e9, "hysteresis": 1e3, "offset": 1e6}
+    names = {"q": "q_fc", "cf": "cf_ff", "leak": "leak_pa", "static_leak": "static_leak_pa", "delay": "delay_ns",
+             "hysteresis": "hysteresis_mv", "trip_centre": "trip_centre_v", "offset": "offset_uv", "vth": "vth_v",
+             "vint_low": "vint_low_v", "vint_high": "vint_high_v", "vint_fit_low": "vint_fit_low_v",
+             "vint_fit_high": "vint_fit_high_v", "temp": "temp_c"}
     for key, value in parameters.items():
         print(f"{prefix}model_{names.get(key, key)} = {value * units.get(key, 1):.6g}")

@@ -7,7 +7,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import MeasureError, ngspice
+from . import MeasureError, events, ngspice
 from .packet import forced_decisions, packet_from_steps, vref_agreement
 from .reading import check_window, falling_edges, loop_centre, rising_edges, sample
 
@@ -25,6 +25,14 @@ FRAME_BITS = 17
 FRAME_SOURCES = ("benches/frame_cosim.sv", "rtl/ctrl_frame.sv")
 READ_DELAY = 100e-9
 SPARE_CLOCKS = 8
+LOGIC = ("events", "cells")
+
+# Longest time step of the whole-circuit runs. With the phase logic's event form, 50 ns kept every dump and vint
+# within 0.2 mV of a run of every cell at chgtol=1e-16 and a 1 ns step over 40 clocks at 45 nA and tt.
+STEP = 50e-9
+
+# nets of ctrl_phase that are also ports of culmen_count, and so top-level nodes of the decks
+TOP_NETS = ("clk", "rst_n", "enable")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -46,16 +54,26 @@ def corner():
                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
-def top_level(forced):
-    """culmen_count, or a copy whose decision register is fed from a port instead of the comparator."""
+def top_level(forced, logic="events"):
+    """culmen_count, or a copy whose decision register is fed from a port instead of the comparator.
+
+    With logic "events" the phase logic is its event form (measure/events.py), with "cells" every cell is a
+    transistor.
+    """
+    if logic not in LOGIC:
+        raise MeasureError(f"the logic is '{logic}'; it must be one of {', '.join(LOGIC)}")
     text = (ROOT / "spice/culmen_count.spice").read_text()
+    if logic == "events":
+        text, found = re.subn(r"(?im)^(x\S+ .*) ctrl_phase\s*$", r"\1 ctrl_phase_events", text)
+        if found != 1:
+            raise MeasureError("spice/culmen_count.spice: no single ctrl_phase instance")
     if not forced:
         return text
     body = re.search(r"(?ims)^\.subckt culmen_count (.*?)$(.*?)^\.ends", text)
-    logic = re.findall(r"(?im)^x\S+ .* ctrl_phase\s*$", body[2])
-    if not body or len(logic) != 1 or len(re.findall(r"\bcmp\b", logic[0])) != 1:
+    logic_lines = re.findall(r"(?im)^x\S+ .* ctrl_phase(?:_events)?\s*$", body[2]) if body else []
+    if not body or len(logic_lines) != 1 or len(re.findall(r"\bcmp\b", logic_lines[0])) != 1:
         raise MeasureError("spice/culmen_count.spice: no single ctrl_phase instance fed from the net cmp")
-    lines = body[2].replace(logic[0], re.sub(r"\bcmp\b", "decision", logic[0]))
+    lines = body[2].replace(logic_lines[0], re.sub(r"\bcmp\b", "decision", logic_lines[0]))
     return f".subckt culmen_forced {body[1].strip()} decision{lines}.ends culmen_forced\n"
 
 
@@ -92,23 +110,36 @@ def clock_source(rising, rise=2e-9, duty=0.5):
     return "vclock clock_drive 0 pwl(" + " ".join(f"{at:.12g} {{{level:.6g}*vdd}}" for at, level in points) + ")"
 
 
-def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9, saved=(), clock=None, options=None,
-         written=()):
+def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=STEP, saved=(), clock=None, options=None,
+         written=(), logic="events"):
     """A deck of the whole circuit with the bench's sources, run to stop with at most that time step.
 
     The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising, unless clock gives
     the whole source line. options adds an .option line to the configuration's own. Only vint, dump
     and the vectors in saved are kept: with every node kept, a 256-clock run held over 1 GB and grew to the end,
-    and the parallel runs of one signoff run were killed for want of memory.
+    and the parallel runs of one signoff run were killed for want of memory. The register outputs and their
+    clocks are written beside, for simulate() to check.
     """
     top = "culmen_forced" if forced else "culmen_count"
     extra = " decision" if forced else ""
+    timing = events.load_timing()
+    if logic == "events":
+        delays = events.parameters(corner, clock_source(range(len(events.DECISIONS))))
+        logic_lines = [f'.include "{events.NETLIST}"', *events.parameter_lines(delays)]
+        nodes = [f"xchip.xlogic.{timing['digital'][net]}" for net in events.register_nets(timing)]
+        record = [f"eprvcd {' '.join(nodes)} > {name}.vcd"]
+        register_vectors = []
+    else:
+        logic_lines, record = [], []
+        register_vectors = [f"v({logic_node(net)})" for net in events.register_nets(timing)]
+        record = [f"wrdata {name}_registers.txt {' '.join(register_vectors)}"]
     text = f"""* {name}
 .include "{corner.header}"
 .include "{corner.netlist}"
 .include "{ROOT / 'benches/photodiode.spice'}"
+{chr(10).join(logic_lines)}
 
-{top_level(forced)}
+{top_level(forced, logic)}
 
 .param period={PERIOD} first_edge={FIRST_EDGE}
 .include "{ROOT / 'benches/sources.spice'}"
@@ -117,18 +148,52 @@ def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=20e-9
 xchip vdd 0 iin vref clk vint dump rst_n enable{extra} {top}
 {body}
 {f".option {options}" if options else ""}
-.save {" ".join(["v(vint)", "v(dump)", *written, *saved])}
+.save {" ".join(["v(vint)", "v(dump)", *written, *saved, *register_vectors])}
 .control
 set num_threads=1
 set wr_singlescale
 tran 1n {stop:.9g} 0 {step:.3g}
 wrdata {name}.txt {" ".join(["v(vint)", "v(dump)", *written])}
+{chr(10).join(record)}
 .endc
 .end
 """
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     return path
+
+
+def logic_node(net):
+    """The deck's node of a net of ctrl_phase, instanced as xlogic inside xchip."""
+    if net in TOP_NETS:
+        return net
+    if net in events.PORTS:
+        return f"xchip.{net}"
+    return f"xchip.xlogic.{net}"
+
+
+def simulate(path, corner, logic="events"):
+    """Run a deck of deck(), and give no result if a register output changed away from its clock edge."""
+    name = Path(path).stem
+    log = ngspice.run(path, corner.folder / f"{name}.log")
+    timing = events.load_timing()
+    if logic == "events":
+        record = corner.folder / f"{name}.vcd"
+        if not record.is_file():
+            raise MeasureError(f"{record} was not written")
+        edges = events.vcd_edges(events.vcd_changes(record.read_text(errors="replace")), timing, "xchip.xlogic.")
+    else:
+        nets = events.register_nets(timing)
+        rows = ngspice.read_table(corner.folder / f"{name}_registers.txt", len(nets) + 1)
+        times = [row[0] for row in rows]
+        edges = {net: events.crossings(times, [row[index + 1] for row in rows], corner.vdd)
+                 for index, net in enumerate(nets)}
+    checked, wrong = events.register_check(edges, timing)
+    if wrong:
+        net, time = wrong[0]
+        raise MeasureError(f"{name}: {len(wrong)} register changes away from their clock edges, the first of {net} at "
+                           f"{time * 1e6:.4f} us")
+    return log
 
 
 def waveforms(corner, name):
@@ -161,7 +226,7 @@ def threshold(corner, name="operating_point"):
 .include "{corner.header}"
 .include "{corner.netlist}"
 .include "{ROOT / 'benches/photodiode.spice'}"
-{top_level(False)}
+{top_level(False, "cells")}
 vsupply vdd 0 {{vdd}}
 vclock clk 0 0
 vreference vref 0 {{vref}}
@@ -241,7 +306,7 @@ def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf):
     # A held clock leaves long quiet stretches, where a 100 ns step gave the same readings within 11 uV as 20 ns.
     path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True, rising=rising + [clocks],
                 step=100e-9, saved=["v(charge_meter)"])
-    log = ngspice.run(path, corner.folder / f"{name}.log")
+    log = simulate(path, corner)
     meter = ngspice.values(log, ["meter_start", "meter_end"])
     drawn = -(meter["meter_end"] - meter["meter_start"]) * METER_FARADS
     times, vint, dump = waveforms(corner, name)
@@ -295,7 +360,7 @@ def conversion(corner, current, packet, vth, clocks, name="conversion", hold=0.0
     ])
     stop = edge(clocks + 1) + hold if hold else edge(clocks) + 0.1 * PERIOD
     path = deck(name, corner, body, clocks + 1, stop)
-    ngspice.run(path, corner.folder / f"{name}.log")
+    simulate(path, corner)
     times, vint, dump = waveforms(corner, name)
     readings = sample(times, vint, [edge(clock) for clock in range(clocks + 1)])
     check_window(readings, vth, packet.q_over_cf)
@@ -431,7 +496,7 @@ def frame_conversion(corner, current, packet, vth, clocks, name="conversion", sp
     ])
     path = deck(name, corner, body, total + 1, edge(total) + 0.6 * PERIOD, written=["v(counting)", "v(done)"],
                 saved=[f"v(count_{bit})" for bit in range(FRAME_BITS)] + ["v(over)", "v(dark)"])
-    log = ngspice.run(path, corner.folder / f"{name}.log")
+    log = simulate(path, corner)
     levels = ngspice.values(log, [f"count_bit_{bit}" for bit in range(FRAME_BITS)] + ["over_level", "dark_level"])
     count = count_value([levels[f"count_bit_{bit}"] for bit in range(FRAME_BITS)], corner.vdd)
     over, dark = (logic_level(flag, levels[f"{flag}_level"], corner.vdd) for flag in ("over", "dark"))

@@ -3,7 +3,7 @@
 import dataclasses
 
 from . import MeasureError
-from .reading import check_window, number, numbers
+from .reading import check_window, number, numbers, rising_edges, sample
 
 LEAST_REPETITIONS = 16
 VREF_TOLERANCE = 0.02
@@ -96,3 +96,29 @@ def vref_agreement(q, vref_charge, packets):
         raise MeasureError(f"vref gave {vref_charge / packets:.4g} C a packet against Q = {q:.4g} C, "
                            f"{100 * difference:+.2f}%, beyond {100 * VREF_TOLERANCE:.0f}%")
     return difference
+
+
+def recharge_ppm(times, dump, plate, vdd, vref, period, dumps=(2, 10)):
+    """(ppm, after dumps, after idle clocks) of the packet's top plate as its dump starts to close.
+
+    The plate is read where dump passes 10% of vdd, for dumps first to last (the first dump has no clock before
+    it), and each is sorted by whether dump was high in the clock before. The figure is the difference of the
+    two means, in ppm of vref.
+    """
+    vdd, vref, period = number("vdd", vdd), number("vref", vref), number("period", period)
+    closings = rising_edges(times, dump, 0.1 * vdd)
+    first, last = dumps
+    if len(closings) < last:
+        raise MeasureError(f"{len(closings)} dumps in the record, {last} needed")
+    after_dump, after_idle = [], []
+    for closing in closings[first - 1:last]:
+        level = sample(times, plate, [closing])[0]
+        earlier = [value for time, value in zip(times, dump) if closing - 1.3 * period <= time <= closing - 0.7 * period]
+        if not earlier:
+            raise MeasureError(f"no record of the clock before the dump at {closing * 1e6:.3f} us")
+        (after_dump if max(earlier) > 0.5 * vdd else after_idle).append(level)
+    if not after_dump or not after_idle:
+        raise MeasureError(f"{len(after_dump)} dumps after a dump and {len(after_idle)} after an idle clock; "
+                           "the record needs one of each")
+    difference = sum(after_dump) / len(after_dump) - sum(after_idle) / len(after_idle)
+    return 1e6 * abs(difference) / vref, len(after_dump), len(after_idle)
