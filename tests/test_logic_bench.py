@@ -23,6 +23,7 @@ model_vint_fit_low_v = 0.39
 model_vint_fit_high_v = 1.06
 model_delay_ns = 25.0
 model_hysteresis_mv = 3.0
+model_trip_centre_v = 0.801
 model_leak_pa = -0.25
 model_temp_c = 85
 """
