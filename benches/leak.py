@@ -9,6 +9,7 @@ from measure.reading import reading
 
 CURRENT = 20e-9
 HOLD = 60e-6
+DARK_FRAME = 0.1
 
 # At ff_hot and 85 C, 300 clocks read within 0.02 pA of 1,000 (doc/notes/cpu-time.md).
 CLOCKS = 300
@@ -43,6 +44,7 @@ def main():
     print(f"leak_pa = {abs(signed) * 1e12:.6f}")
     print(f"leak_signed_pa = {signed * 1e12:.6f}")
     print(f"static_pa = {static * 1e12:.6f}")
+    print(f"dark_drift_v = {abs(signed) * DARK_FRAME / (packet.q * packet.cf_over_q):.6f}")
 
 
 if __name__ == "__main__":

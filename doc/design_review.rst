@@ -227,3 +227,141 @@ conversion with slow clock edges.
      - The rows time_step_dumps and time_step_vint at every corner: eight clocks with forced decisions at
        clock edges of 1 ns and 5 ns and duty cycles of 40% and 60%, against a run with chgtol=1e-16 and a
        1 ns step. The phases deck was also run with a 0.05 ns step and gave the same gaps within 0.001 ns.
+
+
+Review of the built design and of the revised plan
+--------------------------------------------------
+
+R19 to R30 come from a review of the built design at commit c3eff89, and R31 to R35 from a review of the revised
+plan (packet switching, low-light range, new budgets). R19 to R24 and R27 to R29 are repaired. R25, R26 and R30
+to R35 belong to later work and stand in signoff/pending under their IDs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R19
+     - At ss_cold the supply dips to 0 V for 5 us from the running state. vth holds 0.49 V on its capacitor, the
+       start-up device (gated by vcp, sourced on vth) never turns on, and the reference is 14 pA at 300 us.
+     - fatal
+     - The kick device is gated by a node that four long always-on pmos devices pull up and a copy of the
+       reference pulls down, so no node with memory decides whether it turns on.
+     - startup at every corner from a 10 us ramp and after dips to 0 V of 1 us and 10 us, with the core and the
+       comparator as load, giving no figure unless each final value is within 10% of the operating point. The
+       old start-up took 84.5 us after the 1 us dip at ss_cold in that deck. The same deck at the five
+       crossings, and the planted fault startup_disconnected on the new kick device (doc/notes/bias-startup.md).
+   * - R20
+     - With the dump enable register's reset removed, the reset test and the logic bench still read 0, because
+       the test reported after two clock edges.
+     - serious
+     - The reset test reports during reset before any clock edge, with the clock stopped low and high and cmp,
+       start and frame unknown, again after a dump clock and after a frame.
+     - logic_reset, and the planted fault enable_no_reset, which gives 3 unknown bits (dump, dump_b and guard
+       with the clock stopped low) and must fail logic_reset.
+   * - R21
+     - With over_seen left out of the reset and the release, over is unknown at done and all 18 cases pass,
+       because the records were two-state.
+     - serious
+     - Four-state records compared with ===, and every output checked for unknowns at both clock edges after
+       reset.
+     - logic_bench. The same slip on a patched copy gave 15 failures and 2 unknown bits in the reset test
+       (doc/notes/frame-control.md).
+   * - R22
+     - Whole counts of one 256-clock frame could not see a packet 1.2% off, and the comparator's offset never
+       reached the model.
+     - serious
+     - The model takes the comparator's trip-point centre, and the readings (count + residue) of the same
+       frame are compared, with x at both ends on both sides.
+     - Project row model_reading at every corner, at most 0.05 packet. It is missed by 0.12 to 0.15 packet,
+       which is the packet fault R25 (doc/notes/model.md), and stands in signoff/pending.
+   * - R23
+     - The model's hot leakage was a 60 us slope with the clock stopped, which cannot see a fault that acts in
+       idle clocks.
+     - serious
+     - The model's leakage is a dark reading of the whole circuit with the clock running, 300 clocks at the
+       same corner and temperature, with the static slope printed beside it.
+     - The model bench prints both. guard_idle moves the model's leakage from 0.13 pA to 7.90 pA out of the
+       node, but the dark frame subtracts a leak of that sign, so read_45pa stays at 0.0028% and a second
+       guard_idle entry on read_45pa is not planted (signoff/pending, doc/notes/model.md). guard_source_vref,
+       whose leak enters the node, still fails read_45pa (5.68% on a patched copy).
+   * - R24
+     - The count rows were met from a centre preset, and the product's frame at 0.5 nA and ff_hot counted 1 for
+       1.960.
+     - serious
+     - The model counts the product's frame at the five currents at every corner, and the logic bench's
+       parameters come from recorded model-bench runs.
+     - Project row model_frame_count at every corner (0.960 at 0.5 nA and ff_hot), transistor frames at 0.5 nA
+       and 45 nA at ss_cold and ff_hot outside CI (benches/frames.py, doc/notes/model.md), and
+       tests/cases/model_parameters.toml.
+   * - R25
+     - The packet read 74.3 fC extracted against 60 fC, because the top plate's wiring came with it, and part
+       of that charge reached the summing node after vint was read.
+     - serious
+     - A packet whose summing-side plate stays at 0 V, t's wiring clear of the summing node, and the step taken
+       across the recharge.
+     - With the packet's redesign (signoff/pending R25). model_reading shows the fault today.
+   * - R26
+     - Mismatch and temperature moved the comparator's hysteresis over most of its band.
+     - serious
+     - A slice current that tracks the input pair's.
+     - With later work (signoff/pending R26).
+   * - R27
+     - The OTA's random offset, about 1.5 mV sigma by estimate, set the hot leakage, and nothing budgeted it.
+     - serious
+     - A random-offset budget of 0.6 mV sigma. The terms were worked out and sampled: 1.95 mV sigma, from the
+       folding sinks (1.18 mV), the input pair (1.08 mV) and the top mirror (0.96 mV).
+     - Project row leak_mismatch at ff_hot: the dark reading of 8 fixed-seed samples, judged at the mean + 3
+       sigma against 0.25 V of dark-frame drift. It reads 0.625 V and stands in signoff/pending until the
+       devices are resized (doc/notes/integrator-ota.md).
+   * - R28
+     - The registers changed state off their clock edges in single time points, 19 times in 209 clocks.
+     - serious
+     - The registers, delay lines and other gates run as event models with delays measured on the kit cells in
+       the same bench run, while the gates that drive the switches stay kit cells. power.sp keeps every cell a
+       transistor at chgtol=1e-16 and a 1 ns step.
+     - Every whole-circuit run checks the register outputs against their clocks and gives no figure on a change
+       away from an edge. Rows event_logic_dumps and event_logic_vint at every corner against a closed loop
+       with every cell a transistor at tight settings (doc/notes/register-flip.md).
+   * - R29
+     - CI took 35 to 41 minutes and 260 CPU-minutes, which would not land on 2 cores.
+     - serious
+     - The event form of the logic, a 50 ns step, a 300-clock dark reading, and planted faults on short
+       benches.
+     - .ci/run prints its total. doc/notes/cpu-time.md gives the breakdown bench by bench.
+   * - R30
+     - The 45 pA and 11 pA readings came from a noiseless model.
+     - serious
+     - Noise parameters from .noise runs, seeded noise in the model.
+     - With later work (signoff/pending R30).
+   * - R31
+     - With b at 0 V, vref supplies the packet and t's own capacitance, so the 2% check against vref would
+       refuse every packet.
+     - serious
+     - The independent check meters the charge through guard into b.
+     - With the packet's redesign (signoff/pending R31).
+   * - R32
+     - At 3 sigma of a 0.6 mV offset the dark frame drifts 0.25 V, past a 0.15 V budget.
+     - serious
+     - The drift may use the 0.25 V that the vint range gives, with Cf at least 0.45 pF.
+     - leak_mismatch judges the drift against 0.25 V today; Cf and the OTA's range with the core's redraw
+       (signoff/pending R32).
+   * - R33
+     - A start that changed the range during a frame would count small packets as large ones, with no flag.
+     - serious
+     - A range-changing start is queued with its range and held off.
+     - With the low-light range (signoff/pending R33).
+   * - R34
+     - The CPU budget left out the revision's own rows.
+     - serious
+     - Every new row is costed bench by bench before it lands.
+     - doc/notes/cpu-time.md, and signoff/pending R34 for the rows still to come.
+   * - R35
+     - The 1 pA reading's 5% was given to noise and to the finite-gain term at once.
+     - moderate
+     - Noise of a reading at 15 fA rms, and the OTA's gain at least 74 dB over the vint range at 85 C.
+     - With the noise work (signoff/pending R35).

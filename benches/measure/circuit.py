@@ -130,7 +130,7 @@ def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=STEP,
         record = [f"eprvcd {' '.join(nodes)} > {name}.vcd"]
         register_vectors = []
     else:
-        logic_lines, record = [], []
+        logic_lines = []
         register_vectors = [f"v({logic_node(net)})" for net in events.register_nets(timing)]
         record = [f"wrdata {name}_registers.txt {' '.join(register_vectors)}"]
     text = f"""* {name}

@@ -2,7 +2,6 @@
 that no register output changes away from its clock edge."""
 
 import json
-import math
 import threading
 from pathlib import Path
 
@@ -31,17 +30,21 @@ def load_timing(path=TIMING):
         raise MeasureError(f"{path} is missing: run make logic")
     try:
         timing = json.loads(path.read_text())
-        instances, bridges = timing["instances"], timing["bridges"]
-        timing["digital"]
-        for entry in instances:
-            for key in ("instance", "output", "causes", "edge", "reset", "rise", "fall"):
-                entry[key]
-            if not entry["causes"] or entry["edge"] not in (None, "rise", "fall"):
-                raise MeasureError(f"{path}: {entry['instance']} has no usable cause")
-        for entry in bridges:
-            entry["net"], entry["rise"], entry["fall"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise MeasureError(f"{path} is not the event form's timing table: {error!r}") from None
+    except json.JSONDecodeError as error:
+        raise MeasureError(f"{path} is not JSON: {error}") from None
+    keys = {"instances": ("instance", "output", "causes", "edge", "reset", "rise", "fall"),
+            "bridges": ("net", "rise", "fall")}
+    if not isinstance(timing, dict) or any(not isinstance(timing.get(name), list) for name in keys) or \
+            not isinstance(timing.get("digital"), dict):
+        raise MeasureError(f"{path} is not the event form's timing table")
+    for name, fields in keys.items():
+        for entry in timing[name]:
+            if not isinstance(entry, dict) or any(field not in entry for field in fields):
+                raise MeasureError(f"{path}: an entry of {name} lacks one of {', '.join(fields)}")
+    instances = timing["instances"]
+    for entry in instances:
+        if not entry["causes"] or entry["edge"] not in (None, "rise", "fall"):
+            raise MeasureError(f"{path}: {entry['instance']} has no usable cause")
     if not instances:
         raise MeasureError(f"{path} lists no cell")
     return timing
@@ -85,7 +88,7 @@ def cell_delays(times, waves, timing, vdd):
             causes = sorted(rises if entry["edge"] == "rise" else falls)
         else:
             causes = sorted(time for net in entry["causes"] for direction in edges[net] for time in direction)
-        for direction, outputs, key in (("rise", edges[entry["output"]][0], "rise"), ("fall", edges[entry["output"]][1], "fall")):
+        for direction, outputs in zip(("rise", "fall"), edges[entry["output"]]):
             delays = []
             for time in outputs:
                 earlier = [cause for cause in causes if cause < time]
@@ -95,9 +98,10 @@ def cell_delays(times, waves, timing, vdd):
                 delays.append(time - earlier[-1])
             if not delays:
                 raise MeasureError(f"{entry['output']} never {direction}s in the delay run")
-            found[entry[key]] = sum(delays) / len(delays)
+            found[entry[direction]] = sum(delays) / len(delays)
     for entry in timing["bridges"]:
         values = numbers(entry["net"], waves[entry["net"]], 2)
+        # a falling edge is read as the rising edge of the negated waveform
         for key, sign in (("rise", 1), ("fall", -1)):
             signed = [sign * value for value in values]
             low, high = (0.1 * vdd, 0.9 * vdd) if sign > 0 else (-0.9 * vdd, -0.1 * vdd)
@@ -187,11 +191,6 @@ def parameter_lines(found):
     return [f".param {name}={value:.6g}" for name, value in sorted(found.items())]
 
 
-def print_delays(found, prefix="event_"):
-    for name, value in sorted(found.items()):
-        print(f"{prefix}{name.removeprefix('event_')}_ns = {value * 1e9:.4f}")
-
-
 # register check
 
 def vcd_changes(text):
@@ -260,7 +259,7 @@ def registers(timing):
 
 
 def register_nets(timing):
-    return sorted({net for register in registers(timing) for net in register if net not in ("rise", "fall")})
+    return sorted({net for output, clock, _, reset in registers(timing) for net in (output, clock, reset)})
 
 
 def vcd_edges(changes, timing, prefix=""):

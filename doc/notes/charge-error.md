@@ -31,3 +31,18 @@ Both meet the 0.02% of the budget. The benches run trapezoidal steps (register-f
 to the limit, and the Gear figure is about nine times smaller. Over 20 clocks at 45 nA, trapezoidal and Gear
 steps were both within 0.13 mV of a run at reltol=1e-4, chgtol=1e-16 and a 2 ns step (register-flip.md). Which
 of the two trapezoidal readings above is closer to the true one was not run.
+
+## Event form of the phase logic and a 50 ns step
+
+With the registers and delay lines as event models and a 50 ns maximum step (register-flip.md), the check was
+run again the same way: the 45 nA conversion of `signoff sim signoff/culmen_count.toml inl --corner tt
+--samples 0` on the tree of commit f8fbdac, and that run's conversion_45na.sp with a 25 ns step and
+`.option reltol=5e-4`, read with its Cf/Q of 6.165918.
+
+| Run | count | reading |
+|---|---|---|
+| inl bench, 45 nA, 50 ns and reltol 1e-3 | 155 | 154.584338 |
+| the same conversion, 25 ns and reltol 5e-4 | 155 | 154.578192 |
+
+The readings differ by 0.0061 packets, 0.0040% of the reading, against 0.02%. The halved run cost 109 s of CPU
+against 74 s.

@@ -133,3 +133,52 @@ The same 209 clocks with other settings (decision changes off the clock edge, CP
 
 Only the tight run is free of them, at 3.8 times the CPU, which would put CI far over its 30 minutes. The
 benches keep their settings, and the sim_logic row of signoff/pending carries the fault.
+
+## Event form of the phase logic
+
+The flips above were removed by running the decision register, the dump enable register, the clock buffer,
+both delay lines and the request gate as XSPICE event models, while the five gates that drive the packet's
+switches (guard, dump and its inverter, phi1 and its inverter) stay kit cells in SPICE. flow/spice_netlist.py
+writes this form (build/logic/ctrl_phase_events.spice) from the same Yosys netlist as the transistor one, with a
+timing table beside it. Each bench run first simulates the transistor netlist of the phase logic alone for three
+clocks at its corner, with chgtol=1e-16 and Gear steps, and takes every cell's rise and fall delay from the
+crossings of its cause and its output at vdd/2, and each bridged net's edge from its 10% to 90% time
+(benches/measure/events.py). The clock, cmp and rst_n enter through bridges with one threshold at vdd/2, and
+request, delayed, clock and enable leave through bridges whose ramps are the kit cells' own edges. An event
+register can change only at its clock edge, and every whole-circuit run writes the register outputs and their
+clocks (a VCD file in the event form, waveforms with every cell a transistor) and gives no figure if an output
+changes more than 3 ns after its last clock or reset edge.
+
+The levers were compared on 40 clocks at 45 nA and tt on the extracted core, from the same preset, against every
+cell a transistor at chgtol=1e-16 and a 1 ns step (the reference, no off-edge change). Hand-run decks written by
+measure/circuit.py at commit f8fbdac; CPU is that of the ngspice child.
+
+| Form and settings | Off-edge changes | Clocks whose dumps differ | vint against the reference | CPU |
+|---|---|---|---|---|
+| every cell a transistor, trapezoidal, trtol=1, 20 ns step (the benches' former settings) | 2 | 4 (31 to 34) | 163 mV, a packet | 67.0 s |
+| the same with junction areas on every device of the kit cells (ad = 0.29 um x W) | 4 | 2 (36 and 37) | 163 mV, a packet | 63.6 s |
+| every cell a transistor, chgtol=1e-16, 1 ns step (reference) | 0 | 0 | 0 | 210.2 s |
+| event form, 20 ns step | 0 | 0 | 0.22 mV | 13.7 s |
+| event form, 50 ns step (taken) | 0 | 0 | 0.20 mV | 10.7 s |
+| event form, 50 ns step, no knots on the clock edges | 0 | 0 | 0.14 mV | 11.6 s |
+
+The cells' own junction capacitance does not remove the flips, because the junctions add about 1 fF to inner
+nodes of a few fF, still well below the 10 fC charge tolerance. Over 100 clocks at 20 nA the knots on the clock
+edges save CPU (22.6 s with them against 28.8 s without), since a step that crosses an edge unaided costs more
+Newton iterations, so they stay. The event form at chgtol=1e-16 and a 1 ns step differed from the reference in clocks 23 and 24 (a dump a
+clock early): vint was 0.3 mV from the comparator's trip point at the edge of clock 23,
+which a decision can fall either side of.
+
+The time_step bench now holds the event form to the tight transistor run: its forced runs as before, and a
+closed loop of 16 clocks at 45 nA (rows event_logic_dumps and event_logic_vint). `signoff sim
+signoff/culmen_count.toml time_step --corner CORNER` on the tree of commit f8fbdac:
+
+| Corner | time_step_dumps | time_step_vint (mV) | event_logic_dumps | event_logic_vint (mV) |
+|---|---|---|---|---|
+| tt | 0 | 0.139 | 0 | 0.145 |
+| ss_cold | 0 | 0.268 | 0 | 0.263 |
+| ff_hot | 0 | 0.177 | 0 | 0.432 |
+
+power.sp must count the logic's own supply current, so it keeps every cell a transistor, at chgtol=1e-16 and a
+1 ns step, and benches/registers.py gives its figure only if no register changed away from its clock edge
+(61.55 uW at tt against 61.57 uW at the former settings, 5.9 CPU-minutes).
