@@ -13,6 +13,11 @@ PRESET = 0.83
 # the core is the extracted one, where the packet's top plate is the flat net xpacket_top
 PLATE = "v(xchip.xcore.xpacket_top)"
 
+# The plate is read while the dump gate moves it by several mV/ns, and at the default charge tolerance its
+# reading jittered by 0.1 mV from dump to dump (63 ppm at ff and -40 C against 0.02 ppm with every cell a
+# transistor at tight settings). chgtol=1e-16 gave 0.28 ppm there.
+OPTIONS = "chgtol=1e-16"
+
 
 def main():
     corner = circuit.corner()
@@ -26,7 +31,7 @@ def main():
         f"xpd iin 0 photodiode iph={CURRENT:.6g}",
         f".ic v(vint)={PRESET} v(iin)=0",
     ])
-    path = circuit.deck("recharge", corner, body, CLOCKS, circuit.edge(CLOCKS), written=[PLATE])
+    path = circuit.deck("recharge", corner, body, CLOCKS, circuit.edge(CLOCKS), written=[PLATE], options=OPTIONS)
     circuit.simulate(path, corner)
     rows = ngspice.read_table(corner.folder / "recharge.txt", 4)
     times, dump, plate = ([row[column] for row in rows] for column in (0, 2, 3))

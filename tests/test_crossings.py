@@ -76,3 +76,10 @@ def test_configuration_holds_five_crossings_and_no_locked_corner():
     convert = [bench for bench in config["bench"] if bench["name"] == "convert"]
     assert convert[0]["command"].endswith("--clocks 64")
     assert {row["figure"].split(".")[0] for row in rows} <= set(crossings.BENCHES)
+
+
+def test_printed_reads_every_figure_line_of_the_logs(tmp_path):
+    (tmp_path / "command.log").write_text("convert: started\nmodel_diff = 1\nreading = 19.61\nx = nan\n")
+    (tmp_path / "post.log").write_text("pm_deg = 76.0\n")
+    assert crossings.printed(tmp_path) == {"model_diff": "1", "reading": "19.61", "pm_deg": "76.0"}
+    assert crossings.printed(tmp_path / "absent") == {}

@@ -35,6 +35,7 @@ ROW_KEYS = ("name", "figure", "min", "max", "unit")
 FIGURE = re.compile(r"([A-Za-z_][\w.]*)=(\S+?)(?:,\s|$)")
 NO_FIGURE = "no line 'name = number' was printed"
 ROW = re.compile(r"^row (\S+), (met|missed|not measured)\b")
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def toml_value(value):
@@ -108,7 +109,24 @@ def run(bench, corner):
                "--out", str(FOLDER / f"{bench}-{corner}"), "-j", "1"]
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    return parse(bench, corner, log.read_text(errors="replace"), done.returncode)
+    result = parse(bench, corner, log.read_text(errors="replace"), done.returncode)
+    if result["status"] == "ran":
+        for name, value in printed(ROOT / FOLDER / f"{bench}-{corner}" / "spec" / bench / corner).items():
+            result["figures"].setdefault(name, value)
+    return result
+
+
+def printed(folder):
+    """Every 'name = number' line of a run's logs, since signoff's summary line stops after a few figures."""
+    found = {}
+    for name in ("run.log", "command.log", "post.log"):
+        path = Path(folder) / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = PRINTED.match(line)
+                if match:
+                    found[match[1]] = match[2]
+    return found
 
 
 def parse(bench, corner, text, returncode):

@@ -122,15 +122,20 @@ at the same crossing, and the comparator deck takes its own from one dump of the
 
 | Block | Requirement | Worst crossing | Worst figure | Met |
 |---|---|---|---|---|
-| bias | settle_us at most 20 us | ff_cold | 9.50 us | yes |
-| integrator | pm_deg at least 60 deg | ff_cold | 76.03 deg | yes |
+| bias | settle_us at most 20 us, ramp from zero and after 1 us and 10 us dips | ff_cold | 9.38 us | yes |
+| integrator | pm_deg at least 60 deg | ff_cold | 76.00 deg | yes |
 | comparator | delay at most 100 ns | ss_cold_rc_low | 36.9 ns | yes |
-| comparator | hysteresis at least 1% of Q/Cf | ss_cold_rc_low | 1.09% at vth + 0.34 V | yes |
-| comparator | hysteresis at most 2% of Q/Cf | ff_hot_1v62 | 2.08% at vth - 0.34 V, 2.04% at vth + 0.34 V | no |
-| packet | recharge at most 100 ppm | ff_cold | 5 ppm | yes |
+| comparator | hysteresis at least 1% of Q/Cf | ss_cold_rc_low | 1.07% at vth + 0.34 V | yes |
+| comparator | hysteresis at most 2% of Q/Cf | ff_hot_1v62 | 2.02% at vth - 0.34 V | no |
+| packet | recharge at most 100 ppm | ff_cold | 0.62 ppm | yes |
 | phase logic | gaps at least 2 ns | ff_cold | 2.25 ns (guard to dump) | yes |
 | phase logic | no idle clock with a move | all | 0 | yes |
-| whole circuit | count_err at most 1 | ff_hot_1v62 | 0.370 | yes |
+| whole circuit | count_err at most 1 | ff_hot_1v62 | 0.606 | yes |
+
+The table above is from the run of `make crossings` on the tree of commit 570eb2f (the event form of the phase
+logic, register-flip.md, and the bias start-up with supply dips, bias-startup.md), except the recharge figures,
+which are from `python3 tools/crossings.py --bench recharge` after the recharge bench took chgtol=1e-16 (below).
+The full table of that run follows the older one at the end of this note.
 
 Every block works at every crossing. The comparator's hysteresis misses its band at ff, 1.62 V and 85 C,
 because it rises by about 15% from 1.98 V to 1.62 V (the comparator note), and with `--at vdd=1.98` on ss_cold
@@ -162,3 +167,39 @@ The same two faults also showed at corners of signoff. With the old decks, recha
 111.1 ppm at ff_hot on the circuit of commit ca31930, and the comparator read 0.817 mV at the high end at
 ff_hot. With the mended deck the comparator's hysteresis at ss_cold is 1.63 mV, 0.99% of Q/Cf there, just
 under the band. The comparator note gives the cause and a proposed mend of the circuit.
+
+## Event form of the phase logic
+
+`make crossings` on the tree of commit 570eb2f. The whole-circuit benches ran the phase logic's event form with
+delays measured on the kit cells at each crossing. Its recharge figures were 1.33, 62.6, 5.22, 83.0 and 23.5 ppm
+(ss_hot, ff_cold, ff_hot_1v62, ss_cold_rc_low, ff_hot_rc_high), against 0.02 ppm at ff_cold with every cell a
+transistor at chgtol=1e-16 and a 1 ns step. The plate is read while the dump gate moves it by several mV/ns,
+and at the default charge tolerance the reading jittered by about 0.1 mV from dump to dump whatever the step
+(62.3 ppm with a 10 ns step). The recharge bench now sets chgtol=1e-16, which gave 0.28 ppm at ff_cold in 28 s
+of CPU, and the run with that bench (`python3 tools/crossings.py --bench recharge`) gave 0.031, 0.276, 0.621,
+0.387 and 0.121 ppm. Because figures that small looked to signoff like a missing unit prefix, the bench lists
+recharge_ppm in as_printed. At ss_hot 45 nA left only one dump after a dump among the nine read.
+
+signoff's summary line of a run stops after a few figures, and the convert bench now prints more than that, so
+tools/crossings.py also reads every 'name = number' line of the run's logs. The table below was rendered that
+way from the logs of the run.
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| convert.count_err | <= 1 | 0.1396 met | 0.3356 met | 0.6060 met | 0.3299 met | 0.1314 met |
+| convert.model_diff | <= 1 | 0 met | 0 met | 1 met | 0 met | 0 met |
+| convert.model_reading_diff (64 clocks) |  | 0.0233 | 0.0552 | 0.0118 | 0.0570 | 0.0236 |
+| phases.gap_phi1_dump_ns | >= 2 | 3.41 met | 2.3 met | 3.838 met | 2.97 met | 2.59 met |
+| phases.gap_guard_dump_ns | >= 2 | 3.203 met | 2.25 met | 3.757 met | 2.818 met | 2.53 met |
+| phases.idle_moves | <= 0 | 0 met | 0 met | 0 met | 0 met | 0 met |
+| comparator.hysteresis_low_pct | >= 1 and <= 2 | 1.6845 met | 1.1885 met | 2.0173 MISSED | 1.2247 met | 1.7437 met |
+| comparator.hysteresis_high_pct | >= 1 and <= 2 | 1.6428 met | 1.1396 met | 1.9977 met | 1.0653 met | 1.7323 met |
+| comparator.delay_ns | <= 100 | 34.13 met | 28.17 met | 24.32 met | 36.89 met | 31.84 met |
+| ota_pm.pm_deg | >= 60 | 78.98 met | 76.00 met | 79.36 met | 76.29 met | 78.44 met |
+| startup.settle_first_us |  | 8.7618 | 9.2859 | 8.9733 | 9.1236 | 9.0418 |
+| startup.settle_second_us (1 us dip) |  | 8.5957 | 9.3761 | 9.1351 | 8.902 | 9.1161 |
+| startup.settle_third_us (10 us dip) |  | 8.6961 | 9.2941 | 9.0022 | 8.9668 | 9.0884 |
+| startup.settle_us | <= 20 | 8.7618 met | 9.3761 met | 9.1351 met | 9.1236 met | 9.1161 met |
+
+No register of the phase logic changed away from its clock edge in any run. The phases and ota_pm benches do
+not use the event form, and gave the same figures as before within their last digit.
