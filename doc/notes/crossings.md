@@ -201,5 +201,6 @@ way from the logs of the run.
 | startup.settle_third_us (10 us dip) |  | 8.6961 | 9.2941 | 9.0022 | 8.9668 | 9.0884 |
 | startup.settle_us | <= 20 | 8.7618 met | 9.3761 met | 9.1351 met | 9.1236 met | 9.1161 met |
 
-No register of the phase logic changed away from its clock edge in any run. The phases and ota_pm benches do
-not use the event form, and gave the same figures as before within their last digit.
+No register of the phase logic changed away from its clock edge in any run. The phases bench, which keeps every
+cell a transistor, gave the same gaps as before. ota_pm moved by up to 0.3 degree (79.24 to 78.98 at ss_hot)
+with the bias block's new start-up.
