@@ -3,6 +3,7 @@ culmen-count supply power at 45 nA
 .include photodiode.spice
 .param period=1u first_edge=200n
 .include sources.spice
+.csparam supply={vdd}
 
 * 1 MHz clock, 2 ns edges
 vclock clock_drive 0 pulse(0 {vdd} {first_edge} 2n 2n {period/2-2n} {period})
@@ -16,14 +17,15 @@ xchip vdd 0 iin vref clk vint dump rst_n enable culmen_count
 * tightened, and benches/registers.py gives the figure only if no register output changed away from its edge.
 .option chgtol=1e-16
 
-* 40 us of start-up, then the mean over 20 clocks
-.tran 1n 60.2u 0 1n
-.meas tran supply_current avg i(vsupply) from=40.2u to=60.2u
-.meas tran supply_power_uw param='-supply_current*vdd*1e6'
-
+* The transient runs from the control section alone, because with a .tran line beside it the run was made twice.
 .control
 save v(dump) i(vsupply) v(xchip.xlogic.clock) v(xchip.xlogic.clock_tap_3) v(xchip.xlogic.decision) v(enable) v(rst_n)
-run
+tran 1n 60.2u 0 1n
+
+* 40 us of start-up, then the mean over 20 clocks
+meas tran supply_current avg i(vsupply) from=40.2u to=60.2u
+let supply_power_uw = -supply_current * supply * 1e6
+print supply_power_uw
 set wr_singlescale
 wrdata registers.txt v(xchip.xlogic.clock) v(xchip.xlogic.clock_tap_3) v(xchip.xlogic.decision) v(enable) v(rst_n)
 .endc
