@@ -5,15 +5,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 from measure import MeasureError, circuit, ngspice
 from measure.inl import endpoint_inl
-from measure.reading import count_error, reading, state
+from measure.reading import count_error, current_label, reading, state
 
 CURRENTS = (0.5e-9, 10e-9, 20e-9, 30e-9, 45e-9)
 PACKET_CURRENT = 20e-9
 CLOCKS = 256
-
-
-def label(current):
-    return f"{current * 1e9:g}na".replace(".", "p")
 
 
 def main():
@@ -24,7 +20,7 @@ def main():
     packet = measured.packet
 
     def convert(current):
-        return circuit.conversion(corner, current, packet, vth, CLOCKS, name=f"conversion_{label(current)}")
+        return circuit.conversion(corner, current, packet, vth, CLOCKS, name=f"conversion_{current_label(current)}")
 
     with ThreadPoolExecutor(len(CURRENTS)) as pool:
         windows = list(pool.map(convert, CURRENTS))
@@ -32,7 +28,7 @@ def main():
     circuit.print_packet(measured, vth)
     readings, errors = [], []
     for current, window in zip(CURRENTS, windows):
-        name = label(current)
+        name = current_label(current)
         errors.append(count_error(window.count, current, CLOCKS, circuit.PERIOD, packet.q))
         readings.append(reading(window.count, window.vint_start, window.vint_end, packet.cf_over_q))
         print(f"{name}_count = {window.count}")
@@ -43,7 +39,7 @@ def main():
 
     inl, deviations = endpoint_inl(CURRENTS, readings)
     for current, deviation in zip(CURRENTS, deviations):
-        print(f"{label(current)}_deviation_pct = {deviation:.6f}")
+        print(f"{current_label(current)}_deviation_pct = {deviation:.6f}")
     print(f"count_err = {max(map(abs, errors)):.6f}")
     print(f"inl_pct = {inl:.6f}")
 

@@ -3,7 +3,7 @@
 import sys
 
 from measure import MeasureError, blocks, circuit, ngspice
-from measure.reading import state
+from measure.reading import current_label, state
 from measure.realnumber import model
 
 CURRENTS = (0.5e-9, 10e-9, 20e-9, 30e-9, 45e-9)
@@ -27,7 +27,7 @@ def main():
     errors = []
     for current in CURRENTS:
         result = model.window(parameters, current, CLOCKS, folder / f"window_{current:.3g}")
-        label = f"{current * 1e9:g}na".replace(".", "p")
+        label = current_label(current)
         print(f"{label}_count = {result.count}")
         print(f"{label}_count_minus_na = {result.count_error:.6f}")
         print(f"{label}_reading = {result.reading:.6f}")
@@ -40,7 +40,7 @@ def main():
     cf_over_q = parameters["cf"] / parameters["q"]
     for current in CURRENTS:
         result = model.conversion(parameters, current, CLOCKS, folder / f"frame_{current:.3g}")
-        label = f"{current * 1e9:g}na".replace(".", "p")
+        label = current_label(current)
         print(f"{label}_frame_count = {result.count}")
         print(f"{label}_frame_count_minus_na = {result.count_error:.6f}")
         print(f"{label}_frame_reading = {result.reading:.6f}")

@@ -3,8 +3,8 @@ import math
 import pytest
 
 from measure import MeasureError
-from measure.reading import (check_window, count_error, loop_centre, reading, residue, rising_edges, run_difference,
-                             sample, state)
+from measure.reading import (check_window, count_error, current_label, loop_centre, reading, residue, rising_edges,
+                             run_difference, sample, state)
 
 VTH = 0.8
 Q_OVER_CF = 0.15
@@ -115,3 +115,10 @@ def test_run_difference_sees_a_runt_pulse_as_a_difference():
 def test_run_difference_refuses_unequal_or_garbled_runs(pulses, vint):
     with pytest.raises(MeasureError):
         run_difference([0, 1, 0], [0.8] * 4, pulses, vint)
+
+
+def test_current_label_names_the_current_in_na():
+    assert current_label(0.5e-9) == "0p5na"
+    assert current_label(45e-9) == "45na"
+    with pytest.raises(MeasureError):
+        current_label("garbled")

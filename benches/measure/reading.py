@@ -26,6 +26,11 @@ def number(name, value):
     return numbers(name, [value])[0]
 
 
+def current_label(current):
+    """A current as it names a bench's figures, 0.5 nA as 0p5na."""
+    return f"{number('current', current) * 1e9:g}na".replace(".", "p")
+
+
 def loop_centre(vth, a, q_over_cf):
     """Preset for vint at the centre of the loop interval, where a = I*T/Q."""
     vth, a, q_over_cf = number("vth", vth), number("a", a), number("Q/Cf", q_over_cf)
