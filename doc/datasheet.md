@@ -80,42 +80,52 @@ applied to the reading.
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit ba558f6 (`signoff run
+Every figure below comes from `bash .ci/run` on a clean clone of commit 7fe008c (`signoff run
 signoff/culmen_count.toml`), unless it names another run. Transistor figures are from ngspice with the core as
-Magic extracts it (capacitance only) and the bias block, the comparator and the phase logic as netlists.
-Model figures are from the real-number model in Icarus, with every parameter taken from block runs at the
-same corner by the same bench run.
+Magic extracts it (capacitance only) and the bias block, the comparator and the phase logic as netlists. In
+the closed-loop runs the phase logic's registers and delay lines are event models with delays taken from the
+kit cells at the same corner, and the gates that drive the switches are kit cells. Supply power counts every
+logic cell as a transistor. Model figures are from the real-number model in Icarus, with every parameter taken
+from block runs at the same corner by the same bench run.
 
 | Figure | Condition | Limit | Result (worst) | Where | Source |
 |---|---|---|---|---|---|
-| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | 0.0582 | ss_cold | extracted core |
-| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0664 | tt sample 2 | extracted core |
-| INL at typical | stretch row | 0.1 %FS | 0.0576 | tt | extracted core |
-| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.578 | ff_hot | extracted core |
-| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | 0.124 | tt | extracted core |
-| summing-node leakage | dark, clock running, 1,000 clocks | 2 pA | 0.144 | ff_hot | extracted core |
+| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | 0.0591 | ss_cold | extracted core |
+| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0586 | tt sample 2 | extracted core |
+| INL at typical | stretch row | 0.1 %FS | 0.0574 | tt | extracted core |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.612 | ff_hot | extracted core |
+| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | 0.106 | tt | extracted core |
+| summing-node leakage | dark, clock running, 300 clocks | 2 pA | 0.134 | ff_hot | extracted core |
+| summing-node leakage under mismatch | 8 fixed-seed samples at ff_hot, as the drift of a 100 ms dark frame, mean + 3σ | 0.25 V | 0.625, not met | ff_hot | extracted core |
 | integrator phase margin | both switch states | 60° min | 75.3 | ss_cold | schematic of the core's parts |
-| bias start-up | 10 us supply ramp, to 2% | 20 us | 9.45 | ss_cold | bias block |
-| supply power | 45 nA, 1 MHz | 150 uW | 61.3 | tt | extracted core |
-| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0045 | ff_hot at 85 C | model |
-| 11 pA reading | the same, stretch row | 5% | 0.0320 | tt at 85 C | model |
+| bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 10.01 | ss_cold | bias block, loaded by the core and the comparator |
+| supply power | 45 nA, 1 MHz | 150 uW | 61.6 | tt | extracted core |
+| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0062 | tt at 85 C | model |
+| 11 pA reading | the same, stretch row | 5% | 0.0254 | ff_hot at 85 C | model |
 | count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.483 | ss_cold | model |
-| model against transistors | one frame at 20 nA | 1 count | 1 | ss_cold | model and extracted core |
+| count less I·N·T/Q, the product's frame | five currents, start, hold-off and 256 counted clocks | 1 count | 0.960 | ff_hot (0.5 nA) | model |
+| model against transistors | one frame at 20 nA, count | 1 count | 0 | every corner | model and extracted core |
+| model against transistors | the same frame, count + residue | 0.05 packet | 0.148, not met | ff_hot | model and extracted core |
+
+The leakage under mismatch is set by the OTA's random input offset, 1.95 mV σ, through the photodiode's
+conductance at 85 C. The model's reading of the convert frame lies 0.12 to 0.15 packet above the transistors'
+at every corner, because part of the charge of the packet's wiring reaches the summing node after vint is
+read. Both stand open until the packet and the OTA are redesigned.
 
 Q, the gain of the converter, is measured by the packet measurement of each bench run:
 
 | Corner | Q (fC) | Cf/Q (1/V) | Full scale Q/T (nA) |
 |---|---|---|---|
-| tt | 74.3 | 6.163 | 74.3 |
-| ss_cold | 84.4 | 6.290 | 84.4 |
-| ff_hot | 65.3 | 6.017 | 65.3 |
+| tt | 74.3 | 6.166 | 74.3 |
+| ss_cold | 84.4 | 6.292 | 84.4 |
+| ff_hot | 65.3 | 6.019 | 65.3 |
 
 ### Transfer and INL
 
 ![transfer and INL](transfer-inl.png)
 
 The points are the inl bench's readings on transistors at each corner. The lines are the model over 124
-currents from 11 pA to 45 nA (`make sweep` at commit 683d8ba, recorded in doc/model-sweep.csv), whose own INL
+currents from 11 pA to 45 nA (`make sweep` at commit 7fe008c, recorded in doc/model-sweep.csv), whose own INL
 is under 0.001 %FS at every corner. The model holds no device that bends the transfer, so its lines show the
 loop alone, and the transistor INL of about 0.06 %FS belongs to the devices.
 

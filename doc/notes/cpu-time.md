@@ -1,7 +1,7 @@
 # CPU time of the transistor runs
 
-The budgets are one 256-clock whole-circuit run in 2 CPU-minutes, one packet measurement in 1 CPU-minute, the
-whole signoff run in 200 CPU-minutes, and the whole of CI in 30 minutes on 8 cores. Every simulation that CI
+The budgets are one 256-clock whole-circuit run in 2 CPU-minutes, one packet measurement in 1 CPU-minute, and the
+whole of CI in 30 minutes on 8 cores and 150 CPU-minutes, which a machine with 2 cores runs in 75 minutes. Every simulation that CI
 runs goes through tools/timed/ngspice, which appends its CPU and wall time to ngspice_cpu.txt in the run
 folder, and `make test` prints the CPU of every bench from those files (tools/run_times.py), with the wall and
 CPU totals of each signoff run from the shell's own account of its children.
@@ -153,3 +153,63 @@ with other runs beside them) and moved vint's drift over the window from 73 uV t
 The same command on commit 29f4402, with the same circuit and benches, took 34.7 minutes for `.ci/run` and
 34.3 minutes and 221.7 CPU-minutes for the signoff run (rows 26.3 minutes, faults 8.1 minutes), with the same
 figures, so the time of one CI run moves by a few percent with the machine's load.
+
+
+## Event form of the phase logic
+
+From commit f8fbdac the whole-circuit benches run the phase logic's registers, delay lines and the gates that
+drive no switch as XSPICE event models (register-flip.md), with a 50 ns maximum step. The logic had set the time
+points, so this is also the largest lever on CPU. Each bench run first measures the cells' delays in a 2.6 us
+run of the phase logic alone at tight settings, which costs about 8 s.
+
+Alone on the machine, on the tree of commit f8fbdac, with ngspice's own count of time points:
+
+| Run | Points a clock | CPU |
+|---|---|---|
+| 40 clocks at 45 nA, every cell a transistor, the former settings | 342 | 67.0 s |
+| the same, event form, 50 ns step | 204 | 10.7 s |
+| 100 clocks at 20 nA, event form, 20 ns step | 181 | 25.1 s |
+| the same, 50 ns step | 155 | 22.6 s |
+
+In the event form an idle clock holds about 120 points and a dump clock about 180, most of them in the
+nanosecond after each clock edge, where the gates that drive the switches and the switches themselves move.
+
+`.ci/run` on a clean clone of commit 7fe008c, with nothing else running, took 20.9 minutes and 122.3
+CPU-minutes, and the signoff run of culmen_count.toml 20.3 minutes and 121.6 CPU-minutes, of which the planted
+faults took 5.5 minutes of wall time after the rows. tools/run_times.py printed:
+
+| bench | runs | CPU, longest run (min) | CPU, all runs (min) | wall, longest run (min) |
+|---|---|---|---|---|
+| comparator | 5 | 1.84 | 8.90 | 2.30 |
+| convert | 3 | 2.52 | 7.29 | 6.06 |
+| flow | 1 | no ngspice | no ngspice | 4.49 |
+| inl | 8 | 6.50 | 45.13 | 6.49 |
+| leak | 9 | 1.19 | 10.21 | 1.17 |
+| logic | 1 | no ngspice | no ngspice | 0.15 |
+| model | 6 | 1.24 | 7.18 | 3.87 |
+| ota_pm | 3 | 0.02 | 0.05 | 0.03 |
+| phases | 3 | 0.95 | 2.72 | 1.54 |
+| power | 1 | 6.30 | 6.30 | 7.24 |
+| recharge | 3 | 0.46 | 1.31 | 1.00 |
+| startup | 3 | 0.06 | 0.15 | 0.08 |
+| time_step | 3 | 5.72 | 16.58 | 3.54 |
+
+In that run the 20 nA frame of the convert bench at tt (256 counted clocks, the hold-off and 8 spare clocks)
+took 71.1 s of CPU, 1.19 CPU-minutes against 2 and against 2.72 at commit c3eff89, and a packet measurement
+with its pilot 13.6 s. An inl run of one packet measurement and five conversions took 5.1 to 6.5 CPU-minutes
+with eight runs at once. The CI run of commit c3eff89 had taken 41.2 minutes and 260.5 CPU-minutes, and that of
+commit 29f4402 34.7 minutes and 221.7 CPU-minutes.
+
+The rows that this work added cost, in that run: leak_mismatch 8 leak runs, 9.1 CPU-minutes; the closed-loop
+pair of time_step about 2 CPU-minutes a corner, most of it the run with every cell a transistor; model_reading
+and model_frame_count nothing of their own beyond the model's 300-clock dark reading, about 0.7 CPU-minutes in
+each model and convert run. power keeps every cell a transistor at chgtol=1e-16 and a 1 ns step, 5.8
+CPU-minutes alone. A first CI run of commit c0810e9 had power's deck run its transient twice (a .tran line
+beside the control section's run), 13.7 CPU-minutes, and the second run's .meas failed; the deck now runs it
+from the control section alone.
+
+This leaves about 28 CPU-minutes of the 150 for the later rows. At the costs above, the low-light range's
+inl-type runs at the three corners are about 17 CPU-minutes and its dark reading is served by the leak run
+that each corner already makes, and the comparator's hysteresis on five mismatch samples about 9
+CPU-minutes, which together fill the budget. The low-light rows at ss_cold and ff_hot are the ones to move to
+a recorded make target if a later run shows them over.

@@ -37,7 +37,7 @@ read 100 ns after counting and done rise. Whole counts agree at every corner (mo
 | ff_hot | 78.2614 | 78.4098 | 0.148 | -0.252 / -0.244 | 0.010 / 0.166 |
 
 `signoff sim signoff/culmen_count.toml convert --corner CORNER` on the trees of commits f8fbdac (ss_cold) and
-e0f3313 (tt, ff_hot). The model reads within 0.002 packets of I·N·T/Q, the transistors about 0.2% below it.
+e0f3313 (tt, ff_hot), and the same figures in the CI run of commit 7fe008c. The model reads within 0.002 packets of I·N·T/Q, the transistors about 0.2% below it.
 The start states agree within 0.012 packets, so the difference is charge: the packet that the loop dumps is not
 the packet that the measurement of 16 single dumps found. This is the fault of the drawn packet found in the
 review of the built design (R25): the top plate's wiring adds about 13 fF to the packet, and part of its charge
@@ -54,9 +54,11 @@ that frame as well as through the centre-preset window (row model_frame_count, a
 | Corner | 0.5 nA | 10 nA | 20 nA | 30 nA | 45 nA |
 |---|---|---|---|---|---|
 | tt | -0.722 | -0.447 | 0.106 | 0.660 | -0.011 |
+| ss_cold | -0.517 | -0.345 | 0.311 | -0.034 | 0.449 |
 | ff_hot | -0.960 | -0.204 | -0.408 | 0.388 | 0.582 |
 
-`signoff sim signoff/culmen_count.toml model --corner CORNER` on the tree of commit f8fbdac. The worst, -0.960
+From the model bench in the CI run of commit 7fe008c (`.ci/run` on a clean clone), which gave the same figures at
+tt and ff_hot as `signoff sim signoff/culmen_count.toml model --corner CORNER` on the tree of commit f8fbdac. The worst, -0.960
 at 0.5 nA and ff_hot, is where one packet is 0.51 of I·N·T/Q: the frame counts 1 packet for 1.96.
 
 The same frames were run on transistors at the ends of the range, outside CI, with `signoff sim
@@ -78,7 +80,7 @@ Every count is within 1 of I·N·T/Q, the worst again at 0.5 nA and ff_hot (0.96
 guard_source_vref (the guard device's source on vref) puts 5.31 pA into the summing node at ff_hot and 85 C in
 the running dark reading (5.41 pA static). The model's dark frame then drifts below the range where the OTA's
 gain was taken, and read_45pa reads 5.68% (`signoff sim signoff/culmen_count.toml model --corner ff_hot --at
-temp=85` on a patched copy of commit f8fbdac), so its second fault entry still fails that row.
+temp=85` on a patched copy of commit e0f3313), so its second fault entry still fails that row.
 
 guard_idle (guard released in every clock) draws 7.90 pA out of the summing node in the running dark reading at
 ff_hot and 85 C, where the static slope shows 1.21 pA into it. The model now takes the 7.90 pA, but read_45pa
