@@ -1,7 +1,7 @@
 # Model parameters as printed by the model bench, a section for each run, written by
 # tests/cases/record_model.py from these runs:
-#   signoff sim signoff/culmen_count.toml model --corner tt --out build/lead/model_tt
-#   signoff sim signoff/culmen_count.toml model --corner ff_hot --out build/lead/model_ff
+#   signoff sim signoff/culmen_count.toml model --corner tt --out build/model_tt
+#   signoff sim signoff/culmen_count.toml model --corner ff_hot --out build/model_ff_hot
 # commit f8fbdac
 # The runs were made on an uncommitted copy of the tree that was then committed unchanged in the files
 # that the model bench reads, as f8fbdac.
