@@ -16,11 +16,7 @@ from measure import MeasureError, events, ngspice  # noqa: E402
 
 def gated(folder, vdd, names):
     timing = events.load_timing()
-    nets = events.register_nets(timing)
-    rows = ngspice.read_table(folder / "registers.txt", len(nets) + 1)
-    times = [row[0] for row in rows]
-    edges = {net: events.crossings(times, [row[index + 1] for row in rows], vdd) for index, net in enumerate(nets)}
-    checked, wrong = events.register_check(edges, timing)
+    checked, wrong = events.register_check(events.table_edges(folder / "registers.txt", timing, vdd), timing)
     if wrong:
         net, time = wrong[0]
         raise MeasureError(f"{len(wrong)} register changes away from their clock edges, the first of {net} at "

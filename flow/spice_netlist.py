@@ -110,15 +110,23 @@ def instances(module, names, pins):
     return found
 
 
+def instance_line(instance, kind, nodes):
+    return " ".join([instance, *(node for _, node in nodes), kind])
+
+
 def instance_lines(module, names, pins):
-    return [" ".join([instance, *(node for _, node in nodes), kind]) for instance, kind, nodes, _ in
-            instances(module, names, pins)]
+    return [instance_line(instance, kind, nodes) for instance, kind, nodes, _ in instances(module, names, pins)]
 
 
-def netlist(design, top, pins, source):
+def module_of(design, top):
     module = design["modules"].get(top)
     if module is None:
         raise NetlistError(f"the Yosys netlist has no module {top}")
+    return module
+
+
+def netlist(design, top, pins, source):
+    module = module_of(design, top)
     names = bit_names(module)
     body = instance_lines(module, names, pins)
     if not body:
@@ -155,9 +163,7 @@ TINY = "1e-12"
 
 def event_netlist(design, top, pins, source):
     """(netlist text, timing table) of the event form of top, named top_events."""
-    module = design["modules"].get(top)
-    if module is None:
-        raise NetlistError(f"the Yosys netlist has no module {top}")
+    module = module_of(design, top)
     names = bit_names(module)
     cells = instances(module, names, pins)
     ports = port_list(module)
@@ -182,7 +188,7 @@ def event_netlist(design, top, pins, source):
         raise NetlistError(f"module {top} has no cell for the event form")
     outputs_of = {instance: outputs for instance, _, _, outputs in cells}
 
-    driven = {dict(nodes)[output_pin(kind)]: instance for instance, kind, nodes in events}
+    driven = {dict(nodes)[output_pin(kind)] for _, kind, nodes in events}
     analog_readers = {node for instance, _, nodes in drivers for pin, node in nodes
                       if pin not in POWER and pin not in outputs_of[instance]}
     bridged_out = sorted(net for net in driven if net in analog_readers or net in ports)
@@ -247,8 +253,7 @@ def event_netlist(design, top, pins, source):
         timing["bridges"].append({"net": net, "rise": ramp_rise, "fall": ramp_fall})
 
     lines += ["", "* switch drivers"]
-    lines += [" ".join([instance, *(node for _, node in nodes), kind]) for instance, kind, nodes in drivers]
-    timing["inputs"] = crossing
+    lines += [instance_line(*driver) for driver in drivers]
     timing["digital"] = {net: digital(net) for _, kind, nodes in events for pin, net in nodes if pin not in POWER}
     return "\n".join(lines + [".ends", ""]), timing
 

@@ -183,11 +183,7 @@ def simulate(path, corner, logic="events"):
             raise MeasureError(f"{record} was not written")
         edges = events.vcd_edges(events.vcd_changes(record.read_text(errors="replace")), timing, "xchip.xlogic.")
     else:
-        nets = events.register_nets(timing)
-        rows = ngspice.read_table(corner.folder / f"{name}_registers.txt", len(nets) + 1)
-        times = [row[0] for row in rows]
-        edges = {net: events.crossings(times, [row[index + 1] for row in rows], corner.vdd)
-                 for index, net in enumerate(nets)}
+        edges = events.table_edges(corner.folder / f"{name}_registers.txt", timing, corner.vdd)
     checked, wrong = events.register_check(edges, timing)
     if wrong:
         net, time = wrong[0]

@@ -277,6 +277,15 @@ def vcd_edges(changes, timing, prefix=""):
     return edges
 
 
+def table_edges(path, timing, vdd):
+    """{net: (rises, falls)} of the register nets, from a wrdata table of time and then the nets in the order of
+    register_nets."""
+    nets = register_nets(timing)
+    rows = ngspice.read_table(path, len(nets) + 1)
+    times = [row[0] for row in rows]
+    return {net: crossings(times, [row[index + 1] for row in rows], vdd) for index, net in enumerate(nets)}
+
+
 def register_check(edges, timing):
     """(changes checked, [(net, time)] of changes away from their clock edge) over a run."""
     checked, wrong = 0, []
