@@ -213,3 +213,7 @@ inl-type runs at the three corners are about 17 CPU-minutes and its dark reading
 that each corner already makes, and the comparator's hysteresis on five mismatch samples about 9
 CPU-minutes, which together fill the budget. The low-light rows at ss_cold and ff_hot are the ones to move to
 a recorded make target if a later run shows them over.
+
+.ci/run prints its own total from the shell's `times`. Its first form called `times` inside a command
+substitution, which runs in a subshell that has no children of its own, and printed 0.0 CPU-minutes after a
+24.8-minute run. It now writes `times` to a file from its own shell.
