@@ -125,7 +125,8 @@ clocks of the light and the dark frame alike, so the dark frame subtracts it (do
 
 `.ci/run` took 20.9 minutes and 122.3 CPU-minutes, against 30 minutes and 150 CPU-minutes, and the signoff
 run of culmen_count.toml 20.3 minutes and 121.6 CPU-minutes (doc/notes/cpu-time.md). One 256-clock conversion
-took 1.19 CPU-minutes in that run.
+took 1.19 CPU-minutes in that run. The same command on a clean clone of commit 25aeae6 gave the same figures in
+23.4 minutes and 140.2 CPU-minutes.
 
 Ports
 -----

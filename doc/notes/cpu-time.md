@@ -208,11 +208,16 @@ CPU-minutes alone. A first CI run of commit c0810e9 had power's deck run its tra
 beside the control section's run), 13.7 CPU-minutes, and the second run's .meas failed; the deck now runs it
 from the control section alone.
 
-This leaves about 28 CPU-minutes of the 150 for the later rows. At the costs above, the low-light range's
+The same command on a clean clone of commit 25aeae6, which changes no figure (the values of every row were equal),
+took 23.4 minutes and 140.2 CPU-minutes, every bench costing 8% to 33% more than in the run above on the same
+machine with nothing else running, so one CI run's CPU moves by about 15% from run to run. The budget is read
+against the larger figure.
+
+This leaves between 10 and 28 CPU-minutes of the 150 for the later rows, by the two runs above. At the costs above, the low-light range's
 inl-type runs at the three corners are about 17 CPU-minutes and its dark reading is served by the leak run
 that each corner already makes, and the comparator's hysteresis on five mismatch samples about 9
-CPU-minutes, which together fill the budget. The low-light rows at ss_cold and ff_hot are the ones to move to
-a recorded make target if a later run shows them over.
+CPU-minutes, which together exceed what is left. The CPU of the present rows must come down before they land, or the
+low-light rows at ss_cold and ff_hot move to a recorded make target.
 
 .ci/run prints its own total from the shell's `times`. Its first form called `times` inside a command
 substitution, which runs in a subshell that has no children of its own, and printed 0.0 CPU-minutes after a
