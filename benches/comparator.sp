@@ -33,23 +33,26 @@ chigh_out high_out 0 5f
 
 * packet step
 * One forced dump of the core, on its own bias so that it does not disturb the comparators above. The
-* packet is charged from the start, then phi1 opens, guard opens and dump closes with 2 ns gaps.
+* packet sits at rest from the start, then guard opens, dump closes, phi1 opens and drive closes with 4 ns
+* gaps.
 xcore_bias vdd 0 core_vbp core_vbn core_vcp core_vcn core_vth bias
 vreference reference_drive 0 {vref}
 rreference reference_drive vref 1k
 creference vref 0 2p
-vphi1 phi1_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-rphi1 phi1_drive phi1 100
-vphi1_b phi1_b_drive 0 pwl(0 0 2u 0 2.002u {vdd})
-rphi1_b phi1_b_drive phi1_b 100
-vguard guard_drive 0 pwl(0 {vdd} 2.004u {vdd} 2.006u 0)
+vguard guard_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
 rguard guard_drive guard 100
-vdump dump_drive 0 pwl(0 0 2.008u 0 2.010u {vdd})
+vdump dump_drive 0 pwl(0 0 2.004u 0 2.006u {vdd})
 rdump dump_drive dump 100
-vdump_b dump_b_drive 0 pwl(0 {vdd} 2.008u {vdd} 2.010u 0)
-rdump_b dump_b_drive dump_b 100
+vphi1 phi1_drive 0 pwl(0 {vdd} 2.008u {vdd} 2.010u 0)
+rphi1 phi1_drive phi1 100
+vdrive drive_drive 0 pwl(0 0 2.012u 0 2.014u {vdd})
+rdrive drive_drive drive 100
+vdrive_b drive_b_drive 0 pwl(0 {vdd} 2.012u {vdd} 2.014u 0)
+rdrive_b drive_b_drive drive_b 100
+vlow_rest low_rest_drive 0 {vdd}
+rlow_rest low_rest_drive low_rest 100
 xpd sum 0 photodiode iph=0
-xcore vdd 0 sum vint vref phi1 phi1_b dump dump_b guard core_vbp core_vbn core_vcp core_vcn core
+xcore vdd 0 sum vint vref dump guard phi1 drive drive_b low_rest 0 low_rest core_vbp core_vbn core_vcp core_vcn core
 xloop vdd 0 vint core_vth decision core_vbn core_vbp comparator
 cpin vint 0 0.2p
 cdecision decision 0 5f
@@ -62,12 +65,12 @@ cdecision decision 0 5f
 .control
 let middle = supply / 2
 
-* threshold of the started bias, and the packet step read just before phi1 opens and 480 ns after dump closes
+* threshold of the started bias, and the packet step read just before guard opens and 480 ns after drive closes
 save v(vth) v(vint)
 tran 20n 20u
 meas tran vth_v find v(vth) at=20u > /dev/null
 meas tran vint_charged find v(vint) at=1.99u > /dev/null
-meas tran vint_dumped find v(vint) at=2.49u > /dev/null
+meas tran vint_dumped find v(vint) at=2.494u > /dev/null
 let packet_step_v = vint_charged - vint_dumped
 print vth_v
 print packet_step_v

@@ -3,12 +3,14 @@ real-number model of the same frame, from the same preset, with parameters from 
 
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 from measure import MeasureError, blocks, circuit, ngspice
 from measure.realnumber import model
 from measure.reading import count_error, reading, residue, state
 
 CURRENT = 20e-9
+LOW_CURRENT = 2e-9
 CLOCKS = 256
 
 
@@ -23,7 +25,10 @@ def main():
     vth = circuit.threshold(corner)
     measured = circuit.packet_measurement(corner, CURRENT, vth)
     packet = measured.packet
-    window = circuit.frame_conversion(corner, CURRENT, packet, vth, clocks)
+    with ThreadPoolExecutor(2) as pool:
+        low = pool.submit(circuit.packet_measurement, corner, LOW_CURRENT, vth, "packet_low", low_light=True)
+        window = circuit.frame_conversion(corner, CURRENT, packet, vth, clocks)
+        low_measured = low.result()
     if window.tally != window.count:
         raise MeasureError(f"count[16:0] reads {window.count}, but {window.tally} dump pulses fell in the counted clocks")
     error = count_error(window.count, CURRENT, clocks, circuit.PERIOD, packet.q)
@@ -31,6 +36,7 @@ def main():
     modelled = model.conversion(parameters, CURRENT, clocks, corner.folder / "model")
 
     circuit.print_packet(measured, vth)
+    circuit.print_packet(low_measured, vth, "low_")
     print(f"holdoff_clocks = {window.holdoff}")
     print(f"count = {window.count}")
     print(f"dump_tally = {window.tally}")

@@ -17,23 +17,36 @@ MIN_GAP = 2.0
 SLACK_TOLERANCE = 0.001
 
 # edge: (clk edge that starts it, transition at its end)
-# The enable ends at the request gate, and either way.
+# A transmission gate closes as drive rises and is open once drive_b has risen. The enable ends at the request
+# gate, and either way.
 EDGES = {
-    "phi1_fall": ("fall", "fall"),
     "guard_fall": ("fall", "fall"),
     "dump_rise": ("fall", "rise"),
+    "phi1_fall": ("fall", "fall"),
+    "drive_rise": ("fall", "rise"),
+    "phi1_low_fall": ("fall", "fall"),
+    "drive_low_rise": ("fall", "rise"),
     "dump_fall": ("rise", "fall"),
     "guard_rise": ("rise", "rise"),
+    "drive_b_rise": ("rise", "rise"),
     "phi1_rise": ("rise", "rise"),
+    "drive_low_b_rise": ("rise", "rise"),
+    "phi1_low_rise": ("rise", "rise"),
     "enable": ("fall", None),
 }
 
-# gap name: (earlier edge, later edge)
+# gap name, with the clk edge that starts it: (earlier edge, later edge)
 GAPS = {
-    "guard_dump": ("guard_fall", "dump_rise"),
-    "dump_guard": ("dump_fall", "guard_rise"),
-    "dump_phi1": ("dump_fall", "phi1_rise"),
-    "phi1_dump": ("phi1_fall", "dump_rise"),
+    "guard_dump_fall": ("guard_fall", "dump_rise"),
+    "dump_phi1_fall": ("dump_rise", "phi1_fall"),
+    "phi1_drive_fall": ("phi1_fall", "drive_rise"),
+    "dump_phi1_low_fall": ("dump_rise", "phi1_low_fall"),
+    "phi1_drive_low_fall": ("phi1_low_fall", "drive_low_rise"),
+    "guard_dump_rise": ("dump_fall", "guard_rise"),
+    "dump_phi1_rise": ("dump_fall", "phi1_rise"),
+    "phi1_drive_rise": ("drive_b_rise", "phi1_rise"),
+    "dump_phi1_low_rise": ("dump_fall", "phi1_low_rise"),
+    "phi1_drive_low_rise": ("drive_low_b_rise", "phi1_low_rise"),
 }
 
 LATE_CLOCK_PIN = "phase.request_gate/A_N"
@@ -173,6 +186,14 @@ def gaps(paths, corner):
     return result
 
 
+def smallest_gap(gap_table):
+    """(gap in ns, gap name, corner) of the smallest gap over both corners."""
+    found = [(gap, name, corner) for corner, table in gap_table.items() for name, gap in table.items()]
+    if not found:
+        raise MeasureError("no phase gap was measured")
+    return min(found)
+
+
 def enable_lead(paths, corner):
     """Time in ns by which the enable settles before the late clock falls at the request gate."""
     late_clock = edge_path(paths, "guard_fall", corner, "min").at(LATE_CLOCK_PIN)
@@ -276,7 +297,9 @@ def main():
     for corner in CORNERS:
         for name, gap in gap_table[corner].items():
             print(f"gap_{name}_{corner}_ns = {gap:.4f}")
-    print(f"gap_min_ns = {min(min(table.values()) for table in gap_table.values()):.4f}")
+    least, name, corner = smallest_gap(gap_table)
+    print(f"gap_min_ns = {least:.4f}")
+    print(f"smallest gap: {name} at {corner}")
     for corner in CORNERS:
         print(f"enable_lead_{corner}_ns = {leads[corner]:.4f}")
 

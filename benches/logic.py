@@ -49,8 +49,9 @@ CASES = {
 # failures of rtl/ctrl_frame.sv that the bench still shows, with the cause
 KNOWN_MISSES = {}
 
-OUTPUT_WIDTHS = {"phi1": 1, "phi1_b": 1, "dump": 1, "dump_b": 1, "guard": 1, "count": 17, "done": 1, "over": 1,
-                 "dark": 1, "counting": 1}
+# outputs of the reset test, with the range register, which no output shows
+OUTPUT_WIDTHS = {"dump": 1, "guard": 1, "phi1": 1, "drive": 1, "drive_b": 1, "phi1_low": 1, "drive_low": 1,
+                 "drive_low_b": 1, "low_range": 1, "count": 17, "done": 1, "over": 1, "dark": 1, "counting": 1}
 RESET_INSTANTS = tuple(f"{instant}_{level}" for level in ("low", "high")
                        for instant in ("in_reset", "after_dump", "after_frame"))
 

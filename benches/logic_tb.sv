@@ -87,18 +87,20 @@ module logic_tb;
   int unsigned checked_edges = 0;
   int unsigned unknown_edges = 0;
   string first_unknown = "";
-  logic [25:0] outputs;
+  logic [28:0] outputs;
 
   always @(posedge rst_n) released = 1'b1;
 
   always @(clk) if (released) begin
-    outputs = {model.phi1, model.phi1_b, dump, model.dump_b, model.guard, count, done, over, dark, counting};
+    outputs = {dump, model.guard, model.phi1, model.drive, model.drive_b, model.phi1_low, model.drive_low,
+               model.drive_low_b, count, done, over, dark, counting};
     checked_edges++;
     if ($isunknown(outputs)) begin
       if (unknown_edges == 0)
-        first_unknown = $sformatf("at %.1f us phi1 %b phi1_b %b dump %b dump_b %b guard %b count %b done %b over %b dark %b counting %b",
-                                  $realtime * 1.0e-3, model.phi1, model.phi1_b, dump, model.dump_b, model.guard, count,
-                                  done, over, dark, counting);
+        first_unknown = $sformatf("at %.1f us dump %b guard %b phi1 %b drive %b drive_b %b phi1_low %b drive_low %b drive_low_b %b count %b done %b over %b dark %b counting %b",
+                                  $realtime * 1.0e-3, dump, model.guard, model.phi1, model.drive, model.drive_b,
+                                  model.phi1_low, model.drive_low, model.drive_low_b, count, done, over, dark,
+                                  counting);
       unknown_edges++;
     end
   end

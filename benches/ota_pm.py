@@ -1,4 +1,4 @@
-"""Phase margin of the integrator loop from the AC runs that benches/ota_pm.sp writes."""
+"""Phase margin of the integrator loop, and the OTA gain over the vint range, from the runs of benches/ota_pm.sp."""
 
 import os
 import sys
@@ -11,6 +11,10 @@ from measure import MeasureError, loopgain, ngspice  # noqa: E402
 STATES = ("dump", "hold")
 WINDOW = 0.05
 
+# vint range about vth, beyond the packet step: the dark-frame drift below, the comparator's margin above
+DRIFT = 0.25
+MARGIN = 0.1
+
 
 def check_operating_point(folder):
     """vint of both states, which must sit within WINDOW of vth before any loop gain counts."""
@@ -20,6 +24,15 @@ def check_operating_point(folder):
         if abs(vint - vth) >= WINDOW:
             raise MeasureError(f"vint is {vint:.4f} V with the {state} switch state, "
                                f"more than {WINDOW * 1e3:.0f} mV from vth ({vth:.4f} V)")
+
+
+def range_gain(folder):
+    """(low, high, RangeGain) of the ota gain over vth - Q/Cf - DRIFT to vth + Q/Cf + MARGIN."""
+    vth, step = ngspice.read_table(folder / "gain_range.txt", 2)[0]
+    if not 0 < step < 1:
+        raise MeasureError(f"the packet step Q/Cf reads {step} V")
+    low, high = vth - step - DRIFT, vth + step + MARGIN
+    return low, high, loopgain.gain_over_range(ngspice.read_table(folder / "gain_sweep.txt", 2), low, high)
 
 
 def main():
@@ -37,6 +50,7 @@ def main():
             results[state] = loopgain.loop_margins(voltage, current)
             amplifier[state] = loopgain.amplifier_gain_db(voltage)
         _, worst = loopgain.worst(results)
+        low, high, swing = range_gain(folder)
     except MeasureError as error:
         print(f"ota_pm: {error}", file=sys.stderr)
         return 1
@@ -47,6 +61,12 @@ def main():
         print(f"loop_gain_{state}_db = {result.low_frequency_gain_db:.2f}")
         print(f"ota_gain_{state}_db = {amplifier[state]:.2f}")
     print(f"pm_deg = {worst.phase_margin_deg:.2f}")
+    print(f"vint_low_v = {low:.4f}")
+    print(f"vint_high_v = {high:.4f}")
+    print(f"gain_low_db = {swing.low_db:.2f}")
+    print(f"gain_high_db = {swing.high_db:.2f}")
+    print(f"gain_min_at_v = {swing.minimum_at_v:.4f}")
+    print(f"gain_min_db = {swing.minimum_db:.2f}")
     return 0
 
 

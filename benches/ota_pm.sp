@@ -1,10 +1,14 @@
-culmen-count integrator loop gain by Tian's method, dump closed and dump open
+culmen-count integrator loop gain by Tian's method, dump closed and dump open, and the OTA gain over the vint range
 .include ../spice/ota.spice
 .include ../spice/packet.spice
 .include photodiode.spice
 
 * The loop closes inside core, so it is rebuilt here from the schematic of core's own parts to open it at
 * the ota output. This deck therefore simulates the schematic, not the extracted core.
+
+* packet step, two packet units against the sixteen of cf
+.param qcf={vref * 2 / 16}
+.csparam qcf={qcf}
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 vbp vbn vcp vcn vth bias
@@ -14,31 +18,33 @@ vreference reference_drive 0 {vref}
 rreference reference_drive vref 1k
 creference vref 0 2p
 
-* dump closed, guard and phi1 open
+* dump closed: guard and phi1 open, drive closed, the low-light plate at rest
 xota_dump vdd 0 0 sum_dump ota_dump vbp vbn vcp vcn ota
 vprobe_dump ota_dump vint_dump dc 0 ac 0
 iinject_dump 0 vint_dump dc 0 ac 0
 vload_dump vint_dump load_dump dc 0
-xcf_dump sum_dump load_dump sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=14 mf=14  $ exactly xcf of core
-xpacket_dump vdd 0 vref sum_dump 0 vdd vdd 0 0 packet
+xcf_dump sum_dump load_dump sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=16 mf=16  $ exactly xcf of core
+xpacket_dump vdd 0 vref sum_dump vdd 0 0 vdd 0 vdd 0 vdd packet
 xpd_dump sum_dump 0 photodiode iph=20n
 xcomparator_dump vdd 0 load_dump vth decision_dump vbn vbp comparator
 cpin_dump load_dump 0 0.2p
 lservo_dump load_dump servo_dump 1e9
 eservo_dump servo_dump sum_dump vth 0 1
 
-* dump open, guard and phi1 closed
+* dump open: guard and phi1 closed, drive open
+* vlevel_hold moves the servo's target, and with it vint, for the gain over the vint range.
 xota_hold vdd 0 0 sum_hold ota_hold vbp vbn vcp vcn ota
 vprobe_hold ota_hold vint_hold dc 0 ac 0
 iinject_hold 0 vint_hold dc 0 ac 0
 vload_hold vint_hold load_hold dc 0
-xcf_hold sum_hold load_hold sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=14 mf=14  $ exactly xcf of core
-xpacket_hold vdd 0 vref sum_hold vdd 0 0 vdd vdd packet
+xcf_hold sum_hold load_hold sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=16 mf=16  $ exactly xcf of core
+xpacket_hold vdd 0 vref sum_hold 0 vdd vdd 0 vdd vdd 0 vdd packet
 xpd_hold sum_hold 0 photodiode iph=20n
 xcomparator_hold vdd 0 load_hold vth decision_hold vbn vbp comparator
 cpin_hold load_hold 0 0.2p
 lservo_hold load_hold servo_hold 1e9
-eservo_hold servo_hold sum_hold vth 0 1
+vlevel_hold level_hold vth dc 0
+eservo_hold servo_hold sum_hold level_hold 0 1
 
 * wire load, estimate, as in core
 csum_dump sum_dump 0 5f
@@ -59,6 +65,7 @@ let offset_dump_uv = 1e6 * v(sum_dump)
 let offset_hold_uv = 1e6 * v(sum_hold)
 print vint_dump_v vint_hold_v vth_v offset_dump_uv offset_hold_uv
 echo "$&vint_dump_v $&vint_hold_v $&vth_v" > operating_point.txt
+set vth_text = "$&vth_v"
 
 * no loop gain from an operating point off vth
 if (abs(vint_dump_v - vth_v) < 0.05) & (abs(vint_hold_v - vth_v) < 0.05)
@@ -80,6 +87,30 @@ if (abs(vint_dump_v - vth_v) < 0.05) & (abs(vint_hold_v - vth_v) < 0.05)
   alter iinject_hold acmag=0
 else
   echo "vint is more than 50 mV from vth at the operating point, so no loop gain is taken"
+end
+
+* gain over the vint range
+* The servo steps vint from 10 mV below vth - qcf - 0.25 V to 10 mV above vth + qcf + 0.1 V, so that the
+* post script can interpolate at both ends. At each step the ota gain is v(out)/v(sum) at 10 Hz, far below
+* the ota's own pole.
+setplot const
+let range_low = $vth_text - qcf - 0.26
+let range_high = $vth_text + qcf + 0.11
+echo "$vth_text $&qcf" > gain_range.txt
+alter vprobe_hold acmag=1
+let steps = 64
+let step = 0
+echo > gain_sweep.txt
+while step <= steps
+  let shift = range_low + (range_high - range_low) * step / steps - $vth_text
+  alter vlevel_hold dc = $&shift
+  op
+  let vint_level = v(vint_hold)
+  set vint_text = "$&vint_level"
+  ac lin 1 10 10
+  let gain_level = db(v(ota_hold) / v(sum_hold))
+  echo "$vint_text $&gain_level" >> gain_sweep.txt
+  let step = step + 1
 end
 .endc
 .end

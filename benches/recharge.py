@@ -1,6 +1,7 @@
-"""Packet top plate as each dump starts to close, after a dump against after an idle clock, at 45 nA."""
+"""Plate t of the packet 300 ns after its drive closes, against vref, at 45 nA."""
 
 import os
+import re
 import sys
 
 from measure import MeasureError, circuit, ngspice
@@ -9,14 +10,23 @@ from measure.packet import recharge_ppm
 CURRENT = 45e-9
 CLOCKS = 24
 PRESET = 0.83
+SETTLE = 300e-9
 
-# the core is the extracted one, where the packet's top plate is the flat net xpacket_top
-PLATE = "v(xchip.xcore.xpacket_top)"
-
-# The plate is read while the dump gate moves it by several mV/ns, and at the default charge tolerance its
-# reading jittered by 0.1 mV from dump to dump (63 ppm at ff and -40 C against 0.02 ppm with every cell a
-# transistor at tight settings). chgtol=1e-16 gave 0.28 ppm there.
+# The plate is read while the drive gate moves it by several mV/ns, and at the default charge tolerance a
+# reading of this kind jittered by 0.1 mV from dump to dump (63 ppm at ff and -40 C against 0.02 ppm with every
+# cell a transistor at tight settings). chgtol=1e-16 gave 0.28 ppm there.
 OPTIONS = "chgtol=1e-16"
+
+
+def plate(netlist):
+    """Plate t as a node of the deck: a flat net of the extracted core, or a net of the schematic's packet."""
+    if re.search(r"(?m)^\.subckt core\b", netlist) is None:
+        raise MeasureError("the bench's netlist has no subcircuit core")
+    if re.search(r"\bxpacket_t\b", netlist):
+        return "v(xchip.xcore.xpacket_t)"
+    if re.search(r"(?m)^\.subckt packet\b", netlist):
+        return "v(xchip.xcore.xpacket.t)"
+    raise MeasureError("the core of the bench's netlist has neither the net xpacket_t nor a packet subcircuit")
 
 
 def main():
@@ -26,18 +36,18 @@ def main():
         raise MeasureError("SIGNOFF_VREF is not set: run this bench through signoff")
     ngspice.set_priority(CLOCKS)
 
-    # At 45 nA half the clocks or more dump, so the record holds dumps after dumps and dumps after idle clocks.
     body = "\n".join([
         f"xpd iin 0 photodiode iph={CURRENT:.6g}",
         f".ic v(vint)={PRESET} v(iin)=0",
     ])
-    path = circuit.deck("recharge", corner, body, CLOCKS, circuit.edge(CLOCKS), written=[PLATE], options=OPTIONS)
+    node = plate(corner.netlist.read_text())
+    path = circuit.deck("recharge", corner, body, CLOCKS, circuit.edge(CLOCKS), written=["v(xchip.drive)", node],
+                        options=OPTIONS)
     circuit.simulate(path, corner)
-    rows = ngspice.read_table(corner.folder / "recharge.txt", 4)
-    times, dump, plate = ([row[column] for row in rows] for column in (0, 2, 3))
-    ppm, after_dump, after_idle = recharge_ppm(times, dump, plate, corner.vdd, float(reference), circuit.PERIOD)
-    print(f"dumps_after_dump = {after_dump}")
-    print(f"dumps_after_idle = {after_idle}")
+    rows = ngspice.read_table(corner.folder / "recharge.txt", 5)
+    times, drive, level = ([row[column] for row in rows] for column in (0, 3, 4))
+    ppm, dumps = recharge_ppm(times, drive, level, corner.vdd, float(reference), SETTLE)
+    print(f"dumps = {dumps}")
     print(f"recharge_ppm = {ppm:.4f}")
 
 

@@ -16,11 +16,14 @@ module reset_tb;
     logic start = 1'bx;
     logic [16:0] frame = 'x;
     logic cmp = 1'bx;
-    logic phi1;
-    logic phi1_b;
     logic dump;
-    logic dump_b;
     logic guard;
+    logic phi1;
+    logic drive;
+    logic drive_b;
+    logic phi1_low;
+    logic drive_low;
+    logic drive_low_b;
     logic [16:0] count;
     logic done;
     logic over;
@@ -49,17 +52,21 @@ module reset_tb;
       end
     always @(posedge done) done_pulses++;
 
+    // The range register is read inside the control, because it is loaded at every falling edge before a
+    // dump can start, so no output shows its reset value.
     function automatic int unsigned unknown_bits();
-      logic [25:0] outputs;
+      logic [29:0] outputs;
       int unsigned total = 0;
-      outputs = {phi1, phi1_b, dump, dump_b, guard, count, done, over, dark, counting};
+      outputs = {dump, guard, phi1, drive, drive_b, phi1_low, drive_low, drive_low_b, dut.phase.low_range, count, done,
+                 over, dark, counting};
       for (int index = 0; index < $bits(outputs); index++) if ($isunknown(outputs[index])) total++;
       return total;
     endfunction
 
     task automatic report(input string instant);
-      $display("unknown %s_%s %0d phi1 %b phi1_b %b dump %b dump_b %b guard %b count %b done %b over %b dark %b counting %b",
-               instant, suffix, unknown_bits(), phi1, phi1_b, dump, dump_b, guard, count, done, over, dark, counting);
+      $display("unknown %s_%s %0d dump %b guard %b phi1 %b drive %b drive_b %b phi1_low %b drive_low %b drive_low_b %b low_range %b count %b done %b over %b dark %b counting %b",
+               instant, suffix, unknown_bits(), dump, guard, phi1, drive, drive_b, phi1_low, drive_low, drive_low_b,
+               dut.phase.low_range, count, done, over, dark, counting);
     endtask
 
     initial begin
@@ -68,6 +75,7 @@ module reset_tb;
       // cannot pick up a known value from the clock's step out of the unknown state at time 0.
       #(PERIOD / 8.0) rst_n = 1'b0;
       #(PERIOD / 8.0) report("in_reset");
+      if (dut.phase.low_range === 1'b1) $fatal(1, "reset_tb: reset left the low-light range with the clock stopped %s", suffix);
 
       // released into a dump clock
       cmp = 1'b1;

@@ -18,7 +18,7 @@ xbias vdd 0 vbp vbn vcp vcn vth bias
 * loads on the bias lines
 * The core idles with guard and phi1 closed, its switch gates on the supply as the phase logic holds them.
 * The servo sets vint to vth for the operating point alone, because 1 GH carries less than 1 pA within the run.
-xcore vdd 0 sum vint vref vdd 0 0 vdd vdd vbp vbn vcp vcn core
+xcore vdd 0 sum vint vref 0 vdd vdd 0 vdd vdd 0 vdd vbp vbn vcp vcn core
 xpd sum 0 photodiode iph=0
 lservo vint servo 1e9
 eservo servo sum vth 0 1

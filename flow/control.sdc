@@ -22,11 +22,8 @@ set_load 0.010 $frame_outputs
 # gate loads of the packet switches, as in the phases testbench
 # The phase outputs drive switches, not registers, so they have no output delay. Their edges are timed
 # on the routed design by phase_edges.tcl.
-set_load 0.015 [get_ports phi1]
-set_load 0.020 [get_ports phi1_b]
-set_load 0.010 [get_ports dump]
-set_load 0.010 [get_ports dump_b]
-set_load 0.008 [get_ports guard]
+set_load 0.008 [get_ports {dump guard phi1 phi1_low}]
+set_load 0.010 [get_ports {drive drive_b drive_low drive_low_b}]
 
 # The microcontroller drives the frame inputs from its own registers on the rising edge of clk and
 # samples the frame outputs on the next one.

@@ -1,8 +1,11 @@
 # phase edges on the routed design
-# Each edge of phi1, dump and guard is reported from the clk edge that starts it, at the earliest and the
-# latest, through the pins that make it in a dump clock. The request edges are taken through the late
-# clock (request_gate/A_N), so the enable must settle before the late clock falls. The enable is
-# reported too, and the bench judges it against the late clock's arrival in guard_fall.
+# Each edge of the switch phases is reported from the clk edge that starts it, at the earliest and the latest,
+# through the pins that make it in a dump clock, for the capacitors of both ranges. The request edges are taken
+# through the late clock (request_gate/A_N), so the enable must settle before the late clock falls. The enable
+# is reported too, and the bench judges it against the late clock's arrival in guard_fall. A transmission
+# gate closes with drive and opens with drive_b, the later of its two gates.
+source [file join [file dirname [info script]] phase_cone.tcl]
+
 set report $::env(REPORTS_DIR)/6_phase_edges.rpt
 set handle [open $report w]
 puts $handle "phase edges and worst slack of each corner, written by flow/phase_edges.tcl"
@@ -16,25 +19,37 @@ proc phase_section { report title } {
   close $handle
 }
 
-# kept cells
+# kept cells, against the cone of the phase outputs
+set block [ord::get_db_block]
+set cone [phase_cone $block]
 set kept 0
-foreach inst [[ord::get_db_block] getInsts] {
-  set name [$inst getName]
-  if { [string match "phase.*" $name] && ![string match "*\$*" $name] && [$inst isDoNotTouch] } {
+foreach inst [$block getInsts] {
+  if { [phase_cell [$inst getName]] && [$inst isDoNotTouch] } {
     incr kept
   }
 }
-if { $kept != 20 } {
-  error "phase_edges: $kept kept cells of ctrl_phase in the routed design, expected 20"
+dict for {name inst} $cone {
+  if { ![$inst isDoNotTouch] } {
+    error "phase_edges: $name reaches a phase output in the routed design but is not kept"
+  }
+}
+if { $kept != [dict size $cone] } {
+  error "phase_edges: $kept kept cells of ctrl_phase in the routed design, where [dict size $cone] reach the phase outputs"
 }
 
 set edges {
-  phi1_fall  fall {phase.phi1_gate/B} phi1 fall
-  guard_fall fall {phase.request_gate/A_N phase.guard_gate/A} guard fall
-  dump_rise  fall {phase.request_gate/A_N phase.dump_gate/B} dump rise
-  dump_fall  rise {phase.request_gate/A_N phase.dump_gate/A} dump fall
-  guard_rise rise {phase.request_gate/A_N phase.guard_gate/B} guard rise
-  phi1_rise  rise {phase.request_gate/A_N phase.phi1_gate/A_N} phi1 rise
+  guard_fall       fall {phase.request_gate/A_N phase.guard_gate/A} guard fall
+  dump_rise        fall {phase.request_gate/A_N phase.dump_gate/B} dump rise
+  phi1_fall        fall {phase.request_gate/A_N phase.moving_gate/A phase.phi1_gate/A} phi1 fall
+  drive_rise       fall {phase.request_gate/A_N phase.settled_gate/B phase.drive_gate/A} drive rise
+  phi1_low_fall    fall {phase.request_gate/A_N phase.moving_gate/A phase.phi1_low_gate/A} phi1_low fall
+  drive_low_rise   fall {phase.request_gate/A_N phase.settled_gate/B phase.drive_low_gate/A} drive_low rise
+  dump_fall        rise {phase.request_gate/A_N phase.dump_gate/A} dump fall
+  guard_rise       rise {phase.request_gate/A_N phase.guard_gate/B} guard rise
+  drive_b_rise     rise {phase.request_gate/A_N phase.settled_gate/A phase.drive_gate/A} drive_b rise
+  phi1_rise        rise {phase.request_gate/A_N phase.moving_gate/B phase.phi1_gate/A} phi1 rise
+  drive_low_b_rise rise {phase.request_gate/A_N phase.settled_gate/A phase.drive_low_gate/A} drive_low_b rise
+  phi1_low_rise    rise {phase.request_gate/A_N phase.moving_gate/B phase.phi1_low_gate/A} phi1_low rise
 }
 
 foreach corner {slow fast} {

@@ -141,7 +141,7 @@ def netlist(design, top, pins, source):
 # event form
 # The gates that drive the packet's switches stay kit cells, so the switches see the cells' own edges. Every
 # other cell runs as an XSPICE event model whose delays the bench measures on the kit cells at its corner.
-SWITCH_PORTS = ("phi1", "phi1_b", "dump", "dump_b", "guard")
+SWITCH_PORTS = ("dump", "guard", "phi1", "drive", "drive_b", "phi1_low", "drive_low", "drive_low_b")
 REGISTERS = {
     "sky130_fd_sc_hd__dfrtp_1": ("CLK", "rise"),
     "sky130_fd_sc_hd__dfrtn_1": ("CLK_N", "fall"),

@@ -24,10 +24,13 @@ module culmen_model (
   real delivered;
   real slope;
   logic cmp;
-  logic phi1;
-  logic phi1_b;
-  logic dump_b;
   logic guard;
+  logic phi1;
+  logic drive;
+  logic drive_b;
+  logic phi1_low;
+  logic drive_low;
+  logic drive_low_b;
 
   photodiode diode (
       .v_sum(v_sum),
@@ -69,11 +72,14 @@ module culmen_model (
       .start(start),
       .frame(frame),
       .cmp(cmp),
-      .phi1(phi1),
-      .phi1_b(phi1_b),
       .dump(dump),
-      .dump_b(dump_b),
       .guard(guard),
+      .phi1(phi1),
+      .drive(drive),
+      .drive_b(drive_b),
+      .phi1_low(phi1_low),
+      .drive_low(drive_low),
+      .drive_low_b(drive_low_b),
       .count(count),
       .done(done),
       .over(over),

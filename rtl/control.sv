@@ -4,11 +4,14 @@ module control (
     input  logic        start,
     input  logic [16:0] frame,
     input  logic        cmp,
-    output logic        phi1,
-    output logic        phi1_b,
     output logic        dump,
-    output logic        dump_b,
     output logic        guard,
+    output logic        phi1,
+    output logic        drive,
+    output logic        drive_b,
+    output logic        phi1_low,
+    output logic        drive_low,
+    output logic        drive_low_b,
     output logic [16:0] count,
     output logic        done,
     output logic        over,
@@ -18,15 +21,20 @@ module control (
 
   logic enable;
 
+  // The range stays normal until the frame control drives it.
   ctrl_phase phase (
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
-      .phi1(phi1),
-      .phi1_b(phi1_b),
+      .low_light(1'b0),
       .dump(dump),
-      .dump_b(dump_b),
       .guard(guard),
+      .phi1(phi1),
+      .drive(drive),
+      .drive_b(drive_b),
+      .phi1_low(phi1_low),
+      .drive_low(drive_low),
+      .drive_low_b(drive_low_b),
       .enable(enable)
   );
 

@@ -3,7 +3,7 @@ import re
 import pytest
 
 from measure import MeasureError
-from measure.circuit import EDGE_KNOT, FIRST_EDGE, OPENING_FALL, PERIOD, clock_source
+from measure.circuit import EDGE_KNOT, FIRST_EDGE, OPENING_FALL, PERIOD, clock_source, guard_switch, range_tied
 
 
 def points(line):
@@ -81,3 +81,61 @@ def test_bad_edges_fail(rising):
 def test_clock_shapes_outside_the_range_fail(rise, duty):
     with pytest.raises(MeasureError):
         clock_source(range(2), rise, duty)
+
+
+SCHEMATIC = """.subckt packet vdd vss vref sum dump guard phi1 drive drive_b phi1_low drive_low drive_low_b
+xmd b dump sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmg b guard vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xmr t phi1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+.ends packet
+.subckt core vdd vss sum vint vref dump guard phi1 drive drive_b phi1_low drive_low drive_low_b vbp vbn vcp vcn
+xota vdd vss vss sum vint vbp vbn vcp vcn ota
+xpacket vdd vss vref sum dump guard phi1 drive drive_b phi1_low drive_low drive_low_b packet
+.ends core
+"""
+
+EXTRACTED = """.subckt core vdd vss sum vint vref dump guard phi1 drive drive_b phi1_low drive_low drive_low_b vbp vbn vcp vcn
+X12 xpacket_b dump sum vss sky130_fd_pr__nfet_01v8 ad=0.1218 w=0.42 l=0.15
+X26 vss guard xpacket_b vss sky130_fd_pr__nfet_01v8 ad=0.1218
++ pd=1.42 w=0.42 l=0.15
+X27 xpacket_b guard vss vss sky130_fd_pr__nfet_01v8 ad=0.1218 w=0.42 l=0.15
+X30 xpacket_t guard vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+Cw1 dump guard 1.37e-16
+.ends
+"""
+
+
+def test_guard_switch_of_the_schematic():
+    assert guard_switch(SCHEMATIC) == (["@m.xchip.xcore.xpacket.xmg.msky130_fd_pr__nfet_01v8[id]"], "v(xchip.xcore.xpacket.b)")
+
+
+def test_guard_switch_of_an_extracted_core_takes_every_finger():
+    assert guard_switch(EXTRACTED) == (["@m.xchip.xcore.x26.msky130_fd_pr__nfet_01v8[id]",
+                                        "@m.xchip.xcore.x27.msky130_fd_pr__nfet_01v8[id]"], "v(xchip.xcore.xpacket_b)")
+
+
+@pytest.mark.parametrize("text", ["", SCHEMATIC.replace("guard vss vss", "phi1 vss vss"),
+                                  EXTRACTED.replace(" guard ", " dump "), SCHEMATIC.split(".subckt core")[0],
+                                  EXTRACTED.replace("X27 xpacket_b", "X27 xpacket_t")])
+def test_guard_switch_fails_without_one(text):
+    with pytest.raises(MeasureError):
+        guard_switch(text)
+
+
+TOP = """.subckt culmen_count vdd vss iin vref clk vint dump rst_n enable
+xlogic vdd vss clk rst_n cmp vss dump guard phi1 drive drive_b phi1_low drive_low drive_low_b enable ctrl_phase
+.ends culmen_count
+"""
+
+
+def test_range_tied_moves_only_the_range_input():
+    tied = range_tied(TOP, "vdd")
+    assert "xlogic vdd vss clk rst_n cmp vdd dump guard phi1" in tied
+    assert tied.count("vdd") == TOP.count("vdd") + 1
+
+
+@pytest.mark.parametrize("text", [TOP.replace("cmp vss", "cmp vdd"), TOP.replace("rst_n cmp", "cmp rst_n"),
+                                  TOP.replace("ctrl_phase", "other")])
+def test_range_tied_fails_on_another_top_level(text):
+    with pytest.raises(MeasureError):
+        range_tied(text, "vdd")

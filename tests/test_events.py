@@ -28,9 +28,11 @@ def cell(kind, connections, outputs):
 
 
 def design():
-    ports = {"clk": 2, "rst_n": 3, "cmp": 4, "phi1": 5, "phi1_b": 6, "dump": 10, "dump_b": 11, "guard": 12, "enable": 7}
+    ports = {"clk": 2, "rst_n": 3, "cmp": 4, "low_light": 13, "dump": 10, "guard": 12, "phi1": 5, "drive": 6,
+             "drive_b": 11, "phi1_low": 14, "drive_low": 15, "drive_low_b": 16, "enable": 7}
     module = {
-        "ports": {name: {"direction": "input" if name in ("clk", "rst_n", "cmp") else "output", "bits": [bit]}
+        "ports": {name: {"direction": "input" if name in ("clk", "rst_n", "cmp", "low_light") else "output",
+                         "bits": [bit]}
                   for name, bit in ports.items()},
         "netnames": {"late": {"bits": [8]}, "decision": {"bits": [9]}},
         "cells": {
@@ -38,10 +40,13 @@ def design():
             "register": cell("sky130_fd_sc_hd__dfrtp_1", {"CLK": [8], "D": [4], "RESET_B": [3], "Q": [9]}, {"Q"}),
             "enable_stage": cell("sky130_fd_sc_hd__dlygate4sd3_1", {"A": [9], "X": [7]}, {"X"}),
             "phi1_gate": cell("sky130_fd_sc_hd__and2b_1", {"A_N": [9], "B": [2], "X": [5]}, {"X"}),
-            "phi1_inverter": cell("sky130_fd_sc_hd__inv_1", {"A": [5], "Y": [6]}, {"Y"}),
+            "drive_gate": cell("sky130_fd_sc_hd__inv_1", {"A": [9], "Y": [6]}, {"Y"}),
+            "drive_inverter": cell("sky130_fd_sc_hd__inv_1", {"A": [6], "Y": [11]}, {"Y"}),
             "dump_gate": cell("sky130_fd_sc_hd__inv_1", {"A": [9], "Y": [10]}, {"Y"}),
-            "dump_inverter": cell("sky130_fd_sc_hd__inv_1", {"A": [10], "Y": [11]}, {"Y"}),
             "guard_gate": cell("sky130_fd_sc_hd__inv_1", {"A": [10], "Y": [12]}, {"Y"}),
+            "phi1_low_gate": cell("sky130_fd_sc_hd__and2b_1", {"A_N": [9], "B": [13], "X": [14]}, {"X"}),
+            "drive_low_gate": cell("sky130_fd_sc_hd__inv_1", {"A": [9], "Y": [15]}, {"Y"}),
+            "drive_low_inverter": cell("sky130_fd_sc_hd__inv_1", {"A": [15], "Y": [16]}, {"Y"}),
         },
     }
     return {"modules": {"ctrl_phase": module}}
@@ -50,9 +55,12 @@ def design():
 def test_event_form_keeps_the_switch_drivers_as_kit_cells():
     text, timing = spice_netlist.event_netlist(design(), "ctrl_phase", PINS, "rtl/ctrl_phase.sv")
     lines = text.splitlines()
-    assert lines[1] == ".subckt ctrl_phase_events vdd vss clk rst_n cmp phi1 phi1_b dump dump_b guard enable"
+    assert lines[1] == (".subckt ctrl_phase_events vdd vss clk rst_n cmp low_light dump guard phi1 drive drive_b "
+                        "phi1_low drive_low drive_low_b enable")
     assert "xphi1_gate decision clk vss vss vdd vdd phi1 sky130_fd_sc_hd__and2b_1" in lines
-    assert "xphi1_inverter phi1 vss vss vdd vdd phi1_b sky130_fd_sc_hd__inv_1" in lines
+    assert "xdrive_inverter drive vss vss vdd vdd drive_b sky130_fd_sc_hd__inv_1" in lines
+    assert "xphi1_low_gate decision low_light vss vss vdd vdd phi1_low sky130_fd_sc_hd__and2b_1" in lines
+    assert "xdrive_low_inverter drive_low vss vss vdd vdd drive_low_b sky130_fd_sc_hd__inv_1" in lines
     assert "aregister cmp_event late null ~rst_n_event decision_event null event_xregister" in lines
     assert "aevent_input [clk cmp rst_n] [clk_event cmp_event rst_n_event] event_input" in lines
     assert "aevent_output_decision [decision_event] [decision] event_output_decision" in lines
@@ -60,6 +68,14 @@ def test_event_form_keeps_the_switch_drivers_as_kit_cells():
     register = next(entry for entry in timing["instances"] if entry["instance"] == "xregister")
     assert (register["causes"], register["edge"], register["reset"]) == (["late"], "rise", "rst_n")
     assert sorted(bridge["net"] for bridge in timing["bridges"]) == ["decision", "enable"]
+
+
+def test_event_form_refuses_a_design_without_a_switch_port():
+    broken = design()
+    module = broken["modules"]["ctrl_phase"]
+    module["ports"]["phi1_b"] = module["ports"].pop("drive_low_b")
+    with pytest.raises(spice_netlist.NetlistError, match="drive_low_b"):
+        spice_netlist.event_netlist(broken, "ctrl_phase", PINS, "rtl/ctrl_phase.sv")
 
 
 def test_event_form_refuses_a_cell_it_has_no_model_of():

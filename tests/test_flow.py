@@ -7,39 +7,69 @@ from measure import MeasureError
 
 HALF = 500.0
 
-# edge: clk edge, transition at the end, delays of its points in ns at min and max
+# edge: clk edge, transition at the end, points of its path
 SHAPES = {
-    "phi1_fall": ("fall", "fall", [("clk", "(in)"), ("phase.clock_buffer/X", "clkbuf_1"), ("phase.phi1_gate/X", "and2b_1"),
-                                   ("phi1", "(out)")]),
     "guard_fall": ("fall", "fall", [("clk", "(in)"), ("phase.late[2].stage/X", "dlygate4sd3_1"),
                                     ("phase.request_gate/A_N", "and2b_1"), ("phase.request_gate/X", "and2b_1"),
                                     ("phase.guard_gate/Y", "nor2_1"), ("guard", "(out)")]),
     "dump_rise": ("fall", "rise", [("clk", "(in)"), ("phase.line[9].stage/X", "dlygate4sd3_1"),
                                    ("phase.dump_gate/X", "and2_1"), ("dump", "(out)")]),
+    "phi1_fall": ("fall", "fall", [("clk", "(in)"), ("phase.line[19].stage/X", "dlygate4sd3_1"),
+                                   ("phase.moving_gate/X", "or2_1"), ("phase.phi1_gate/Y", "nand2_1"), ("phi1", "(out)")]),
+    "drive_rise": ("fall", "rise", [("clk", "(in)"), ("phase.line[29].stage/X", "dlygate4sd3_1"),
+                                    ("phase.settled_gate/X", "and2_1"), ("phase.drive_gate/X", "and2_1"),
+                                    ("drive", "(out)")]),
+    "phi1_low_fall": ("fall", "fall", [("clk", "(in)"), ("phase.line[19].stage/X", "dlygate4sd3_1"),
+                                       ("phase.moving_gate/X", "or2_1"), ("phase.phi1_low_gate/Y", "nand2_1"),
+                                       ("phi1_low", "(out)")]),
+    "drive_low_rise": ("fall", "rise", [("clk", "(in)"), ("phase.line[29].stage/X", "dlygate4sd3_1"),
+                                        ("phase.settled_gate/X", "and2_1"), ("phase.drive_low_gate/X", "and2_1"),
+                                        ("drive_low", "(out)")]),
     "dump_fall": ("rise", "fall", [("clk", "(in)"), ("phase.request_gate/X", "and2b_1"), ("phase.dump_gate/X", "and2_1"),
                                    ("dump", "(out)")]),
     "guard_rise": ("rise", "rise", [("clk", "(in)"), ("phase.line[9].stage/X", "dlygate4sd3_1"),
                                     ("phase.guard_gate/Y", "nor2_1"), ("guard", "(out)")]),
-    "phi1_rise": ("rise", "rise", [("clk", "(in)"), ("phase.line[9].stage/X", "dlygate4sd3_1"),
-                                   ("phase.phi1_gate/X", "and2b_1"), ("phi1", "(out)")]),
+    "drive_b_rise": ("rise", "rise", [("clk", "(in)"), ("phase.line[19].stage/X", "dlygate4sd3_1"),
+                                      ("phase.settled_gate/X", "and2_1"), ("phase.drive_gate/X", "and2_1"),
+                                      ("phase.drive_inverter/Y", "inv_1"), ("drive_b", "(out)")]),
+    "phi1_rise": ("rise", "rise", [("clk", "(in)"), ("phase.line[29].stage/X", "dlygate4sd3_1"),
+                                   ("phase.moving_gate/X", "or2_1"), ("phase.phi1_gate/Y", "nand2_1"), ("phi1", "(out)")]),
+    "drive_low_b_rise": ("rise", "rise", [("clk", "(in)"), ("phase.line[19].stage/X", "dlygate4sd3_1"),
+                                          ("phase.settled_gate/X", "and2_1"), ("phase.drive_low_gate/X", "and2_1"),
+                                          ("phase.drive_low_inverter/Y", "inv_1"), ("drive_low_b", "(out)")]),
+    "phi1_low_rise": ("rise", "rise", [("clk", "(in)"), ("phase.line[29].stage/X", "dlygate4sd3_1"),
+                                       ("phase.moving_gate/X", "or2_1"), ("phase.phi1_low_gate/Y", "nand2_1"),
+                                       ("phi1_low", "(out)")]),
     "enable": ("fall", "rise", [("clk", "(in)"), ("phase.enable$_DFF_NN0_/Q", "dfrtn_1"),
                                 ("phase.request_gate/B", "and2b_1")]),
 }
 
 # point delays, so that the arrival (from the clk edge) of each edge is known
 DELAYS = {
-    "phi1_fall": {"min": [0.05, 0.25, 0.20, 0.0], "max": [0.06, 0.30, 0.24, 0.0]},
     "guard_fall": {"min": [0.05, 1.25, 0.0, 0.14, 0.05, 0.0], "max": [0.06, 1.40, 0.0, 0.15, 0.05, 0.04]},
     "dump_rise": {"min": [0.05, 5.15, 0.10, 0.0], "max": [0.06, 5.60, 0.12, 0.0]},
+    "phi1_fall": {"min": [0.05, 9.00, 0.15, 0.05, 0.0], "max": [0.06, 9.80, 0.17, 0.06, 0.0]},
+    "drive_rise": {"min": [0.05, 12.80, 0.12, 0.10, 0.0], "max": [0.06, 13.90, 0.14, 0.12, 0.0]},
+    "phi1_low_fall": {"min": [0.05, 9.00, 0.15, 0.07, 0.0], "max": [0.06, 9.80, 0.17, 0.08, 0.0]},
+    "drive_low_rise": {"min": [0.05, 12.80, 0.12, 0.11, 0.0], "max": [0.06, 13.90, 0.14, 0.13, 0.0]},
     "dump_fall": {"min": [0.10, 1.70, 0.12, 0.0], "max": [0.11, 1.85, 0.14, 0.0]},
     "guard_rise": {"min": [0.10, 5.10, 0.15, 0.0], "max": [0.11, 5.50, 0.16, 0.0]},
-    "phi1_rise": {"min": [0.10, 5.10, 0.25, 0.05], "max": [0.11, 5.50, 0.28, 0.05]},
+    "drive_b_rise": {"min": [0.10, 8.90, 0.12, 0.10, 0.05, 0.0], "max": [0.11, 9.70, 0.14, 0.12, 0.06, 0.0]},
+    "phi1_rise": {"min": [0.10, 12.70, 0.15, 0.05, 0.0], "max": [0.11, 13.80, 0.17, 0.06, 0.0]},
+    "drive_low_b_rise": {"min": [0.10, 8.90, 0.12, 0.11, 0.06, 0.0], "max": [0.11, 9.70, 0.14, 0.13, 0.07, 0.0]},
+    "phi1_low_rise": {"min": [0.10, 12.70, 0.15, 0.08, 0.0], "max": [0.11, 13.80, 0.17, 0.09, 0.0]},
     "enable": {"max": [0.06, 0.60, 0.01]},
 }
 
-# arrivals from the edges above: guard_fall max 1.70, dump_rise min 5.30, phi1_fall max 0.60,
-# dump_fall max 2.10, guard_rise min 5.35, phi1_rise min 5.50, late clock min 1.30, enable max 0.67
-KNOWN_GAPS = {"guard_dump": 3.60, "dump_guard": 3.25, "dump_phi1": 3.40, "phi1_dump": 4.70}
+# arrivals from the edges above, min and max: guard_fall 1.49 1.70, dump_rise 5.30 5.78, phi1_fall 9.25 10.09,
+# drive_rise 13.07 14.22, phi1_low_fall 9.27 10.11, drive_low_rise 13.08 14.23, dump_fall 1.92 2.10,
+# guard_rise 5.35 5.77, drive_b_rise 9.27 10.13, phi1_rise 13.00 14.14, drive_low_b_rise 9.29 10.15,
+# phi1_low_rise 13.03 14.17; late clock min 1.30, enable max 0.67
+KNOWN_GAPS = {
+    "guard_dump_fall": 3.60, "dump_phi1_fall": 3.47, "phi1_drive_fall": 2.98, "dump_phi1_low_fall": 3.49,
+    "phi1_drive_low_fall": 2.97, "guard_dump_rise": 3.25, "dump_phi1_rise": 10.90, "phi1_drive_rise": 2.87,
+    "dump_phi1_low_rise": 10.93, "phi1_drive_low_rise": 2.88,
+}
 
 
 def path_text(edge, corner, delay, delays=None, start=None):
@@ -93,6 +123,7 @@ def measured(text):
 def test_known_report_gives_known_gaps():
     table, paths, _ = measured(report())
     for corner in flow.CORNERS:
+        assert sorted(table[corner]) == sorted(KNOWN_GAPS)
         for name, gap in KNOWN_GAPS.items():
             assert table[corner][name] == pytest.approx(gap, abs=1e-6)
         assert flow.enable_lead(paths, corner) == pytest.approx(0.63, abs=1e-6)
@@ -103,19 +134,44 @@ def test_swapped_edge_is_out_of_order():
     early_dump = {"min": [0.05, 1.05, 0.10, 0.0]}
     text = report(replace={("dump_rise", "fast", "min"): path_text("dump_rise", "fast", "min", early_dump["min"])})
     table, _, _ = measured(text)
-    assert table["fast"]["guard_dump"] == pytest.approx(-0.50, abs=1e-6)
-    assert table["slow"]["guard_dump"] == pytest.approx(3.60, abs=1e-6)
+    assert table["fast"]["guard_dump_fall"] == pytest.approx(-0.50, abs=1e-6)
+    assert table["slow"]["guard_dump_fall"] == pytest.approx(3.60, abs=1e-6)
     reasons = flow.judge(table, {"slow": 0.63, "fast": 0.63})
     assert any("dump_rise can come before guard_fall at fast" in reason for reason in reasons)
     assert not any("at slow" in reason for reason in reasons)
 
 
-def test_short_gap_and_late_enable_fail():
-    table = {"slow": dict(KNOWN_GAPS), "fast": dict(KNOWN_GAPS, dump_phi1=1.95)}
+def test_low_light_phi1_closing_early_is_out_of_order():
+    # phi1_low rising 4 ns after the rising edge closes it while the dump is still closed
+    early = [0.10, 3.80, 0.15, 0.08, 0.0]
+    text = report(replace={("phi1_low_rise", "slow", "min"): path_text("phi1_low_rise", "slow", "min", early)})
+    table, _, _ = measured(text)
+    assert table["slow"]["dump_phi1_low_rise"] == pytest.approx(4.13 - 2.10, abs=1e-6)
+    assert table["slow"]["phi1_drive_low_rise"] == pytest.approx(4.13 - 10.15, abs=1e-6)
+    assert table["slow"]["phi1_drive_rise"] == pytest.approx(2.87, abs=1e-6)
     reasons = flow.judge(table, {"slow": 0.63, "fast": 0.63})
-    assert len(reasons) == 1 and "dump_fall to phi1_rise at fast is 1.9500 ns, under 2 ns" in reasons[0]
+    assert reasons == ["phi1_low_rise can come before drive_low_b_rise at slow (-6.0200 ns)"]
+
+
+def test_short_gap_and_late_enable_fail():
+    table = {"slow": dict(KNOWN_GAPS), "fast": dict(KNOWN_GAPS, phi1_drive_low_rise=1.95)}
+    reasons = flow.judge(table, {"slow": 0.63, "fast": 0.63})
+    assert len(reasons) == 1 and "drive_low_b_rise to phi1_low_rise at fast is 1.9500 ns, under 2 ns" in reasons[0]
     reasons = flow.judge({"slow": dict(KNOWN_GAPS), "fast": dict(KNOWN_GAPS)}, {"slow": -0.1, "fast": 0.63})
     assert len(reasons) == 1 and "enable can settle after the late clock falls at slow" in reasons[0]
+
+
+def test_smallest_gap_is_the_least_of_both_corners():
+    least, name, _ = flow.smallest_gap(measured(report())[0])
+    assert (least, name) == (pytest.approx(2.87, abs=1e-6), "phi1_drive_rise")
+    for first, second in ((2.2, 2.9), (2.9, 2.2)):
+        table = {"slow": {"guard_dump_fall": first, "phi1_drive_low_rise": 3.0},
+                 "fast": {"guard_dump_fall": 3.1, "phi1_drive_low_rise": second}}
+        corner = "slow" if first < second else "fast"
+        name = "guard_dump_fall" if first < second else "phi1_drive_low_rise"
+        assert flow.smallest_gap(table) == (2.2, name, corner)
+    with pytest.raises(MeasureError):
+        flow.smallest_gap({"slow": {}, "fast": {}})
 
 
 def test_path_from_the_wrong_clock_edge_fails():

@@ -28,7 +28,8 @@ model_leak_pa = -0.25
 model_temp_c = 85
 """
 
-REPORT = "phi1 {0} phi1_b 1 dump {0} dump_b 1 guard 1 count {1} done 0 over 0 dark 0 counting 0"
+REPORT = ("dump {0} guard 1 phi1 1 drive {0} drive_b 1 phi1_low 1 drive_low 0 drive_low_b 1 low_range {2} count {1} "
+          "done 0 over 0 dark 0 counting 0")
 
 
 def write(tmp_path, text):
@@ -41,9 +42,9 @@ def reset_lines(changes=None):
     changes = changes or {}
     lines = []
     for instant in logic.RESET_INSTANTS:
-        phase, count = changes.get(instant, ("0", "0" * 17))
-        unknown = sum(bit in "xz" for bit in phase * 2 + count)
-        lines.append(f"unknown {instant} {unknown} " + REPORT.format(phase, count))
+        phase, count, low_range = changes.get(instant, ("0", "0" * 17, "0"))
+        unknown = sum(bit in "xz" for bit in phase * 2 + count + low_range)
+        lines.append(f"unknown {instant} {unknown} " + REPORT.format(phase, count, low_range))
     return lines + ["end"]
 
 
@@ -88,11 +89,11 @@ def test_missing_record_fails(tmp_path):
 
 # reset reports
 def test_unknown_bits_add_up_over_the_reports():
-    lines = reset_lines({"in_reset_low": ("x", "0" * 17), "after_frame_high": ("0", "0" * 15 + "xz"),
-                         "after_dump_high": ("x", "0" * 17)})
+    lines = reset_lines({"in_reset_low": ("x", "0" * 17, "0"), "after_frame_high": ("0", "0" * 15 + "xz", "0"),
+                         "after_dump_high": ("x", "0" * 17, "0"), "in_reset_high": ("0", "0" * 17, "x")})
     total, reports = logic.reset_reports(lines)
-    # the same bits unknown in two reports count twice
-    assert total == 2 + 2 + 2
+    # the same bits unknown in two reports count twice, and the range register counts with the outputs
+    assert total == 2 + 2 + 2 + 1
     assert len(reports) == len(logic.RESET_INSTANTS)
 
 
@@ -105,7 +106,8 @@ def test_known_reports_give_zero():
     lambda lines: [lines[0]] + lines[:-2] + ["end"],
     lambda lines: [lines[0].replace("unknown in_reset_low 0", "unknown in_reset_low 1")] + lines[1:],
     lambda lines: [lines[0].replace("count " + "0" * 17, "count " + "0" * 16)] + lines[1:],
-    lambda lines: [lines[0].replace("dump_b 1", "dump_b 2")] + lines[1:],
+    lambda lines: [lines[0].replace("drive_b 1", "drive_b 2")] + lines[1:],
+    lambda lines: [lines[0].replace(" low_range 0", "")] + lines[1:],
     lambda lines: [lines[0].replace(" counting 0", "")] + lines[1:],
 ])
 def test_garbled_reset_report_fails(edit):

@@ -3,7 +3,7 @@ import math
 import pytest
 
 from measure import MeasureError
-from measure.packet import forced_decisions, packet_from_steps, vref_agreement, recharge_ppm
+from measure.packet import charges, forced_decisions, guard_agreement, packet_from_steps, recharge_ppm
 
 Q = 60.3e-15
 CF = 0.41e-12
@@ -109,59 +109,91 @@ def test_a_bad_record_gives_no_figure(change, words):
         packet_from_steps(vint, dumped, 2e-9, Q / 2e-9, VTH)
 
 
-def test_vref_agreement():
-    assert vref_agreement(60e-15, 16 * 60.6e-15, 16) == pytest.approx(0.01)
-    assert vref_agreement(60e-15, 16 * 59.4e-15, 16) == pytest.approx(-0.01)
+def test_guard_agreement():
+    assert guard_agreement(60e-15, 60.6e-15, 1.2e-15) == pytest.approx(0.6e-15)
+    assert guard_agreement(60e-15, 59.4e-15, 1.2e-15) == pytest.approx(-0.6e-15)
+    assert guard_agreement(6e-15, 6.25e-15, 0.3e-15) == pytest.approx(0.25e-15)
 
 
-@pytest.mark.parametrize("charge", [16 * 61.3e-15, 16 * 58.7e-15, 60.6e-15, -16 * 60e-15])
-def test_vref_agreement_refuses_more_than_two_percent(charge):
-    with pytest.raises(MeasureError, match="beyond 2%"):
-        vref_agreement(60e-15, charge, 16)
+@pytest.mark.parametrize("charge", [61.3e-15, 58.7e-15, 120e-15, 30e-15, -60e-15])
+def test_guard_agreement_refuses_more_than_its_tolerance(charge):
+    with pytest.raises(MeasureError, match="beyond"):
+        guard_agreement(60e-15, charge, 1.2e-15)
 
 
-@pytest.mark.parametrize("q, packets", [(0, 16), (60e-15, 0), (60e-15, 2.5), (math.nan, 16)])
-def test_vref_agreement_refuses_bad_input(q, packets):
+@pytest.mark.parametrize("q, tolerance", [(0, 1e-15), (60e-15, 0), (math.nan, 1e-15), ("60 fC", 1e-15)])
+def test_guard_agreement_refuses_bad_input(q, tolerance):
     with pytest.raises(MeasureError):
-        vref_agreement(q, 16 * 60e-15, packets)
+        guard_agreement(q, 60e-15, tolerance)
 
 
-def plate_record(levels, period=1e-6, vdd=1.8):
-    """Times, dump and plate of clocks whose dumps are the non-None levels, the plate read at each dump's start."""
-    times, dump, plate = [], [], []
+def test_charges_of_a_triangle_and_a_square():
+    # 1 uA for 10 ns and a triangle of 2 uA peak over 20 ns, sampled unevenly
+    times = [0, 1e-9, 3e-9, 13e-9, 14e-9, 20e-9, 30e-9, 40e-9, 50e-9]
+    current = [0, 1e-6, 1e-6, 1e-6, 0, 0, 2e-6, 0, 0]
+    first, second = charges(times, current, [(0.5e-9, 13.5e-9), (20e-9, 40e-9)])
+    assert first == pytest.approx(0.25e-15 + 12e-15 + 0.25e-15, rel=1e-9)
+    assert second == pytest.approx(20e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("times, current, windows", [
+    ([0, 1e-9, 2e-9], [0, 1e-6, 0], [(0, 3e-9)]),
+    ([0, 1e-9, 2e-9], [0, 1e-6, 0], [(1.5e-9, 1e-9)]),
+    ([0, 2e-9, 1e-9], [0, 1e-6, 0], [(0, 1e-9)]),
+    ([0, 1e-9, 2e-9], [0, 1e-6], [(0, 1e-9)]),
+    ([0, 1e-9, 2e-9], [0, "x", 0], [(0, 1e-9)]),
+])
+def test_charges_refuse_a_bad_record(times, current, windows):
+    with pytest.raises(MeasureError):
+        charges(times, current, windows)
+
+
+def drive_record(levels, period=1e-6, vdd=1.8, vref=1.0):
+    """Times, drive and plate of clocks whose dumps settle t to the non-None levels, 300 ns after drive closes."""
+    times, drive, plate = [], [], []
     for clock, level in enumerate(levels):
         start = clock * period
         high = level is not None
-        for offset, dump_level in ((0.0, 0.0), (0.5 * period, 0.0), (0.5 * period + 1e-9, vdd if high else 0.0),
-                                   (period - 1e-9, vdd if high else 0.0)):
+        for offset, drive_level, plate_level in ((0.0, 0.0, 0.0), (0.5 * period, 0.0, 0.0),
+                                                 (0.5 * period + 2e-9, vdd if high else 0.0, 0.9 * vref if high else 0.0),
+                                                 (0.8 * period, vdd if high else 0.0, level if high else 0.0),
+                                                 (period - 1e-9, vdd if high else 0.0, level if high else 0.0)):
             times.append(start + offset)
-            dump.append(dump_level)
-            plate.append(level if high else 1.0)
-    return times, dump, plate
+            drive.append(drive_level)
+            plate.append(plate_level)
+    return times, drive, plate
 
 
-def test_recharge_sorts_dumps_by_the_clock_before():
-    # dumps after a dump read 1 mV low, those after an idle clock read the reference
-    levels = [1.0, 0.999, None, 1.0, 0.999, 0.999, None, 1.0, None, 1.0, 0.999, None]
-    times, dump, plate = plate_record(levels)
-    ppm, after_dump, after_idle = recharge_ppm(times, dump, plate, 1.8, 1.0, 1e-6, dumps=(2, 8))
-    assert (after_dump, after_idle) == (4, 3)
-    assert ppm == pytest.approx(1000, rel=1e-3)
+def test_recharge_is_the_worst_dump_against_vref():
+    levels = [1.0, None, 0.9995, 1.0, None, 0.9999, None]
+    times, drive, plate = drive_record(levels)
+    ppm, dumps = recharge_ppm(times, drive, plate, 1.8, 1.0, 300e-9)
+    assert dumps == 4
+    assert ppm == pytest.approx(500, rel=1e-3)
 
 
-def test_recharge_is_the_same_whichever_side_is_lower():
-    levels = [1.0, 1.001, None, 1.0, 1.001, 1.001, None, 1.0, None, 1.0, 1.001, None]
-    times, dump, plate = plate_record(levels)
-    assert recharge_ppm(times, dump, plate, 1.8, 1.0, 1e-6, dumps=(2, 8))[0] == pytest.approx(1000, rel=1e-3)
+def test_recharge_is_the_same_whichever_side_and_order():
+    low = drive_record([1.0002, None, 0.9995])
+    high = drive_record([0.9995, None, 1.0002])
+    assert recharge_ppm(*low, 1.8, 1.0, 300e-9)[0] == pytest.approx(500, rel=1e-3)
+    assert recharge_ppm(*high, 1.8, 1.0, 300e-9)[0] == pytest.approx(500, rel=1e-3)
 
 
-def test_recharge_needs_both_kinds_of_dump():
-    times, dump, plate = plate_record([1.0] * 12)
+def test_recharge_reads_the_settled_plate_not_the_edge():
+    # 100 ns after drive closes the plate is still at 0.9 vref
+    times, drive, plate = drive_record([1.0, 1.0])
+    assert recharge_ppm(times, drive, plate, 1.8, 1.0, 300e-9)[0] == pytest.approx(0, abs=1e-6)
+    assert recharge_ppm(times, drive, plate, 1.8, 1.0, 1e-9)[0] > 1e4
+
+
+def test_recharge_needs_a_dump():
+    times, drive, plate = drive_record([None, None])
     with pytest.raises(MeasureError):
-        recharge_ppm(times, dump, plate, 1.8, 1.0, 1e-6, dumps=(2, 8))
+        recharge_ppm(times, drive, plate, 1.8, 1.0, 300e-9)
 
 
-def test_recharge_needs_enough_dumps():
-    times, dump, plate = plate_record([1.0, None, 1.0])
+@pytest.mark.parametrize("vref, settle", [(0, 300e-9), (1.0, 0), (math.nan, 300e-9)])
+def test_recharge_refuses_bad_input(vref, settle):
+    times, drive, plate = drive_record([1.0])
     with pytest.raises(MeasureError):
-        recharge_ppm(times, dump, plate, 1.8, 1.0, 1e-6)
+        recharge_ppm(times, drive, plate, 1.8, vref, settle)

@@ -3,7 +3,8 @@ import math
 import pytest
 
 from measure import MeasureError
-from measure.reading import (check_window, count_error, current_label, loop_centre, reading, residue, rising_edges,
+from measure.reading import (check_window, count_error, current_label, loop_centre, reading, reading_error, residue,
+                             rising_edges,
                              run_difference, sample, state)
 
 VTH = 0.8
@@ -29,6 +30,18 @@ def test_reading_adds_the_rise_of_vint():
 def test_count_error():
     assert count_error(85, 20e-9, 256, 1e-6, 60e-15) == pytest.approx(85 - 256 / 3)
     assert count_error(86, 20e-9, 256, 1e-6, 60e-15) == pytest.approx(86 - 256 / 3)
+
+
+def test_reading_error():
+    # 256 clocks at 30 nA with a 60 fC packet bring in 128 packets
+    assert reading_error(128.064, 30e-9, 256, 1e-6, 60e-15) == pytest.approx(0.05 * 128 / 128.064, rel=1e-6)
+    assert reading_error(127.936, 30e-9, 256, 1e-6, 60e-15) == pytest.approx(-0.05 * 128 / 127.936, rel=1e-6)
+
+
+@pytest.mark.parametrize("value, q", [(0, 60e-15), (-12.0, 60e-15), (128.0, 0), (math.nan, 60e-15)])
+def test_reading_error_refuses_bad_input(value, q):
+    with pytest.raises(MeasureError):
+        reading_error(value, 30e-9, 256, 1e-6, q)
 
 
 def test_count_error_refuses_a_missing_packet():

@@ -49,20 +49,21 @@ def ota_transfer(corner, vth, q_over_cf, name="ota_transfer"):
         "xbias vdd 0 vbp vbn vcp vcn vth bias",
         "vreference reference_drive 0 {vref}",
         "rreference reference_drive vref 1k",
-        "vphi1 phi1 0 {vdd}",
-        "vphi1_b phi1_b 0 0",
+        "* switches at rest",
         "vdump dump 0 0",
-        "vdump_b dump_b 0 {vdd}",
         "vguard guard 0 {vdd}",
+        "vphi1 phi1 0 {vdd}",
+        "vdrive drive 0 0",
+        "vdrive_b drive_b 0 {vdd}",
         "* servo, DC only",
         "vtarget target 0 0",
         "eservo sum 0 vint target 1",
-        "xcore vdd 0 sum vint vref phi1 phi1_b dump dump_b guard vbp vbn vcp vcn core",
+        "xcore vdd 0 sum vint vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn core",
         "* output limits",
         f"vsum_low sum_low 0 {OTA_SPAN:.6g}",
-        "xcore_low vdd 0 sum_low vint_low vref phi1 phi1_b dump dump_b guard vbp vbn vcp vcn core",
+        "xcore_low vdd 0 sum_low vint_low vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn core",
         f"vsum_high sum_high 0 {-OTA_SPAN:.6g}",
-        "xcore_high vdd 0 sum_high vint_high vref phi1 phi1_b dump dump_b guard vbp vbn vcp vcn core",
+        "xcore_high vdd 0 sum_high vint_high vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn core",
     ])
     control = (f"dc vtarget {fit_low:.6g} {fit_high:.6g} {TARGET_STEP:.6g}\n"
                f"wrdata {name}.txt v(sum) v(vint) v(vint_low) v(vint_high)")
@@ -180,8 +181,8 @@ def timing_figures(times, drive_levels, out, vdd, marks):
 def static_leak(corner, vth, cf, name="static_leak"):
     """Dark current into the summing node with the clock stopped low, from the slope of vint, positive when it falls.
 
-    The clock starts high, so the packet is charged, and stops low 50 ns in, with phi1 and dump open and guard
-    closed. The first STATIC_SETTLE of the run is left out of the slope.
+    The clock starts high, so the packet is charged, and stops low 50 ns in, with dump and drive open and guard and
+    phi1 closed. The first STATIC_SETTLE of the run is left out of the slope.
     """
     cf = number("Cf", cf)
     if cf <= 0:

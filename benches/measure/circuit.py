@@ -8,7 +8,7 @@ import subprocess
 from pathlib import Path
 
 from . import MeasureError, events, ngspice
-from .packet import forced_decisions, packet_from_steps, vref_agreement
+from .packet import charges, forced_decisions, guard_agreement, packet_from_steps
 from .reading import check_window, falling_edges, loop_centre, rising_edges, sample
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -16,7 +16,15 @@ PERIOD = 1e-6
 FIRST_EDGE = 200e-9
 CHARGE = 65e-15
 Q_OVER_CF = 0.15
-STRETCH_MARGIN = 50e-9
+LOW_CHARGE = 6.5e-15
+LOW_Q_OVER_CF = 0.015
+STRETCH_MARGIN = 150e-9
+GUARD_TOLERANCE = 0.02
+LOW_GUARD_TOLERANCE = 0.3e-15
+
+# The packet measurement reads vint this long after each rising edge, after t has returned to vss, so that any
+# charge coupled from t, and the dump switch's turn-off charge, fall inside the step.
+PACKET_READ = 100e-9
 DECISION_LEAD = 250e-9
 METER_FARADS = 1e-12
 EDGE_KNOT = 0.5e-9
@@ -54,11 +62,12 @@ def corner():
                   Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
 
 
-def top_level(forced, logic="events"):
+def top_level(forced, logic="events", low_light=False):
     """culmen_count, or a copy whose decision register is fed from a port instead of the comparator.
 
     With logic "events" the phase logic is its event form (measure/events.py), with "cells" every cell is a
-    transistor.
+    transistor. With low_light the range input of the phase logic is tied to vdd in place of vss, so that every
+    dump from the first falling edge on takes the low-light capacitor.
     """
     if logic not in LOGIC:
         raise MeasureError(f"the logic is '{logic}'; it must be one of {', '.join(LOGIC)}")
@@ -67,6 +76,8 @@ def top_level(forced, logic="events"):
         text, found = re.subn(r"(?im)^(x\S+ .*) ctrl_phase\s*$", r"\1 ctrl_phase_events", text)
         if found != 1:
             raise MeasureError("spice/culmen_count.spice: no single ctrl_phase instance")
+    if low_light:
+        text = range_tied(text, "vdd")
     if not forced:
         return text
     body = re.search(r"(?ims)^\.subckt culmen_count (.*?)$(.*?)^\.ends", text)
@@ -75,6 +86,60 @@ def top_level(forced, logic="events"):
         raise MeasureError("spice/culmen_count.spice: no single ctrl_phase instance fed from the net cmp")
     lines = body[2].replace(logic_lines[0], re.sub(r"\bcmp\b", "decision", logic_lines[0]))
     return f".subckt culmen_forced {body[1].strip()} decision{lines}.ends culmen_forced\n"
+
+
+def range_tied(text, level):
+    """The top level with the phase logic's range input (the pin after cmp) tied to level in place of vss."""
+    lines = re.findall(r"(?im)^x\S+ .* ctrl_phase(?:_events)?\s*$", text)
+    if len(lines) != 1:
+        raise MeasureError("spice/culmen_count.spice: no single ctrl_phase instance")
+    words = lines[0].split()
+    if len(words) < 8 or words[5] != "cmp" or words[6] != "vss":
+        raise MeasureError("spice/culmen_count.spice: the ctrl_phase instance does not tie its range input to vss "
+                           "after cmp")
+    words[6] = level
+    return text.replace(lines[0], " ".join(words))
+
+
+def guard_switch(netlist):
+    """(current vectors, plate b) of the guard switch's devices in the core of a bench's netlist.
+
+    The devices are the nfets of core (or of its packet) whose gate is guard and whose drain or source is vss, and
+    b is their other terminal. The kit's device reports its channel current as a magnitude in either direction,
+    so its sign is taken from the voltage of b against vss.
+    """
+    text = netlist.replace("\n+", " ")
+
+    def body(name):
+        found = re.search(rf"(?ims)^\.subckt {name}\s.*?$(.*?)^\.ends", text)
+        return found[1].splitlines() if found else None
+
+    def devices(lines):
+        found = []
+        for line in lines:
+            words = line.split()
+            if len(words) > 5 and words[0][0] in "xX" and words[5] == "sky130_fd_pr__nfet_01v8" and \
+                    words[2] == "guard" and "vss" in (words[1], words[3]):
+                found.append((words[0].lower(), words[3] if words[1] == "vss" else words[1]))
+        return found
+
+    core = body("core")
+    if core is None:
+        raise MeasureError("the bench's netlist has no subcircuit core")
+    prefix, found = "xchip.xcore", devices(core)
+    if not found:
+        packets = [line.split()[0].lower() for line in core if line.split() and line.split()[-1] == "packet"]
+        packet = body("packet")
+        if len(packets) != 1 or packet is None:
+            raise MeasureError("the core of the bench's netlist has no guard switch and no single packet")
+        prefix, found = f"xchip.xcore.{packets[0]}", devices(packet)
+    if not found:
+        raise MeasureError("no nfet with its gate on guard and a terminal on vss in the core")
+    plates = {plate for _, plate in found}
+    if len(plates) != 1 or "vss" in plates:
+        raise MeasureError(f"the guard devices join vss to {', '.join(sorted(plates))}, not to one plate")
+    return ([f"@m.{prefix}.{device}.msky130_fd_pr__nfet_01v8[id]" for device, _ in found],
+            f"v({prefix}.{plates.pop().lower()})")
 
 
 def edge(clock):
@@ -111,7 +176,7 @@ def clock_source(rising, rise=2e-9, duty=0.5):
 
 
 def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=STEP, saved=(), clock=None, options=None,
-         written=(), logic="events"):
+         written=(), logic="events", low_light=False):
     """A deck of the whole circuit with the bench's sources, run to stop with at most that time step.
 
     The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising, unless clock gives
@@ -139,7 +204,7 @@ def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=STEP,
 .include "{ROOT / 'benches/photodiode.spice'}"
 {chr(10).join(logic_lines)}
 
-{top_level(forced, logic)}
+{top_level(forced, logic, low_light)}
 
 .param period={PERIOD} first_edge={FIRST_EDGE}
 .include "{ROOT / 'benches/sources.spice'}"
@@ -243,29 +308,42 @@ print v(xchip.vth)
     return ngspice.values(log, ["v(xchip.vth)"])["v(xchip.vth)"]
 
 
-def packet_pilot(corner, current, vth, name="packet"):
+def packet_pilot(corner, current, vth, name="packet", low_light=False):
     """Q and Cf/Q from one repetition, which sizes the stretches of the packet measurement."""
-    pilot, _, _ = _packet_run(corner, current, vth, f"{name}_pilot", 1, CHARGE, Q_OVER_CF)
-    return pilot
+    charge, q_over_cf = (LOW_CHARGE, LOW_Q_OVER_CF) if low_light else (CHARGE, Q_OVER_CF)
+    return _packet_run(corner, current, vth, f"{name}_pilot", 1, charge, q_over_cf, low_light).packet
 
 
-def packet_measurement(corner, current, vth, name="packet", repetitions=16, pilot=None):
+def packet_measurement(corner, current, vth, name="packet", repetitions=16, pilot=None, low_light=False):
     """Q and Cf/Q at this current: stretches of current alone worth about one packet, each followed by one forced dump.
 
     A pilot of one repetition sizes the stretches first, unless one is given. Q and Cf both move by about 11%
     with the capacitor corner, and stretches worth a fixed charge would walk vint out of its window within 16
-    repetitions.
+    repetitions. With low_light every dump takes the low-light capacitor.
     """
-    pilot = pilot or packet_pilot(corner, current, vth, name)
-    packet, drawn, dumps = _packet_run(corner, current, vth, name, repetitions, pilot.q, pilot.q_over_cf)
-    return Measured(packet, drawn / dumps, vref_agreement(packet.q, drawn, dumps))
+    pilot = pilot or packet_pilot(corner, current, vth, name, low_light)
+    measured = _packet_run(corner, current, vth, name, repetitions, pilot.q, pilot.q_over_cf, low_light)
+    tolerance = LOW_GUARD_TOLERANCE if low_light else GUARD_TOLERANCE * measured.packet.q
+    guard_agreement(measured.packet.q, measured.guard_charge, tolerance)
+    return measured
 
 
-def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf):
+@dataclasses.dataclass(frozen=True)
+class Measured:
+    """A packet measurement with the charge a packet that guard took into b and that vref gave."""
+
+    packet: object
+    guard_charge: float
+    vref_charge: float
+
+
+def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf, low_light=False):
     stretch_time = charge / current
     stretch = math.ceil((stretch_time + 2 * STRETCH_MARGIN) / PERIOD)
     decisions = forced_decisions(stretch, repetitions)
     clocks = len(decisions)
+    guard, plate = guard_switch(corner.netlist.read_text())
+    plate_phase = "v(xchip.phi1_low)" if low_light else "v(xchip.phi1)"
 
     pulses = []
     for repetition in range(repetitions):
@@ -297,30 +375,37 @@ def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf):
     ])
 
     # The clock is held high through each stretch, because the idle clocks there would cost as much time as
-    # clocks of a conversion. The packet is still charged by a phase of normal length before its dump.
+    # clocks of a conversion. The packet still rests for a phase of normal length before its dump.
     rising = [clock for clock, decision in enumerate(decisions) if decision or clock == 0 or decisions[clock - 1]]
     # A held clock leaves long quiet stretches, where a 100 ns step gave the same readings within 11 uV as 20 ns.
+    written = ["v(xchip.guard)", plate_phase, plate, *guard]
     path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True, rising=rising + [clocks],
-                step=100e-9, saved=["v(charge_meter)"])
+                step=100e-9, saved=["v(charge_meter)"], written=written, low_light=low_light)
     log = simulate(path, corner)
     meter = ngspice.values(log, ["meter_start", "meter_end"])
     drawn = -(meter["meter_end"] - meter["meter_start"]) * METER_FARADS
-    times, vint, dump = waveforms(corner, name)
-    readings = sample(times, vint, [edge(clock) for clock in range(clocks + 1)])
+    rows = ngspice.read_table(corner.folder / f"{name}.txt", 3 + len(written))
+    times, vint, dump, guard_gate, plate_gate, plate_level = ([row[column] for row in rows] for column in range(6))
+    # into b, positive while b sits below vss
+    guard_current = [-math.copysign(sum(row[6:]), level) for row, level in zip(rows, plate_level)]
+    readings = sample(times, vint, [edge(clock) + PACKET_READ for clock in range(clocks + 1)])
     dumped = dumps_per_clock(times, dump, clocks, corner.vdd)
     if dumped != [bool(decision) for decision in decisions]:
         raise MeasureError(f"{name}: the dumps do not follow the forced decisions")
     packet = packet_from_steps(readings, dumped, current, stretch_time, vth, least=repetitions)
-    return packet, drawn, sum(dumped)
 
-
-@dataclasses.dataclass(frozen=True)
-class Measured:
-    """A packet measurement with the charge that vref gave for each packet."""
-
-    packet: object
-    vref_charge: float
-    vref_difference: float
+    # charge through guard into b as t returns to vss, from guard fully closed to the reading
+    windows = []
+    for clock in (clock for clock, flag in enumerate(dumped) if flag):
+        rise = edge(clock + 1)
+        closed = [time for time in rising_edges(times, guard_gate, 0.9 * corner.vdd) if time > rise]
+        grounded = [time for time in rising_edges(times, plate_gate, 0.5 * corner.vdd) if time > rise]
+        if not closed or not grounded or not closed[0] < grounded[0] < rise + PACKET_READ:
+            raise MeasureError(f"{name}: after the dump of clock {clock}, guard did not close before t returned to vss "
+                               "ahead of the reading")
+        windows.append((closed[0], rise + PACKET_READ))
+    guard_charge = sum(charges(times, guard_current, windows)) / len(windows)
+    return Measured(packet, guard_charge, drawn / sum(dumped))
 
 
 def print_packet(measured, vth, prefix=""):
@@ -330,8 +415,9 @@ def print_packet(measured, vth, prefix=""):
     print(f"{prefix}cf_over_q = {packet.cf_over_q:.6f}")
     print(f"{prefix}packet_vint_min = {packet.vint_min:.6f}")
     print(f"{prefix}packet_vint_max = {packet.vint_max:.6f}")
+    print(f"{prefix}guard_charge_fc = {measured.guard_charge * 1e15:.6f}")
+    print(f"{prefix}guard_difference_fc = {(measured.guard_charge - packet.q) * 1e15:.6f}")
     print(f"{prefix}vref_charge_fc = {measured.vref_charge * 1e15:.6f}")
-    print(f"{prefix}vref_difference_pct = {measured.vref_difference * 100:.4f}")
 
 
 @dataclasses.dataclass

@@ -11,13 +11,15 @@ from .reading import falling_edges, numbers, rising_edges
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / "build/logic/ctrl_phase_events.spice"
 TIMING = ROOT / "build/logic/ctrl_phase_events.json"
-PORTS = ("clk", "rst_n", "cmp", "phi1", "phi1_b", "dump", "dump_b", "guard", "enable")
+PORTS = ("clk", "rst_n", "cmp", "low_light", "dump", "guard", "phi1", "drive", "drive_b", "phi1_low", "drive_low",
+         "drive_low_b", "enable")
 
 # decisions of the delay run, one a clock from the first edge: each cell switches both ways once
 DECISIONS = (0, 1, 0)
 STEP = 5e-9
 DECISION_CHANGE = 0.8
-LOADS = {"phi1": 15e-15, "phi1_b": 20e-15, "dump": 10e-15, "dump_b": 10e-15, "guard": 8e-15, "enable": 5e-15}
+LOADS = {"dump": 8e-15, "guard": 8e-15, "phi1": 8e-15, "drive": 10e-15, "drive_b": 10e-15, "phi1_low": 8e-15,
+         "drive_low": 10e-15, "drive_low_b": 10e-15, "enable": 5e-15}
 
 # A cell's output must follow its cause within this; a kit cell of sky130_fd_sc_hd switches in under 1 ns here.
 CAUSE_WINDOW = 3e-9
@@ -144,8 +146,10 @@ vreset reset_drive 0 pwl(0 0 {first - 100e-9:.9g} 0 {first - 98e-9:.9g} {{vdd}})
 rreset reset_drive rst_n 100
 vcmp cmp_drive 0 pwl({" ".join(f"{at:.12g} {{{value}*vdd}}" for at, value in points)})
 rcmp cmp_drive cmp 1k
+* the range follows the decisions, so that the dump clock runs on the low-light capacitor
+rlow_light cmp_drive low_light 1k
 
-xlogic vdd 0 clk rst_n cmp phi1 phi1_b dump dump_b guard enable ctrl_phase
+xlogic vdd 0 clk rst_n cmp low_light dump guard phi1 drive drive_b phi1_low drive_low drive_low_b enable ctrl_phase
 {chr(10).join(f"cload_{port} {port} 0 {farads:.3g}" for port, farads in LOADS.items())}
 
 * The cells' inner nodes hold a few fC, below the default charge tolerance, so it is tightened for the delays.

@@ -122,6 +122,46 @@ def amplifier_gain_db(voltage_run):
     return 20 * math.log10(abs(first.v_driver / first.v_input))
 
 
+@dataclasses.dataclass(frozen=True)
+class RangeGain:
+    minimum_db: float
+    minimum_at_v: float
+    low_db: float
+    high_db: float
+
+
+def gain_over_range(rows, low, high):
+    """Smallest gain over vint from low to high, from rows of (vint, gain in dB) rising in vint.
+
+    The sweep must reach past both ends, and the gain at each end is interpolated between the points
+    either side of it.
+    """
+    if not low < high:
+        raise MeasureError(f"the vint range from {low:.4f} V to {high:.4f} V is empty")
+    if len(rows) < 2:
+        raise MeasureError("a gain sweep needs at least two points")
+    for row in rows:
+        if len(row) != 2 or not all(map(math.isfinite, row)):
+            raise MeasureError(f"a gain sweep holds {row}")
+    levels = [row[0] for row in rows]
+    if any(later <= earlier for earlier, later in zip(levels, levels[1:])):
+        raise MeasureError("the gain sweep does not rise in vint")
+    if levels[0] > low or levels[-1] < high:
+        raise MeasureError(f"the gain sweep covers {levels[0]:.4f} V to {levels[-1]:.4f} V, "
+                           f"not the range from {low:.4f} V to {high:.4f} V")
+
+    def at(level):
+        for (start, start_db), (stop, stop_db) in zip(rows, rows[1:]):
+            if start <= level <= stop:
+                return start_db + (level - start) / (stop - start) * (stop_db - start_db)
+        raise MeasureError(f"no gain at {level:.4f} V")
+
+    found = [(at(low), low), (at(high), high)]
+    found += [(gain, level) for level, gain in rows if low < level < high]
+    minimum_db, minimum_at = min(found)
+    return RangeGain(minimum_db, minimum_at, found[0][0], found[1][0])
+
+
 def loop_margins(voltage_run, current_run):
     return margins(*tian(voltage_run, current_run))
 

@@ -86,39 +86,49 @@ def packet_from_steps(vint, dumped, current, stretch_time, vth, least=LEAST_REPE
     return Packet(q, 1 / cf_over_q, cf_over_q, stretch, repetitions, min(vint), max(vint))
 
 
-def vref_agreement(q, vref_charge, packets):
-    """Relative difference between the charge drawn from vref per packet and Q."""
-    q, vref_charge, packets = number("Q", q), number("vref charge", vref_charge), number("packets", packets)
-    if q <= 0 or packets < 1 or int(packets) != packets:
-        raise MeasureError(f"Q {q} C must be positive and packets {packets} a whole number, 1 or more")
-    difference = (vref_charge / packets - q) / q
-    if abs(difference) > VREF_TOLERANCE:
-        raise MeasureError(f"vref gave {vref_charge / packets:.4g} C a packet against Q = {q:.4g} C, "
-                           f"{100 * difference:+.2f}%, beyond {100 * VREF_TOLERANCE:.0f}%")
+def guard_agreement(q, guard_charge, tolerance):
+    """guard_charge - Q, where guard_charge is the charge a packet that flowed through guard into b as t returned
+    to vss. It gives no result if they differ by more than the tolerance in coulombs."""
+    q, guard_charge, tolerance = number("Q", q), number("guard charge", guard_charge), number("tolerance", tolerance)
+    if q <= 0 or tolerance <= 0:
+        raise MeasureError(f"Q {q} C and the tolerance {tolerance} C must be positive")
+    difference = guard_charge - q
+    if abs(difference) > tolerance:
+        raise MeasureError(f"guard took {guard_charge:.4g} C a packet into b against Q = {q:.4g} C, "
+                           f"{difference:+.3g} C, beyond {tolerance:.3g} C")
     return difference
 
 
-def recharge_ppm(times, dump, plate, vdd, vref, period, dumps=(2, 10)):
-    """(ppm, after dumps, after idle clocks) of the packet's top plate as its dump starts to close.
+def charges(times, current, windows):
+    """The integral of a current over each (start, stop) window, by trapezoids on the simulator's own points."""
+    times = numbers("times", times, 2)
+    current = numbers("current", current, 2)
+    if len(times) != len(current):
+        raise MeasureError(f"{len(times)} times against {len(current)} current values")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the times are not in order")
+    found = []
+    for start, stop in windows:
+        if not times[0] <= start < stop <= times[-1]:
+            raise MeasureError(f"the window {start * 1e6:.4f} us to {stop * 1e6:.4f} us lies outside the record")
+        points = [(start, sample(times, current, [start])[0])]
+        points += [(time, value) for time, value in zip(times, current) if start < time < stop]
+        points.append((stop, sample(times, current, [stop])[0]))
+        found.append(sum((t2 - t1) * (v1 + v2) / 2 for (t1, v1), (t2, v2) in zip(points, points[1:])))
+    return found
 
-    The plate is read where dump passes 10% of vdd, for dumps first to last (the first dump has no clock before
-    it), and each is sorted by whether dump was high in the clock before. The figure is the difference of the
-    two means, in ppm of vref.
+
+def recharge_ppm(times, drive, plate, vdd, vref, settle):
+    """(ppm, dumps) of t `settle` after each closing of its drive, against vref, worst of the dumps.
+
+    drive closes where its gate rises through 10% of vdd.
     """
-    vdd, vref, period = number("vdd", vdd), number("vref", vref), number("period", period)
-    closings = rising_edges(times, dump, 0.1 * vdd)
-    first, last = dumps
-    if len(closings) < last:
-        raise MeasureError(f"{len(closings)} dumps in the record, {last} needed")
-    after_dump, after_idle = [], []
-    for closing in closings[first - 1:last]:
-        level = sample(times, plate, [closing])[0]
-        earlier = [value for time, value in zip(times, dump) if closing - 1.3 * period <= time <= closing - 0.7 * period]
-        if not earlier:
-            raise MeasureError(f"no record of the clock before the dump at {closing * 1e6:.3f} us")
-        (after_dump if max(earlier) > 0.5 * vdd else after_idle).append(level)
-    if not after_dump or not after_idle:
-        raise MeasureError(f"{len(after_dump)} dumps after a dump and {len(after_idle)} after an idle clock; "
-                           "the record needs one of each")
-    difference = sum(after_dump) / len(after_dump) - sum(after_idle) / len(after_idle)
-    return 1e6 * abs(difference) / vref, len(after_dump), len(after_idle)
+    vdd, vref, settle = number("vdd", vdd), number("vref", vref), number("settle time", settle)
+    if vref <= 0 or settle <= 0:
+        raise MeasureError(f"vref {vref} V and the settling time {settle} s must be positive")
+    closings = [time + settle for time in rising_edges(times, drive, 0.1 * vdd)]
+    closings = [time for time in closings if time <= times[-1]]
+    if not closings:
+        raise MeasureError("drive never closed long enough before the end of the record")
+    worst = max(abs(level - vref) for level in sample(times, plate, closings))
+    return 1e6 * worst / vref, len(closings)

@@ -51,6 +51,14 @@ def reading(count, vint_start, vint_end, cf_over_q):
     return number("count", count) + residue(vint_start, vint_end, cf_over_q)
 
 
+def reading_error(reading_value, current, clocks, period, q):
+    """(reading - I*N*T/Q) in percent of the reading, signed."""
+    reading_value = number("reading", reading_value)
+    if reading_value <= 0:
+        raise MeasureError(f"the reading is {reading_value}; it must be positive")
+    return 100 * count_error(reading_value, current, clocks, period, q) / reading_value
+
+
 def count_error(count, current, clocks, period, q):
     """count - I*N*T/Q, signed."""
     q = number("Q", q)
