@@ -21,6 +21,7 @@ LOW_Q_OVER_CF = 0.015
 STRETCH_MARGIN = 150e-9
 GUARD_TOLERANCE = 0.02
 LOW_GUARD_TOLERANCE = 0.3e-15
+GUARD_LEAD = 1e-9
 
 # The packet measurement reads vint this long after each rising edge, after t has returned to vss, so that any
 # charge coupled from t, and the dump switch's turn-off charge, fall inside the step.
@@ -378,9 +379,11 @@ def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf, low_
     # clocks of a conversion. The packet still rests for a phase of normal length before its dump.
     rising = [clock for clock, decision in enumerate(decisions) if decision or clock == 0 or decisions[clock - 1]]
     # A held clock leaves long quiet stretches, where a 100 ns step gave the same readings within 11 uV as 20 ns.
+    # Gear steps, because trapezoidal steps ring on the guard devices' current and scattered the low-light
+    # packet's meter by 0.2 fC from one dump to the next. Q moved by less than 0.1% between the two.
     written = ["v(xchip.guard)", plate_phase, plate, *guard]
     path = deck(name, corner, body, clocks + 1, edge(clocks) + 0.6 * PERIOD, forced=True, rising=rising + [clocks],
-                step=100e-9, saved=["v(charge_meter)"], written=written, low_light=low_light)
+                step=100e-9, saved=["v(charge_meter)"], written=written, options="method=gear", low_light=low_light)
     log = simulate(path, corner)
     meter = ngspice.values(log, ["meter_start", "meter_end"])
     drawn = -(meter["meter_end"] - meter["meter_start"]) * METER_FARADS
@@ -394,16 +397,18 @@ def _packet_run(corner, current, vth, name, repetitions, charge, q_over_cf, low_
         raise MeasureError(f"{name}: the dumps do not follow the forced decisions")
     packet = packet_from_steps(readings, dumped, current, stretch_time, vth, least=repetitions)
 
-    # charge through guard into b as t returns to vss, from guard fully closed to the reading
+    # charge through guard into b as t returns to vss, from just before phi1 starts to close to the reading
+    # The window opens after guard has closed, because guard's own closing recharges b from the few mV that
+    # dump's opening left on it, and that charge is not the packet's.
     windows = []
     for clock in (clock for clock, flag in enumerate(dumped) if flag):
         rise = edge(clock + 1)
         closed = [time for time in rising_edges(times, guard_gate, 0.9 * corner.vdd) if time > rise]
-        grounded = [time for time in rising_edges(times, plate_gate, 0.5 * corner.vdd) if time > rise]
-        if not closed or not grounded or not closed[0] < grounded[0] < rise + PACKET_READ:
+        grounded = [time for time in rising_edges(times, plate_gate, 0.1 * corner.vdd) if time > rise]
+        if not closed or not grounded or not closed[0] < grounded[0] - GUARD_LEAD < rise + PACKET_READ:
             raise MeasureError(f"{name}: after the dump of clock {clock}, guard did not close before t returned to vss "
                                "ahead of the reading")
-        windows.append((closed[0], rise + PACKET_READ))
+        windows.append((grounded[0] - GUARD_LEAD, rise + PACKET_READ))
     guard_charge = sum(charges(times, guard_current, windows)) / len(windows)
     return Measured(packet, guard_charge, drawn / sum(dumped))
 
