@@ -8,7 +8,7 @@
 xmnt ns vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, 2 ua
 xmn1 dn1 inp ns vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ lvt in weak inversion for the lowest vgs
 xmn2 dn2 inn ns vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matches xmn1
-xmn3 hn inp ns vss sky130_fd_pr__nfet_01v8_lvt w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ hysteresis slice, 1.1 um puts the hysteresis near 1.5% of q/cf, same model bin as the 2 um fingers
+xmn3 hn inp ns vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ hysteresis slice, 0.84 um puts the hysteresis near 1.5% of q/cf
 xmn4 hn outc dn1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ steers the slice into dn1 while out is high
 xmn5 hn out dn2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ and into dn2 while out is low
 
@@ -16,7 +16,7 @@ xmn5 hn out dn2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 xmpt ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ two units, 2 ua
 xmp1 dp1 inp ps ps sky130_fd_pr__pfet_01v8_lvt w=46 l=0.5 nf=23 ad=13.34 as=13.34 pd=92.58 ps=92.58  $ own well on its source for the lowest vsg
 xmp2 dp2 inn ps ps sky130_fd_pr__pfet_01v8_lvt w=46 l=0.5 nf=23 ad=13.34 as=13.34 pd=92.58 ps=92.58  $ matches xmp1
-xmp3 hp inn ps ps sky130_fd_pr__pfet_01v8_lvt w=1.1 l=0.5 ad=0.319 as=0.319 pd=2.78 ps=2.78  $ hysteresis slice, as xmn3
+xmp3 hp inn ps ps sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ hysteresis slice, as xmn3
 xmp4 hp out dp2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ steers the slice into dp2 while out is high
 xmp5 hp outc dp1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ and into dp1 while out is low
 

@@ -5,12 +5,13 @@ its tail in saturation over the whole vint range at ss_cold. Each pair works nea
 tail. Their drain currents are summed by cross mirrors into one gain node, which an inverter pair drives to
 the rails. A third inverter makes outc, the inverse of out.
 
-Hysteresis comes from one slice on each pair (W = 1.1 um, L = 0.5 um, in the same model bin as the 2 um
-fingers of the pairs). A slice stays on its pair's tail and always carries its share of the tail current.
+Hysteresis comes from one slice on each pair (W = 0.84 um, L = 0.5 um). A slice stays on its pair's tail and always carries its share of the tail current.
 Two switches steer its drain current to the side that holds the present decision: into dn1 and dp2 while out
 is high, into dn2 and dp1 while out is low. The switches are gated by out and outc, so a slice moves only when
-out itself switches. A slice is 1.1 um against 32 um (nmos) or 46 um (pmos) on each side of its pair, which
-puts the hysteresis near 1.5% of Q/Cf at tt.
+out itself switches. A slice is 0.84 um against 32 um (nmos) or 46 um (pmos) on each side of its pair, which
+puts the hysteresis near 1.5% of Q/Cf at tt. The slice was 1.1 um while the packet step was 0.164 V, and the
+two-plate packet with a Cf of 16 units brought the step to 0.126 V, so the slice was narrowed in the same
+ratio.
 
 ## Results
 
@@ -38,6 +39,20 @@ Run with `signoff sim signoff/culmen_count.toml comparator --corner CORNER` at c
 
 The packet step agrees with the Q and Cf/Q of the convert bench's packet measurement at tt (0.1637 V) within
 0.2%.
+
+With the 0.84 um slice and the two-plate packet, `signoff sim signoff/culmen_count.toml comparator --corner CORNER
+--schematic` at commit 3c4ad5e:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| packet step Q/Cf (V) | 0.12638 | 0.12595 | 0.12700 |
+| hysteresis at vth - 0.34 V (% of Q/Cf) | 1.45 | 1.14 | 1.83 |
+| hysteresis at vth + 0.34 V (% of Q/Cf) | 1.52 | 1.09 | 1.85 |
+| hysteresis at 1.62 V, low and high end (% of Q/Cf) | 1.59, 1.58 | 1.14, 1.09 | 2.15, 2.18 |
+| hysteresis at 1.98 V, low and high end (% of Q/Cf) | 1.26, 1.31 | 0.81, 0.85 | 1.83, 1.85 |
+| delay, worst of both ends and both edges (ns) | 30.7 | 51.7 | 24.0 |
+
+The two supply crossings still miss by about as much as before (ff at 1.62 V 2.18%, ss at 1.98 V 0.81%).
 
 ## Crossings
 
