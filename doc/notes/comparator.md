@@ -41,7 +41,7 @@ The packet step agrees with the Q and Cf/Q of the convert bench's packet measure
 0.2%.
 
 With the 0.84 um slice and the two-plate packet, `signoff sim signoff/culmen_count.toml comparator --corner CORNER
---schematic` at commit 3c4ad5e:
+--schematic` at commit 14423ca:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
