@@ -100,10 +100,11 @@ def sections(text):
     return found
 
 
-def parse_path(body, corner, delay):
+def parse_path(body, name, corner, delay):
     """One report_checks path, unconstrained, with its points and data arrival time."""
+    where = f"the {delay} path of {name} at {corner}"
     if any("No paths found" in line for line in body):
-        raise MeasureError(f"no path found for the {delay} edge at {corner}")
+        raise MeasureError(f"no path found for {where}")
     header = {}
     for line in body:
         for key in ("Corner", "Path Type"):
@@ -111,7 +112,7 @@ def parse_path(body, corner, delay):
                 header[key] = line.split(":", 1)[1].strip()
     if header.get("Corner") != corner or header.get("Path Type") != delay:
         raise MeasureError(f"a path reported as {header.get('Path Type')} at {header.get('Corner')} stands under "
-                           f"{delay} at {corner}")
+                           f"{delay} of {name} at {corner}")
 
     points = []
     arrival = None
@@ -124,11 +125,11 @@ def parse_path(body, corner, delay):
         if match:
             arrival = float(match.group(1))
     if not points or arrival is None:
-        raise MeasureError(f"the {delay} path at {corner} has no points or no data arrival time")
+        raise MeasureError(f"{where} has no points or no data arrival time")
     if points[0][3] != "clk":
-        raise MeasureError(f"the {delay} path at {corner} starts at {points[0][3]}, not at clk")
+        raise MeasureError(f"{where} starts at {points[0][3]}, not at clk")
     if abs(points[-1][1] - arrival) > 1e-3:
-        raise MeasureError(f"the {delay} path at {corner} ends at {points[-1][1]}, but arrives at {arrival}")
+        raise MeasureError(f"{where} ends at {points[-1][1]}, but arrives at {arrival}")
 
     first_delay, first_time, start, _ = points[0]
     return TimingPath(corner=corner, delay=delay, launch=first_time - first_delay, start=start, end=points[-1][2],
@@ -145,7 +146,7 @@ def parse_report(text):
             name, corner, delay = edge.groups()
             if name not in EDGES:
                 raise MeasureError(f"unknown edge {name} in the phase edge report")
-            paths[(name, corner, delay)] = parse_path(body, corner, delay)
+            paths[(name, corner, delay)] = parse_path(body, name, corner, delay)
             continue
         worst = SLACK_TITLE.match(title)
         if worst:

@@ -52,6 +52,11 @@ set edges {
   phi1_low_rise    rise {phase.request_gate/A_N phase.moving_gate/B phase.phi1_low_gate/A} phi1_low rise
 }
 
+# The range stays tied to normal in control.sv until the frame control drives it, so the range pins of the
+# low-light gates hold a constant and their edges have no path. Case analysis puts those pins in the low-light
+# range while the edges are reported, and is lifted before the next corner's slack.
+set low_range_pins [get_pins {phase.phi1_low_gate/B phase.drive_low_gate/B}]
+
 foreach corner {slow fast} {
   set setup [worst_slack -corner $corner -max]
   set hold [worst_slack -corner $corner -min]
@@ -60,6 +65,8 @@ foreach corner {slow fast} {
   puts $handle [format "setup %.4f" $setup]
   puts $handle [format "hold %.4f" $hold]
   close $handle
+
+  set_case_analysis 1 $low_range_pins
 
   foreach {edge start pins port end} $edges {
     set through {}
@@ -79,4 +86,6 @@ foreach corner {slow fast} {
   report_checks -corner $corner -unconstrained -path_delay max \
     -fall_from [get_clocks clk] -to [get_pins phase.request_gate/B] \
     -format full_clock_expanded -fields {input_pin} -digits 4 >> $report
+
+  unset_case_analysis $low_range_pins
 }

@@ -204,15 +204,21 @@ def test_missing_path_fails():
 
 
 def test_no_path_found_fails():
-    with pytest.raises(MeasureError, match="no path found"):
+    with pytest.raises(MeasureError, match="no path found for the max path of enable at slow"):
         flow.parse_report(report(replace={("enable", "slow", "max"): ["No paths found."]}))
+
+
+def test_low_light_edge_on_a_constant_range_fails():
+    # a range pin held constant leaves the low-light capacitor's edges without a path
+    with pytest.raises(MeasureError, match="no path found for the min path of drive_low_rise at fast"):
+        flow.parse_report(report(replace={("drive_low_rise", "fast", "min"): ["No paths found."]}))
 
 
 def test_garbled_report_fails():
     garbled = [line.replace("data arrival time", "data arrival") for line in path_text("phi1_fall", "fast", "max")]
     with pytest.raises(MeasureError, match="no data arrival time"):
         flow.parse_report(report(replace={("phi1_fall", "fast", "max"): garbled}))
-    with pytest.raises(MeasureError, match="stands under max at slow"):
+    with pytest.raises(MeasureError, match="stands under max of phi1_fall at slow"):
         flow.parse_report(report(replace={("phi1_fall", "slow", "max"): path_text("phi1_fall", "fast", "max")}))
     with pytest.raises(MeasureError, match="unread slack line"):
         flow.parse_report(report().replace("hold 0.2341", "hold n/a"))

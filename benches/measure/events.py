@@ -24,6 +24,12 @@ LOADS = {"dump": 8e-15, "guard": 8e-15, "phi1": 8e-15, "drive": 10e-15, "drive_b
 # A cell's output must follow its cause within this; a kit cell of sky130_fd_sc_hd switches in under 1 ns here.
 CAUSE_WINDOW = 3e-9
 
+# A fast cell on a slow input ramp can cross half the supply a few ps before its input does, when its switching
+# point lies below the middle (the clock buffer at ff_hot in some mismatch samples). Such a crossing is
+# taken from an input crossing at most this much later, at the least delay that the event form can hold.
+CAUSE_LEAD = 0.1e-9
+LEAST_DELAY = 1e-12
+
 
 def load_timing(path=TIMING):
     """The timing table that flow/spice_netlist.py writes beside the event form."""
@@ -94,10 +100,13 @@ def cell_delays(times, waves, timing, vdd):
             delays = []
             for time in outputs:
                 earlier = [cause for cause in causes if cause < time]
-                if not earlier or time - earlier[-1] > CAUSE_WINDOW:
+                if earlier and time - earlier[-1] <= CAUSE_WINDOW:
+                    delays.append(time - earlier[-1])
+                elif any(time <= cause <= time + CAUSE_LEAD for cause in causes):
+                    delays.append(LEAST_DELAY)
+                else:
                     raise MeasureError(f"{entry['instance']} output {entry['output']} {direction}s at "
                                        f"{time * 1e9:.3f} ns with no cause within {CAUSE_WINDOW * 1e9:g} ns before it")
-                delays.append(time - earlier[-1])
             if not delays:
                 raise MeasureError(f"{entry['output']} never {direction}s in the delay run")
             found[entry[direction]] = sum(delays) / len(delays)
