@@ -1,6 +1,6 @@
 phases: non-overlap, phase widths and idle clocks of ctrl_phase in both ranges
 
-.param vdd=1.8 period=1u clocks=22
+.param vdd=1.8 period=1u clocks=13
 .csparam supply={vdd}
 .csparam period={period}
 .csparam clocks={clocks}
@@ -14,18 +14,16 @@ rclock clock_drive clk 100
 vreset reset_drive 0 pwl(0 0 0.2u 0 0.202u {vdd})
 rreset reset_drive rst_n 1k
 
-* decisions 0 1 0 0 1 1 1 0 1 1 0 0 1 1 0 1 1 0 0 1 0 0, changing in either half of the clock before
-vcmp cmp_drive 0 pwl(0 0 0.75u 0 0.752u {vdd} 2.25u {vdd} 2.252u 0 3.75u 0 3.752u {vdd}
-+ 7.25u {vdd} 7.252u 0 7.75u 0 7.752u {vdd} 10.25u {vdd} 10.252u 0 11.75u 0 11.752u {vdd}
-+ 14.25u {vdd} 14.252u 0 14.75u 0 14.752u {vdd} 17.25u {vdd} 17.252u 0 18.75u 0 18.752u {vdd}
-+ 20.25u {vdd} 20.252u 0)
+* decisions 0 1 0 1 1 0 1 1 1 0 1 0 0, changing in either half of the clock before
+vcmp cmp_drive 0 pwl(0 0 0.75u 0 0.752u {vdd} 2.25u {vdd} 2.252u 0 2.75u 0 2.752u {vdd} 4.75u {vdd} 4.752u 0
++ 6.25u 0 6.252u {vdd} 9.25u {vdd} 9.252u 0 9.75u 0 9.752u {vdd} 11.25u {vdd} 11.252u 0)
 rcmp cmp_drive cmp 1k
 
-* range, low light in clocks 10 to 16 and 19 to 21
-* It changes once inside a dump of the other range (9.25 us), once between two dumps (16.75 us) and twice
-* around idle clocks (18.75 us and 21.25 us).
-vlow_light low_light_drive 0 pwl(0 0 9.25u 0 9.252u {vdd} 16.75u {vdd} 16.752u 0 18.75u 0 18.752u {vdd}
-+ 21.25u {vdd} 21.252u 0)
+* range, low light in clocks 6 to 8 and 11 to 12
+* It changes once inside a dump of the other range (5.25 us), once between dumps of the two ranges (8.75 us)
+* and twice around idle clocks (10.75 us and 12.25 us).
+vlow_light low_light_drive 0 pwl(0 0 5.25u 0 5.252u {vdd} 8.75u {vdd} 8.752u 0 10.75u 0 10.752u {vdd}
++ 12.25u {vdd} 12.252u 0)
 rlow_light low_light_drive low_light 1k
 
 xlogic vdd 0 clk rst_n cmp low_light dump guard phi1 drive drive_b phi1_low drive_low drive_low_b enable ctrl_phase
@@ -43,9 +41,10 @@ cenable enable 0 5f
 
 * The default charge tolerance (10 fC) hides the charge on a cell's inner nodes from the truncation
 * error check, and a long step across a clock edge then flips the decision register. Gear steps, because
-* the gaps are read to 0.01 ns.
-.option chgtol=1e-16 method=gear
-.tran 0.1n {0.5u + (clocks + 0.2) * period} 0 1n
+* the gaps are read to 0.01 ns. The whole-circuit benches' trtol of 1 is put back to ngspice's 7 here, which
+* moved no gap by more than 0.01 ns at tt and took a third less time.
+.option chgtol=1e-16 method=gear trtol=7
+.tran 0.1n {0.5u + (clocks + 0.2) * period} 0 5n
 
 .control
 save v(clk) v(cmp) v(low_light) v(dump) v(guard) v(phi1) v(drive) v(drive_b) v(phi1_low) v(drive_low) v(drive_low_b)
