@@ -3,8 +3,8 @@
 * capacitors
 * The capm plate (c0) of each capacitor is b, which sits at 0 V in every phase, and the metal3 plate (c1)
 * with the larger parasitic to the substrate is t, which is charged from vref and discharged into vss.
-xcq b t sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=2 mf=2  $ two 30 ff units of the array that holds cf, 60.7 ff
-xcq_low b t_low sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56  $ 6.05 ff, a tenth of xcq with its perimeter
+xcq b t sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=2 mf=2  $ two 30 ff units of the array that holds cf, 59.9 ff at tt
+xcq_low b t_low sky130_fd_pr__cap_mim_m3_1 w=1.56 l=1.56  $ 5.88 ff at tt, a tenth of xcq with its perimeter
 
 * summing-side plate b
 xmd b dump sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ nmos alone, both junctions at 0 v on or off, minimum for the least turn-off charge

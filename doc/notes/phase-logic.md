@@ -67,11 +67,11 @@ within one step collapsed the decision and the request for a nanosecond and spli
 
 ## Phases testbench
 
-benches/phases.sp runs 22 clocks of the netlist with the decisions 0 1 0 0 1 1 1 0 1 1 0 0 1 1 0 1 1 0 0 1 0 0,
-which change in either half of the clock before, and gate loads estimated for the packet switches. low_light
-is high in clocks 10 to 16 and 19 to 21, so six dump clocks fall in the normal range and five in the
-low-light range. It changes once inside a dump of the normal range, once between two dumps and twice next to
-idle clocks.
+benches/phases.sp runs 13 clocks of the netlist with the decisions 0 1 0 1 1 0 1 1 1 0 1 0 0, which change in
+either half of the clock before, and gate loads estimated for the packet switches. low_light is high in clocks
+6 to 8 and 11 to 12, so four dump clocks fall in the normal range and three in the low-light range, and idle
+clocks come in both. It changes once inside a dump of the normal range, once between a low-light dump and a
+normal dump, and twice next to idle clocks.
 
 A switch counts as closing once its gate passes 10% of the swing, and as open once its gate is back within
 10% of its rail (both gates for a transmission gate). Phase widths are taken between the points where the
@@ -82,23 +82,27 @@ ranges have dumped.
 
 | Corner | guard to dump | dump to phi1 | phi1 to drive | Shortest dump | Shortest drive | Idle moves |
 |---|---|---|---|---|---|---|
-| tt | 3.738 ns | 3.915 ns | 3.588 ns | 495.84 ns | 495.91 ns | 0 |
-| ss_cold | 2.800 ns | 2.960 ns | 2.720 ns | 496.48 ns | 497.50 ns | 0 |
-| ff_hot | 2.689 ns | 2.850 ns | 2.550 ns | 496.94 ns | 496.96 ns | 0 |
+| tt | 3.737 ns | 3.906 ns | 3.587 ns | 495.84 ns | 495.93 ns | 0 |
+| ss_cold | 2.808 ns | 2.964 ns | 2.727 ns | 496.46 ns | 497.50 ns | 0 |
+| ff_hot | 2.690 ns | 2.849 ns | 2.550 ns | 496.94 ns | 496.98 ns | 0 |
 
 The rows need at least 2 ns for each gap and 450 ns for each width. The figures are from
-`signoff sim signoff/culmen_count.toml phases --corner CORNER`. A dlygate4sd3_1 is about 0.25 ns in ngspice at
+`signoff sim signoff/culmen_count.toml phases --corner CORNER` at commit 7122251. A dlygate4sd3_1 is about 0.25 ns in ngspice at
 ff_hot, well under its Liberty delay, so each gap is about one section of 10 cells.
 
-The deck sets `.option chgtol=1e-16 method=gear` with a 1 ns maximum step, because its gaps are read to 0.01 ns
-and because a long step across a clock edge flips a register whose inner charge is below the default tolerance
-(register-flip.md). A run took 287 s of CPU at tt and 297 s at ss_cold with the machine partly loaded, against
-about 0.9 CPU-minutes for the 16 clocks and 22 cells of the single-plate logic (cpu-time.md). Most of the points
-come from the truncation error check at the edges, not from the maximum step. The run deck at tt, run by hand
-with ngspice, took 300 s (79,440 time points) as it stands and 290 s (59,609 points) with a 10 ns maximum step,
-which gave the same figures within 0.01 ns at every corner, so the longer step was not taken. The
-simulator's default trtol of 7 in place of the benches' 1, on top of the 10 ns step, took 154 s at tt with the
-machine fully loaded and moved dump to phi1 by 0.015 ns, more than the gaps are read to.
+The deck sets `.option chgtol=1e-16 method=gear`, because its gaps are read to 0.01 ns and because a long step
+across a clock edge flips a register whose inner charge is below the default tolerance (register-flip.md).
+The first deck of the two-plate phases ran 22 clocks with a 1 ns maximum step and the whole-circuit benches'
+trtol of 1, and took 287 s of CPU at tt and 297 s at ss_cold with the machine partly loaded, against about
+0.9 CPU-minutes for the 16 clocks and 22 cells of the single-plate logic (cpu-time.md). Most of the points came
+from the truncation error check, not from the maximum step: the run deck at tt, run by hand, took 300 s
+(79,440 time points) as it stood and 290 s (59,609 points) with a 10 ns maximum step. Three clocks of it, run
+by hand with `rusage all`, held 12,790 time points and spent two thirds of their time loading the devices.
+
+The deck now runs 13 clocks with the cases above, ngspice's default trtol of 7 and a 5 ns maximum step. On the
+same netlist at tt, the 13 clocks gave the same figures as the 22 clocks at the benches' settings to 0.001 ns,
+and the new settings moved dump to phi1 by 0.009 ns and no other figure by more than 0.002 ns. A run now takes
+88 s of CPU at tt, 90 s at ss_cold and 84 s at ff_hot with three runs at once (commit 7122251).
 
 ## Routed timing
 
@@ -158,9 +162,3 @@ The edges of phi1_low and drive_low had no path at either corner, because contro
 replaced the range register by a tie cell, and the timer carries that constant through the low-light gates,
 whose outputs then have no arc from the line. phase_edges.tcl now sets case analysis on the two range pins
 while it reports the edges, and the bench names the edge and corner of a missing path.
-
-### Phases testbench time
-
-The deck costs about five times the single-plate one, about 290 s of CPU a corner, and the planted fault
-phi1_early runs it at every corner again. Neither setting above saves time while keeping the gaps to 0.01 ns, so the cost
-stands and is counted against the CI budget.
