@@ -15,6 +15,10 @@ WINDOW = 0.05
 DRIFT = 0.25
 MARGIN = 0.1
 
+# the deck's ac frequency for the gain, and how far the servo may leave vint from each step's target
+SWEEP_HZ = 10.0
+LEVEL_TOLERANCE = 0.005
+
 
 def check_operating_point(folder):
     """vint of both states, which must sit within WINDOW of vth before any loop gain counts."""
@@ -28,11 +32,18 @@ def check_operating_point(folder):
 
 def range_gain(folder):
     """(low, high, RangeGain) of the ota gain over vth - Q/Cf - DRIFT to vth + Q/Cf + MARGIN."""
-    vth, step = ngspice.read_table(folder / "gain_range.txt", 2)[0]
+    settings = ngspice.read_table(folder / "gain_range.txt", 3)
+    if len(settings) != 1:
+        raise MeasureError(f"gain_range.txt holds {len(settings)} rows, 1 expected")
+    vth, step, steps = settings[0]
     if not 0 < step < 1:
         raise MeasureError(f"the packet step Q/Cf reads {step} V")
+    if steps < 2 or steps != int(steps):
+        raise MeasureError(f"the gain sweep reads {steps} steps")
     low, high = vth - step - DRIFT, vth + step + MARGIN
-    return low, high, loopgain.gain_over_range(ngspice.read_table(folder / "gain_sweep.txt", 2), low, high)
+    rows = loopgain.sweep_levels(ngspice.read_table(folder / "gain_sweep.txt", 4), int(steps) + 1,
+                                 SWEEP_HZ, LEVEL_TOLERANCE)
+    return low, high, loopgain.gain_over_range(rows, low, high)
 
 
 def main():

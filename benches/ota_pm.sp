@@ -92,24 +92,29 @@ end
 * gain over the vint range
 * The servo steps vint from 10 mV below vth - qcf - 0.25 V to 10 mV above vth + qcf + 0.1 V, so that the
 * post script can interpolate at both ends. At each step the ota gain is v(out)/v(sum) at 10 Hz, far below
-* the ota's own pole.
+* the ota's own pole. Each row carries the target, vint and the frequency of the ac plot that it was read
+* from, because a failed operating point or ac run leaves the previous vectors in place.
 setplot const
 let range_low = $vth_text - qcf - 0.26
 let range_high = $vth_text + qcf + 0.11
-echo "$vth_text $&qcf" > gain_range.txt
-alter vprobe_hold acmag=1
 let steps = 64
+echo "$vth_text $&qcf $&steps" > gain_range.txt
+alter vprobe_hold acmag=1
 let step = 0
 echo > gain_sweep.txt
 while step <= steps
-  let shift = range_low + (range_high - range_low) * step / steps - $vth_text
+  setplot const
+  let target = range_low + (range_high - range_low) * step / steps
+  let shift = target - $vth_text
+  set target_text = "$&target"
   alter vlevel_hold dc = $&shift
   op
   let vint_level = v(vint_hold)
   set vint_text = "$&vint_level"
   ac lin 1 10 10
   let gain_level = db(v(ota_hold) / v(sum_hold))
-  echo "$vint_text $&gain_level" >> gain_sweep.txt
+  let gain_frequency = real(frequency)
+  echo "$target_text $vint_text $&gain_level $&gain_frequency" >> gain_sweep.txt
   let step = step + 1
 end
 .endc

@@ -19,7 +19,7 @@ xchip vdd 0 iin vref clk vint dump rst_n enable culmen_count
 
 * The transient runs from the control section alone, because with a .tran line beside it the run was made twice.
 .control
-save v(dump) i(vsupply) v(xchip.xlogic.clock) v(xchip.xlogic.clock_tap_3) v(xchip.xlogic.decision) v(enable) v(rst_n)
+save v(dump) i(vsupply) v(xchip.xlogic.clock) v(xchip.xlogic.clock_tap_3) v(xchip.xlogic.decision) v(enable) v(xchip.xlogic.low_range) v(rst_n)
 tran 1n 60.2u 0 1n
 
 * 40 us of start-up, then the mean over 20 clocks
@@ -27,6 +27,6 @@ meas tran supply_current avg i(vsupply) from=40.2u to=60.2u
 let supply_power_uw = -supply_current * supply * 1e6
 print supply_power_uw
 set wr_singlescale
-wrdata registers.txt v(xchip.xlogic.clock) v(xchip.xlogic.clock_tap_3) v(xchip.xlogic.decision) v(enable) v(rst_n)
+wrdata registers.txt v(xchip.xlogic.clock) v(xchip.xlogic.clock_tap_3) v(xchip.xlogic.decision) v(enable) v(xchip.xlogic.low_range) v(rst_n)
 .endc
 .end

@@ -40,7 +40,7 @@ cvth vth 0 10f
 
 * reference current through a unit nmos on vbn
 vsense vdd sense_drain dc 0
-xsense sense_drain vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsense sense_drain vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * the started state, for the operating point only
 .nodeset v(vbn)=0.64 v(vbp)={vdd-1.1}

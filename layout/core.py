@@ -1,4 +1,4 @@
-"""Draws the culmen-count core (integrator ota, Cf, packet capacitor and switches) for sky130."""
+"""Draws the culmen-count core (integrator ota, Cf, the two packet capacitors and their switches) for sky130."""
 
 import argparse
 from pathlib import Path
@@ -30,7 +30,27 @@ TRUNK = 0.4           # met3 trunk
 SDM = 0.125           # implant over diffusion
 WELL = 0.18           # nwell over p+ diffusion
 CAP_UNIT = 3.71       # capm side of one 30 ff mim unit, as in core.spice and packet.spice
-CAP_PITCH = 6.0       # a packet unit's bottom-plate tap keeps 1.34 um from the next capm (capm.11)
+CAP_PITCH = 6.0       # a 2.29 um gap between capms holds a met4 wire and keeps tabs 1.34 um from the next capm
+LOW_UNIT = 1.56       # capm side of the 6 ff unit
+PLATE = 0.15          # bottom plate past its capm (capm.3 asks 0.14)
+INSET = 0.24          # via3 centre inside a capm edge (capm.4 asks 0.14)
+
+# ota sizes as in spice/ota.spice: w, l and units, or for the pair and the top mirror the whole w a side
+# and its fingers
+OTA = {
+    "tail": (4, 2, 18),
+    "pair": (300, 3, 16),
+    "sink": (5, 5, 12),
+    "ncas": (4, 1, 3),
+    "pcas": (4, 2, 3),
+    "top": (6, 1.5, 2),
+}
+OTA_ROWS = {"sink": 4, "tail": 1}
+
+# rails under the array, and the bottom edge where the ports are labelled
+VSS_RAIL = -1.0
+VDD_RAIL = -1.8
+VREF_RAIL = -2.5
 
 
 def snap(value):
@@ -229,124 +249,174 @@ def tap_row(canvas, kind, x1, x2, y):
 
 
 class CapArray:
-    """Cf and the packet capacitor as equal mim units, common centroid, with a ring of dummies.
+    """Cf and the 60 fF packet capacitor as equal mim units on one centroid, inside a ring of dummies.
 
-    The 4 x 4 units inside the ring hold the two packet units on a diagonal through the centre and the
-    fourteen units of Cf around them. Top plates (c0) reach met4 strips in the gaps between rows: sum in
-    gaps 0, 2 and 4, the packet's top plate in gaps 1 and 3. Bottom plates (c1) are met3.
+    The 6 x 3 units inside the ring hold the packet's two units in the middle column, one above and one below
+    the array's centre, and the sixteen units of Cf around them.
     """
 
-    SIZE = 6
+    ROWS = 8
+    COLUMNS = 5
 
-    def __init__(self, canvas, x0, y0):
+    def __init__(self, canvas, x0, y0, joiner_x, drop_x):
         self.canvas, self.x0, self.y0 = canvas, x0, y0
-        self.packet = {(2, 2), (3, 3)}
-        self.width = self.SIZE * CAP_PITCH
-        self.packet_bottom = []
+        self.packet = {(3, 2), (4, 2)}
+        self.width = self.COLUMNS * CAP_PITCH
+        self.joiner_x, self.drop_x = joiner_x, drop_x
         self.draw()
 
     def centre(self, row, column):
         return snap(self.x0 + (column + 0.5) * CAP_PITCH), snap(self.y0 + (row + 0.5) * CAP_PITCH)
 
-    def gap_y(self, gap):
-        return snap(self.y0 + (gap + 1) * CAP_PITCH)
+    def gap_x(self, column):
+        """The gap to the right of a column."""
+        return snap(self.x0 + (column + 1) * CAP_PITCH)
+
+    def gap_y(self, row):
+        """The gap above a row."""
+        return snap(self.y0 + (row + 1) * CAP_PITCH)
 
     def role(self, row, column):
-        if row in (0, self.SIZE - 1) or column in (0, self.SIZE - 1):
+        if row in (0, self.ROWS - 1) or column in (0, self.COLUMNS - 1):
             return "dummy"
         return "packet" if (row, column) in self.packet else "cf"
 
+    def units(self, role=None):
+        return [(row, column) for row in range(self.ROWS) for column in range(self.COLUMNS)
+                if role is None or self.role(row, column) == role]
+
     def draw(self):
         canvas = self.canvas
-        half = CAP_UNIT / 2
-        plate = half + 0.3
-        for row in range(self.SIZE):
-            for column in range(self.SIZE):
-                x, y = self.centre(row, column)
-                canvas.box("capm", x - half, y - half, x + half, y + half)
-                canvas.box("met3", x - plate, y - plate, x + plate, y + plate)
-                cuts(canvas, "via3", x - half, y - half, x + half, y + half, VIA3, 0.2, 0.5, 0.5)
-                canvas.box("met4", x - half + 0.4, y - half + 0.4, x + half - 0.4, y + half - 0.4)
-                self.connect(row, column, x, y, half, plate)
+        for row, column in self.units():
+            x, y = self.centre(row, column)
+            mim(canvas, x, y, CAP_UNIT)
+        self.draw_ring()
+        self.draw_vint()
+        self.draw_sum()
+        self.draw_packet()
 
-        # bottom plate bridges: cf to cf inside, dummy to dummy round the ring
-        for row in range(self.SIZE):
-            for column in range(self.SIZE):
-                here = self.role(row, column)
-                x, y = self.centre(row, column)
-                if here == "packet":
-                    continue
-                if column + 1 < self.SIZE and self.role(row, column + 1) == here:
-                    canvas.box("met3", x, y - 0.5, x + CAP_PITCH, y + 0.5)
-                if row + 1 < self.SIZE and self.role(row + 1, column) == here:
-                    canvas.box("met3", x - 0.5, y, x + 0.5, y + CAP_PITCH)
-
-        # met4 strips in the gaps
-        right = self.x0 + self.width
-        first = self.centre(1, 1)[0] - half
-        for gap in (0, 2, 4):
-            y = self.gap_y(gap)
-            canvas.box("met4", first, y - 0.25, right + 1.85, y + 0.25)
-
-        # sum joins its strips at the right; the packet's strips drop to met3 before that join
-        self.sum_x = snap(right + 1.6)
-        canvas.box("met4", self.sum_x - 0.25, self.gap_y(0) - 0.25, self.sum_x + 0.25, self.gap_y(4) + 0.25)
-        self.top_ends = []
-        for gap, column in ((1, 2), (3, 3)):
-            y = self.gap_y(gap)
-            end = snap(right + 0.7)
-            canvas.box("met4", self.centre(1, column)[0] - 0.25, y - 0.25, end, y + 0.25)
-            via3(canvas, end, y)
-            self.top_ends.append((end, y))
-
-    def connect(self, row, column, x, y, half, plate):
+    def draw_ring(self):
         canvas = self.canvas
-        role = self.role(row, column)
-        if role == "dummy":
-            # top plate to the ring's bottom plates, through a via3 outside the capm
-            if column in (0, self.SIZE - 1):
-                direction = -1 if column == 0 else 1
-                tx = snap(x + direction * (half + 0.75))
-                canvas.box("met3", x, y - 0.5, tx + direction * 0.3, y + 0.5)
-                canvas.box("met4", x, y - 0.25, tx + direction * 0.25, y + 0.25)
-                canvas.square("via3", tx, y, VIA3)
+        ring = self.units("dummy")
+        for row, column in ring:
+            x, y = self.centre(row, column)
+            if row in (0, self.ROWS - 1):
+                direction = (0, -1 if row == 0 else 1)
             else:
-                direction = -1 if row == 0 else 1
-                ty = snap(y + direction * (half + 0.75))
-                canvas.box("met3", x - 0.5, y, x + 0.5, ty + direction * 0.3)
-                canvas.box("met4", x - 0.25, y, x + 0.25, ty + direction * 0.25)
-                canvas.square("via3", x, ty, VIA3)
-            return
+                direction = (-1 if column == 0 else 1, 0)
+            tie(canvas, x, y, CAP_UNIT, direction)
+        bridges(canvas, [self.centre(*unit) for unit in ring])
 
-        if role == "packet":
-            gap = row - 1 if row == 2 else row
-            # bottom plate out to a via2 in the gap beside it, where no cf bridge runs
-            side = -1 if row == 2 else 1
-            vx = snap(x + side * (plate + 0.3))
-            canvas.box("met3", min(x, vx) - 0.2, y - 0.3, max(x, vx) + 0.2, y + 0.3)
-            via2(canvas, vx, y)
-            self.packet_bottom.append((vx, y))
-        else:
-            gap = {1: 0, 2: 2, 3: 2, 4: 4}[row]
+        # the bottom row down to the vss rail
+        for column in range(self.COLUMNS):
+            x, y = self.centre(0, column)
+            canvas.box("met3", x - 0.5, VSS_RAIL - 0.3, x + 0.5, y)
+            via2(canvas, x, VSS_RAIL)
 
-        # stub from the unit's met4 to its gap strip
-        gy = self.gap_y(gap)
-        edge = y + (half - 0.4) * (1 if gy > y else -1)
-        canvas.box("met4", x - 0.25, min(edge, gy), x + 0.25, max(edge, gy))
+    def draw_vint(self):
+        """Bottom plates of cf, bridged on met3 everywhere except across the gap under b's exit."""
+        canvas = self.canvas
+        cf = set(self.units("cf"))
+        skip = {((3, 3), (4, 3))}
+        joined = []
+        for row, column in sorted(cf):
+            for other in ((row, column + 1), (row + 1, column)):
+                if other in cf and ((row, column), other) not in skip:
+                    joined.append((self.centre(row, column), self.centre(*other)))
+        for (x1, y1), (x2, y2) in joined:
+            canvas.box("met3", min(x1, x2) - 0.5, min(y1, y2) - 0.5, max(x1, x2) + 0.5, max(y1, y2) + 0.5)
+
+        # exit to the ota output from the top of the last row, below the ring
+        x, y = self.centre(6, 3)
+        self.vint = (x, snap(self.gap_y(6) - 0.55))
+        canvas.box("met3", x - 0.25, y, x + 0.25, self.vint[1] + 0.3)
+        via2(canvas, *self.vint)
+
+    def draw_sum(self):
+        """Top plates of cf on met4, in two combs that meet at the joiner beside the array."""
+        canvas = self.canvas
+        half = CAP_UNIT / 2
+        low, high = self.gap_y(1), self.gap_y(5)
+        for y in (low, high):
+            path(canvas, "met4", 0.5, [(self.gap_x(0), y), (self.joiner_x, y)])
+        path(canvas, "met4", 0.5, [(self.joiner_x, low), (self.joiner_x, high)])
+        for row, column in self.units("cf"):
+            x, y = self.centre(row, column)
+            if row in (1, 5):
+                points = [(x, y + half - INSET), (x, self.gap_y(row))]
+            elif row in (2, 6):
+                points = [(x, y - half + INSET), (x, self.gap_y(row - 1))]
+            else:
+                # rows beside the packet reach the combs down or up the outer gaps, away from t and b
+                side = -1 if column == 1 else 1
+                level = snap(y + (1.3 if row == 4 else -1.3))
+                gap = snap(x + side * CAP_PITCH / 2)
+                points = [(x + side * (half - INSET), level), (gap, level), (gap, high if row == 4 else low)]
+            contact(canvas, *points[0])
+            path(canvas, "met4", 0.3, points)
+
+    def draw_packet(self):
+        """t joined between the two units and taken out on met2; b out on met4 the other way."""
+        canvas = self.canvas
+        half = CAP_UNIT / 2
+        (x, y_low), (_, y_high) = self.centre(3, 2), self.centre(4, 2)
+        canvas.box("met3", x - 0.5, y_low, x + 0.5, y_high)
+        self.t = (x, self.gap_y(3))
+        via2(canvas, *self.t)
+
+        # b from the corners that face the gap east of the packet
+        bx = snap(self.gap_x(2) + 0.5)
+        corner = x + half - INSET
+        ends = (snap(y_low + half - INSET), snap(y_high - half + INSET))
+        for level in ends:
+            contact(canvas, corner, level)
+            path(canvas, "met4", 0.3, [(corner, level), (bx, level)])
+        path(canvas, "met4", 0.3, [(bx, ends[0]), (bx, ends[1])])
+        path(canvas, "met4", 0.4, [(bx, self.gap_y(3)), (self.drop_x, self.gap_y(3))])
+        stack(canvas, self.drop_x, self.gap_y(3), "met2", "met4")
+        self.b = (self.drop_x, self.gap_y(3))
 
 
-def pairs(order, drains):
-    """Columns and gates of a row of finger pairs that share a drain, sources between the pairs,
-    with a dummy at each end."""
-    source = drains["source"]
-    columns = [source, source]
-    gates = [None]
-    for device in order:
-        columns += [drains[device], source]
-        gates += [drains["gate"][device]] * 2
-    columns.append(source)
-    gates.append(None)
-    return columns, gates
+def mim(canvas, x, y, side):
+    half = side / 2
+    canvas.box("capm", x - half, y - half, x + half, y + half)
+    canvas.box("met3", x - half - PLATE, y - half - PLATE, x + half + PLATE, y + half + PLATE)
+
+
+def contact(canvas, x, y):
+    """One via3 on a capm. Magic reads met4 over the bottom plate as coupling, so the landing stays small."""
+    canvas.square("via3", x, y, VIA3)
+    canvas.square("met4", x, y, 0.33)
+
+
+def tie(canvas, x, y, side, direction):
+    """A dummy's capm to its own bottom plate, through a via3 just outside the capm."""
+    half = side / 2
+    dx, dy = direction
+    inside = (x + dx * (half - INSET), y + dy * (half - INSET))
+    outside = (x + dx * (half + 0.3), y + dy * (half + 0.3))
+    tab = (x + dx * (half + 0.5), y + dy * (half + 0.5))
+    contact(canvas, *inside)
+    path(canvas, "met4", 0.33, [inside, outside])
+    canvas.square("via3", *outside, VIA3)
+    path(canvas, "met3", 0.5, [(x, y), tab])
+
+
+def bridges(canvas, centres):
+    """Met3 bridges between neighbouring units of one net on the pitch."""
+    points = set(centres)
+    for x, y in centres:
+        for other in ((snap(x + CAP_PITCH), y), (x, snap(y + CAP_PITCH))):
+            if other in points:
+                canvas.box("met3", min(x, other[0]) - 0.5, min(y, other[1]) - 0.5,
+                           max(x, other[0]) + 0.5, max(y, other[1]) + 0.5)
+
+
+def path(canvas, layer, width, points):
+    """A wire through points on one layer, each segment squared off half a width past its ends."""
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        canvas.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 class Stack:
@@ -411,196 +481,333 @@ def well(canvas, rows, tap_span, margin=WELL):
     return y1, y2
 
 
-def draw_ota(canvas, centre, y, left, right):
-    """The folded-cascode ota in matched rows, trunks at the sides. Returns the trunks."""
-    stack = Stack(canvas, centre, y)
-    rows = {}
-    half = 19.5
+def finger_row(order, nets):
+    """Columns and gates of a row of finger pairs that share a drain, one pair for each letter of order, with
+    the sources between the pairs and a shorted dummy at each end."""
+    source = nets["source"]
+    columns, gates = [source, source], [None]
+    for device in order:
+        columns += [nets[device], source]
+        gates += [nets["gate"][device]] * 2
+    columns.append(source)
+    gates.append(None)
+    return columns, gates
 
-    # folding sinks, two rows in a b a b a and b a b a b
+
+def interleaved(fingers, rows):
+    """Finger pairs of two devices of fingers each over an even number of rows, point-symmetric about the
+    centre, so both devices share one centroid. Rows alternate a b a... and b a b..., and the upper half
+    repeats the lower half turned end for end."""
+    if fingers % 2 or rows % 2 or fingers % rows:
+        raise ValueError(f"{fingers} fingers a side do not share out over {rows} rows")
+    lower = ["".join("ab"[(index + place) % 2] for place in range(fingers // rows)) for index in range(rows // 2)]
+    return lower + [order[::-1] for order in reversed(lower)]
+
+
+def mirrored(fingers):
+    """Two rows of finger pairs, a b b a... over its complement, for fingers a side."""
+    if fingers % 4:
+        raise ValueError(f"{fingers} fingers a side do not fill two rows of a b b a")
+    first = "".join("a" if place % 4 in (0, 3) else "b" for place in range(fingers // 2))
+    return [first, first.translate(str.maketrans("ab", "ba"))]
+
+
+def alternating(source, drain, gate, fingers):
+    """One device's fingers on alternate source and drain columns, a shorted dummy at each end."""
+    columns = [source, source]
+    for index in range(fingers):
+        columns.append(drain if index % 2 == 0 else source)
+    columns.append(columns[-1])
+    return columns, [None] + [gate] * fingers + [None]
+
+
+def span(fingers, length):
+    """Length of a row of fingers with a dummy at each end."""
+    return (fingers + 3) * COLUMN + (fingers + 2) * length
+
+
+def draw_ota(canvas, left, y):
+    """The folded-cascode ota in matched rows, trunks at the sides. Returns the trunks and the rows."""
+    rows = {}
+    wiring = {}
+    tail_w, tail_l, tail_units = OTA["tail"]
+    pair_w, pair_l, pair_fingers = OTA["pair"]
+    sink_w, sink_l, sink_units = OTA["sink"]
+    ncas_w, ncas_l, ncas_units = OTA["ncas"]
+    pcas_w, pcas_l, pcas_units = OTA["pcas"]
+    top_w, top_l, top_fingers = OTA["top"]
+
+    # the widest row sets the taps and the trunks on the right
+    sink_rows = OTA_ROWS["sink"]
+    sink_orders = interleaved(sink_units, sink_rows)
+    pair_orders = mirrored(pair_fingers)
+    tail_rows = OTA_ROWS["tail"]
+    pair_span = max(span(2 * len(order), pair_l) for order in pair_orders)
+    spans = [span(2 * len(order), sink_l) for order in sink_orders]
+    spans += [pair_span, span(-(-tail_units // tail_rows), tail_l)]
+    half = snap(max(spans) / 2 + 1.0)
+    centre = snap(left + 7.5 + half)
+    stack = Stack(canvas, centre, y)
+
+    # folding sinks in rows that are point-symmetric about their centre
     sinks = {"source": "vss", "a": "fold1", "b": "fold2", "gate": {"a": "vbn", "b": "vbn"}}
-    ptap_bottom = stack.tap("p", centre - half, centre + half)
-    for name, order in (("sinks_1", "ababa"), ("sinks_2", "babab")):
-        columns, gates = pairs(order, sinks)
-        rows[name] = stack.row("n", 2, 2, columns, gates, {"vbn": "top"}, ["vss", "fold1", "fold2"])
+    taps = [(stack.tap("p", centre - half, centre + half), "vss")]
+    for index, order in enumerate(sink_orders):
+        columns, gates = finger_row(order, sinks)
+        name = f"sinks_{index + 1}"
+        rows[name] = stack.row("n", sink_w, sink_l, columns, gates, {"vbn": "top"}, ["vss", "fold1", "fold2"])
+        wiring[name] = (["vss", "fold1", "fold2"], ["vbn"])
+
+        # a substrate tap after every two rows keeps each diffusion within 15 um of one (LU.2)
+        if index % 2 == 1 and index + 1 < len(sink_orders):
+            taps.append((stack.tap("p", centre - half, centre + half), "vss"))
 
     # nmos cascodes, mirrored halves
-    rows["ncas_1"] = stack.row("n", 2, 2, ["fold1", "mirror", "fold1", "mirror"], ["vcn"] * 3, {"vcn": "top"},
-                               ["fold1", "mirror", None], gap=0.0, offset=-4.0)
-    stack.y = rows["ncas_1"].y0 - 0.13
-    rows["ncas_2"] = stack.row("n", 2, 2, ["out", "fold2", "out", "fold2"], ["vcn"] * 3, {"vcn": "top"},
-                               ["fold2", None, "out"], offset=4.0)
-    ptap_middle = stack.tap("p", centre - half, centre + half, gap=0.8)
+    reach_x = row_length([0] * (ncas_units + 1), [0] * ncas_units, ncas_l) / 2 + 0.6
+    columns = [("fold1", "mirror")[index % 2] for index in range(ncas_units + 1)]
+    rows["ncas_1"] = stack.row("n", ncas_w, ncas_l, columns, ["vcn"] * ncas_units, {"vcn": "top"},
+                               ["fold1", "mirror", None], gap=0.0, offset=-reach_x)
+    stack.y = rows["ncas_1"].y0 - reach(["vcn"], {"vcn": "top"})[0]
+    columns = [("out", "fold2")[index % 2] for index in range(ncas_units + 1)]
+    rows["ncas_2"] = stack.row("n", ncas_w, ncas_l, columns, ["vcn"] * ncas_units, {"vcn": "top"},
+                               ["fold2", None, "out"], offset=reach_x)
+    wiring["ncas_1"] = (["fold1", "mirror"], ["vcn"])
+    wiring["ncas_2"] = (["out", "fold2"], ["vcn"])
+    taps.append((stack.tap("p", centre - half, centre + half, gap=0.8), "vss"))
 
-    # input pair in its own well on the tail, a b b a over b a a b, dummies at the ends
+    # input pair in its own well on the tail, a b b a... over b a a b..., dummies at the ends
     stack.y += 0.5
     pair = {"source": "tail", "a": "fold1", "b": "fold2", "gate": {"a": "vss", "b": "sum"}}
-    pair_tap = stack.tap("n", centre - 8.0, centre + 8.0, gap=0.3)
-    for name, order in (("pair_1", "abba"), ("pair_2", "baab")):
-        columns, gates = pairs(order, pair)
-        rows[name] = stack.row("p", 7.5, 1, columns, gates, {"vss": "top", "sum": "bottom"},
-                               ["tail", "fold1", "fold2"], gap=0.3)
-    pair_tap_top = stack.tap("n", centre - 8.0, centre + 8.0)
-    pair_well = well(canvas, [rows["pair_1"], rows["pair_2"]],
-                     (centre - 8.0, centre + 8.0, pair_tap - 0.205, pair_tap_top + 0.205))
+    pair_half = snap(pair_span / 2 + 0.5)
+    pair_taps = [stack.tap("n", centre - pair_half, centre + pair_half, gap=0.3)]
+    for index, order in enumerate(pair_orders):
+        columns, gates = finger_row(order, pair)
+        name = f"pair_{index + 1}"
+        rows[name] = stack.row("p", snap(pair_w / pair_fingers), pair_l, columns, gates,
+                               {"vss": "top", "sum": "bottom"}, ["tail", "fold1", "fold2"], gap=0.3)
+        wiring[name] = (["tail", "fold1", "fold2"], ["vss", "sum"])
+        pair_taps.append(stack.tap("n", centre - pair_half, centre + pair_half, gap=0.3))
+    pair_tap, pair_tap_top = pair_taps[0], pair_taps[-1]
+    pair_rows = [rows[f"pair_{index + 1}"] for index in range(len(pair_orders))]
+    pair_well = well(canvas, pair_rows,
+                     (centre - pair_half, centre + pair_half, pair_tap - 0.205, pair_tap_top + 0.205))
     stack.y = snap(pair_well[1] + 1.5)
 
     # tail, cascodes and top mirror in the supply well
     vdd_tap_bottom = stack.tap("n", centre - half, centre + half, gap=0.3)
-    columns = ["vdd", "vdd"] + ["tail", "vdd"] * 7 + ["vdd"]
-    rows["tail"] = stack.row("p", 4, 2, columns, [None] + ["vbp"] * 14 + [None], {"vbp": "top"}, ["vdd", "tail"])
-    rows["pcas_1"] = stack.row("p", 4, 2, ["top1", "mirror", "top1", "mirror"], ["vcp"] * 3, {"vcp": "top"},
-                               ["top1", "mirror", None], gap=0.0, offset=-4.0)
-    stack.y = rows["pcas_1"].y0 - 0.13
-    rows["pcas_2"] = stack.row("p", 4, 2, ["out", "top2", "out", "top2"], ["vcp"] * 3, {"vcp": "top"},
-                               ["top2", None, "out"], offset=4.0)
-    rows["top"] = stack.row("p", 4, 1, ["top1", "vdd", "top2", "vdd", "top1"], ["mirror"] * 4, {"mirror": "top"},
-                            ["vdd", "top1", "top2"], gap=0.3)
+    supply_rows = []
+    per_row = [tail_units // tail_rows + (1 if index < tail_units % tail_rows else 0) for index in range(tail_rows)]
+    for index, fingers in enumerate(per_row):
+        columns, gates = alternating("vdd", "tail", "vbp", fingers)
+        name = f"tail_{index + 1}"
+        rows[name] = stack.row("p", tail_w, tail_l, columns, gates, {"vbp": "top"}, ["vdd", "tail"])
+        wiring[name] = (["vdd", "tail"], ["vbp"])
+        supply_rows.append(rows[name])
+    reach_x = row_length([0] * (pcas_units + 1), [0] * pcas_units, pcas_l) / 2 + 0.6
+    columns = [("top1", "mirror")[index % 2] for index in range(pcas_units + 1)]
+    rows["pcas_1"] = stack.row("p", pcas_w, pcas_l, columns, ["vcp"] * pcas_units, {"vcp": "top"},
+                               ["top1", "mirror", None], gap=0.0, offset=-reach_x)
+    stack.y = rows["pcas_1"].y0 - reach(["vcp"], {"vcp": "top"})[0]
+    columns = [("out", "top2")[index % 2] for index in range(pcas_units + 1)]
+    rows["pcas_2"] = stack.row("p", pcas_w, pcas_l, columns, ["vcp"] * pcas_units, {"vcp": "top"},
+                               ["top2", None, "out"], offset=reach_x)
+    wiring["pcas_1"] = (["top1", "mirror"], ["vcp"])
+    wiring["pcas_2"] = (["out", "top2"], ["vcp"])
+    rows["top"] = stack.row("p", snap(top_w / top_fingers), top_l, ["top1", "vdd", "top2", "vdd", "top1"],
+                            ["mirror"] * 4, {"mirror": "top"}, ["vdd", "top1", "top2"], gap=0.3)
+    wiring["top"] = (["vdd", "top1", "top2"], ["mirror"])
     vdd_tap_top = stack.tap("n", centre - half, centre + half)
-    well(canvas, [rows["tail"], rows["pcas_1"], rows["pcas_2"], rows["top"]],
+    well(canvas, supply_rows + [rows["pcas_1"], rows["pcas_2"], rows["top"]],
          (centre - half, centre + half, vdd_tap_bottom - 0.205, vdd_tap_top + 0.205))
 
     # trunks
     pitch = 0.8
-    left_nets = ["sum", "out", "vdd", "vss", "vcp", "vcn", "vbn", "top1", "fold1"]
+    right = snap(centre + half + 1.0)
+    left_nets = ["sum", "vss", "out", "vdd", "vcp", "vcn", "vbn", "top1", "fold1"]
     right_nets = ["fold2", "top2", "mirror", "tail", "vbp"]
     positions = {net: snap(left + index * pitch) for index, net in enumerate(left_nets)}
     positions.update({net: snap(right + index * pitch) for index, net in enumerate(right_nets)})
     trunks = Trunks(canvas, positions, y - 3.0, stack.y + 0.5)
 
     # each row's buses and gate bars to their trunks
-    wiring = {
-        "sinks_1": (["vss", "fold1", "fold2"], ["vbn"]),
-        "sinks_2": (["vss", "fold1", "fold2"], ["vbn"]),
-        "ncas_1": (["fold1", "mirror"], ["vcn"]),
-        "ncas_2": (["out", "fold2"], ["vcn"]),
-        "pair_1": (["tail", "fold1", "fold2"], ["vss", "sum"]),
-        "pair_2": (["tail", "fold1", "fold2"], ["vss", "sum"]),
-        "tail": (["vdd", "tail"], ["vbp"]),
-        "pcas_1": (["top1", "mirror"], ["vcp"]),
-        "pcas_2": (["out", "top2"], ["vcp"]),
-        "top": (["vdd", "top1", "top2"], ["mirror"]),
-    }
     for name, (buses, bars) in wiring.items():
         for net in buses:
             trunks.bus(rows[name], net)
         for net in bars:
             trunks.bar(rows[name], net)
 
-    for tap_y, net in ((ptap_bottom, "vss"), (ptap_middle, "vss"), (vdd_tap_bottom, "vdd"), (vdd_tap_top, "vdd")):
+    for tap_y, net in taps + [(vdd_tap_bottom, "vdd"), (vdd_tap_top, "vdd")]:
         trunks.tap(tap_y, centre - half + 0.3, net)
-    for tap_y in (pair_tap, pair_tap_top):
-        trunks.tap(tap_y, centre + 8.0 - 0.3, "tail")
+    for tap_y in pair_taps:
+        trunks.tap(tap_y, centre + pair_half - 0.3, "tail")
     return trunks, rows
 
 
-def draw_switches(canvas, array, trunks, bottom):
-    """The packet's switches between the capacitor array and the ota."""
-    sx = array.x0 + array.width
-    y = 2.0
-    up = 5.0
-    charge_n = Row(canvas, (sx + 2.8), y, "n", 0.42, 0.15, ["vref", "top"], ["phi1"], {"phi1": "bottom"}, [], lvt=True)
-    dump_n = Row(canvas, (sx + 4.4), y, "n", 0.42, 0.15, ["top", "mid", "sum"], ["dump", "dump"], {"dump": "bottom"}, [])
-    guard_n = Row(canvas, (sx + 6.4), y, "n", 0.42, 0.15, ["mid", "vss"], ["guard"], {"guard": "bottom"}, [])
-    charge_p = Row(canvas, (sx + 2.8), up, "p", 0.42, 0.35, ["vref", "top"], ["phi1_b"], {"phi1_b": "top"}, [], lvt=True)
-    dump_p = Row(canvas, (sx + 4.4), up, "p", 0.42, 0.15, ["top", "mid"], ["dump_b"], {"dump_b": "top"}, [])
-    tap_row(canvas, "p", (sx + 7.8), (sx + 9.0), y + 0.21)
-    tap_row(canvas, "n", (sx + 6.0), (sx + 7.2), up + 0.21)
-    canvas.box("nwell", (sx + 2.3), 4.5, (sx + 7.7), 6.5)
+def riser(canvas, x, y1, y2):
+    canvas.box("met1", x - 0.13, min(y1, y2), x + 0.13, max(y1, y2))
 
-    def column(row, index):
-        return row.column_x[index]
 
-    def riser(x, y1, y2):
-        canvas.box("met1", x - 0.13, y1, x + 0.13, y2)
+def gate_line(canvas, row, net, bottom):
+    """A gate bar straight down to the bottom edge on met1, labelled there."""
+    members = [index for index, gate in enumerate(row.gates) if gate == net]
+    x = snap((row.gate_x(members[0])[0] + row.gate_x(members[-1])[1]) / 2)
+    canvas.box("met1", x - 0.15, bottom, x + 0.15, row.bar_y[net])
+    canvas.label("met1", net, x - 0.15, bottom, x + 0.15, bottom + 0.5)
+    return x
 
-    # between the rows on met1
-    riser(column(charge_n, 0), y, up + 0.42)                          # vref
-    riser(column(charge_n, 1), y, 3.9)                                # top
-    riser(column(charge_p, 1), 3.2, up + 0.42)
-    canvas.box("met1", column(charge_n, 1) - 0.13, 3.2, column(charge_p, 1) + 0.13, 3.9)
-    riser(column(dump_n, 0), y, up + 0.42)                            # top
-    riser(column(dump_n, 1), y, up + 0.42)                            # mid
-    riser(column(guard_n, 0), y, 3.05)                                # mid
-    riser(column(dump_n, 2), y, 4.76)                                 # sum
-    canvas.box("met1", column(guard_n, 1), y, (sx + 7.9), y + 0.42)          # vss to the tap
 
-    # mid link
-    via1(canvas, column(dump_n, 1), 2.9)
-    via1(canvas, column(guard_n, 0), 2.9)
-    canvas.box("met2", column(dump_n, 1), 2.75, column(guard_n, 0), 3.05)
+def draw_plate_switches(canvas, array, bottom):
+    """phi1 and drive on plate t, left of the array, where t leaves it. Returns the supply drops."""
+    y = 20.0
+    phi1 = Row(canvas, -12.4, y, "n", 0.42, 4, ["vss", "t"], ["phi1"], {"phi1": "bottom"}, [])
+    drive_n = Row(canvas, -7.0, y, "n", 0.42, 0.15, ["t", "vref"], ["drive"], {"drive": "bottom"}, [], lvt=True)
+    drive_p = Row(canvas, -4.8, y, "p", 0.42, 0.35, ["vref", "t"], ["drive_b"], {"drive_b": "bottom"}, [],
+                  lvt=True)
+    tap_row(canvas, "p", -13.05, -6.3, 23.0)
+    tap_row(canvas, "n", -3.3, -2.5, y + 0.21)
+    well(canvas, [drive_p], (-3.3, -2.5, y + 0.005, y + 0.415), margin=0.4)
 
-    # top: the array's packet strips come down on met3 at the array's edge
-    top_x = array.top_ends[0][0]
-    canvas.box("met3", top_x - 0.25, 3.05, top_x + 0.25, array.top_ends[1][1])
-    canvas.box("met3", top_x - 0.25, 3.05, column(charge_n, 1), 3.55)
-    via2(canvas, column(charge_n, 1), 3.3)
-    via1(canvas, column(charge_n, 1), 3.3)
-    via1(canvas, column(dump_n, 0), 3.3)
-    canvas.box("met2", column(charge_n, 1), 3.15, column(dump_n, 0), 3.45)
+    # t from the array on met2, down to a bus over the three devices
+    t_y, t_bus = array.t[1], 21.3
+    path(canvas, "met2", 0.3, [array.t, (-3.0, t_y), (-3.0, t_bus)])
+    path(canvas, "met2", 0.3, [(phi1.column_x[1], t_bus), (-3.0, t_bus)])
+    for x in (phi1.column_x[1], drive_n.column_x[0], drive_p.column_x[1]):
+        riser(canvas, x, y, t_bus + 0.16)
+        via1(canvas, x, t_bus)
 
-    # vref out to the right, then down to the edge on met3
-    via1(canvas, column(charge_n, 0), 3.9)
-    canvas.box("met2", column(charge_n, 0), 3.75, (sx + 8.4), 4.05)
-    via2(canvas, (sx + 8.4), 3.9)
-    canvas.box("met3", (sx + 8.2), bottom, (sx + 8.6), 3.9)
-    canvas.label("met3", "vref", (sx + 8.2), bottom, (sx + 8.6), bottom + 0.5)
+    # vref on a bus above t's, then down on met3 to the rail
+    vref_bus = 22.1
+    for x in (drive_n.column_x[1], drive_p.column_x[0]):
+        riser(canvas, x, y, vref_bus + 0.16)
+        via1(canvas, x, vref_bus)
+    vref_x = -5.5
+    path(canvas, "met2", 0.3, [(drive_n.column_x[1], vref_bus), (drive_p.column_x[0], vref_bus)])
+    via2(canvas, vref_x, vref_bus)
+    canvas.box("met3", vref_x - 0.2, VREF_RAIL, vref_x + 0.2, vref_bus)
+    via2(canvas, vref_x, VREF_RAIL)
 
-    # sum up to met4 and across to the array's sum strip
-    stack(canvas, column(dump_n, 2), 4.6, "met1", "met4")
-    canvas.box("met4", array.sum_x - 0.25, 4.35, column(dump_n, 2), 4.85)
-    canvas.box("met4", array.sum_x - 0.25, 4.35, array.sum_x + 0.25, array.gap_y(0))
+    # vss through the substrate tap, vdd through the well tap
+    riser(canvas, phi1.column_x[0], y, 23.0)
+    vss_x, vdd_x = -12.9, -2.9
+    canvas.box("met1", vss_x - 0.15, VSS_RAIL, vss_x + 0.15, 23.0)
+    via1(canvas, vss_x, VSS_RAIL)
+    canvas.box("met1", vdd_x - 0.15, VDD_RAIL, vdd_x + 0.15, y + 0.21)
+    via1(canvas, vdd_x, VDD_RAIL)
 
-    # nmos gates straight down to the edge
-    for row, net in ((charge_n, "phi1"), (dump_n, "dump"), (guard_n, "guard")):
-        members = [index for index, gate in enumerate(row.gates) if gate == net]
-        x = snap((row.gate_x(members[0])[0] + row.gate_x(members[-1])[1]) / 2)
-        canvas.box("met1", x - 0.15, bottom, x + 0.15, row.bar_y[net])
-        canvas.label("met1", net, x - 0.15, bottom, x + 0.15, bottom + 0.5)
+    for row, net in ((phi1, "phi1"), (drive_n, "drive"), (drive_p, "drive_b")):
+        gate_line(canvas, row, net, bottom)
+    return vss_x, vdd_x, vref_x
 
-    # pmos gates up, across and down to the edge on met3
-    for row, net, level, x in ((dump_p, "dump_b", 7.0, (sx + 9.4)), (charge_p, "phi1_b", 7.6, (sx + 10.2))):
-        members = [index for index, gate in enumerate(row.gates) if gate == net]
-        gate_x = snap((row.gate_x(members[0])[0] + row.gate_x(members[-1])[1]) / 2)
-        via1(canvas, gate_x, row.bar_y[net])
-        canvas.box("met2", gate_x - 0.15, row.bar_y[net], gate_x + 0.15, level + 0.15)
-        canvas.box("met2", gate_x - 0.15, level - 0.15, x, level + 0.15)
-        via2(canvas, x, level)
-        canvas.box("met3", x - 0.2, bottom, x + 0.2, level)
-        canvas.label("met3", net, x - 0.2, bottom, x + 0.2, bottom + 0.5)
 
-    # supplies to the ota's trunks
-    trunks.tap(y + 0.21, (sx + 8.7), "vss")
-    trunks.tap(up + 0.21, (sx + 6.9), "vdd")
+def draw_packet_switches(canvas, array, bottom, low, east):
+    """dump and guard on b, and phi1_low and drive_low on the low-light capacitor's t_low, right of the array."""
+    y = 17.0
+    dump = Row(canvas, 33.2, y, "n", 0.42, 0.15, ["sum", "b"], ["dump"], {"dump": "bottom"}, [])
+    guard = Row(canvas, 34.6, y, "n", 0.42, 0.15, ["b", "vss"], ["guard"], {"guard": "bottom"}, [])
+    phi1_low = Row(canvas, east, y, "n", 0.42, 4, ["t_low", "vss"], ["phi1_low"], {"phi1_low": "bottom"}, [])
+    drive_n = Row(canvas, east + 5.6, y, "n", 0.42, 0.15, ["t_low", "vref"], ["drive_low"], {"drive_low": "bottom"},
+                  [], lvt=True)
+    drive_p = Row(canvas, east + 7.2, y, "p", 0.42, 0.35, ["vref", "t_low"], ["drive_low_b"],
+                  {"drive_low_b": "bottom"}, [], lvt=True)
+    tap_y = 19.8
+    well_tap = (east + 8.6, east + 9.4)
+    tap_row(canvas, "p", 32.8, east + 5.15, tap_y)
+    tap_row(canvas, "n", *well_tap, y + 0.21)
+    well(canvas, [drive_p], (*well_tap, y + 0.005, y + 0.415), margin=0.4)
+
+    # sum: dump's drain west on met1 and up to the joiner on met4
+    sum_x = 32.4
+    canvas.box("met1", sum_x, y, dump.column_x[0], dump.y1)
+    stack(canvas, sum_x, y + 0.21, "met1", "met4")
+    path(canvas, "met4", 0.4, [(array.joiner_x, y + 0.21), (sum_x, y + 0.21)])
+
+    # b: both switches up to the met2 line from the array, which goes on to the low-light capacitor
+    b_y = array.b[1]
+    for x in (dump.column_x[1], guard.column_x[0]):
+        via1(canvas, x, y + 0.21)
+        path(canvas, "met2", 0.3, [(x, y + 0.21), (x, b_y)])
+    path(canvas, "met2", 0.3, [array.b, (guard.column_x[0], b_y)])
+    path(canvas, "met2", 0.3, [(low.b[0], b_y), low.b])
+
+    # t_low bus over the three devices, and up to the capacitor's tab
+    t_bus = 18.6
+    for x in (phi1_low.column_x[0], drive_n.column_x[0], drive_p.column_x[1]):
+        riser(canvas, x, y, t_bus + 0.16)
+        via1(canvas, x, t_bus)
+    path(canvas, "met2", 0.3, [(phi1_low.column_x[0], t_bus), (drive_p.column_x[1], t_bus)])
+    path(canvas, "met2", 0.3, [(low.t[0], t_bus), low.t])
+
+    # vss: both sources to the substrate tap, which drops to the rail
+    for x in (guard.column_x[1], phi1_low.column_x[1]):
+        riser(canvas, x, y, tap_y)
+    vss_x = east + 5.0
+    canvas.box("met1", vss_x - 0.15, VSS_RAIL, vss_x + 0.15, tap_y)
+    via1(canvas, vss_x, VSS_RAIL)
+
+    # vref between the two halves of drive_low, down on met3 to its port and the rail
+    vref_x = east + 6.75
+    canvas.box("met1", drive_n.column_x[1], y, drive_p.column_x[0], drive_p.y1)
+    via1(canvas, vref_x, y + 0.21)
+    via2(canvas, vref_x, y + 0.21)
+    canvas.box("met3", vref_x - 0.2, bottom, vref_x + 0.2, y + 0.21)
+    via2(canvas, vref_x, VREF_RAIL)
+    canvas.label("met3", "vref", vref_x - 0.2, bottom, vref_x + 0.2, bottom + 0.5)
+
+    # vdd from the well tap
+    vdd_x = east + 9.0
+    canvas.box("met1", vdd_x - 0.15, VDD_RAIL, vdd_x + 0.15, y + 0.21)
+    via1(canvas, vdd_x, VDD_RAIL)
+
+    for row, net in ((dump, "dump"), (guard, "guard"), (phi1_low, "phi1_low"), (drive_n, "drive_low"),
+                     (drive_p, "drive_low_b")):
+        gate_line(canvas, row, net, bottom)
+    return vss_x, vdd_x, vref_x
+
+
+class LowCapacitor:
+    """The 6 fF capacitor beside the array's centre: b at its west edge, t_low from its south edge."""
+
+    def __init__(self, canvas, x, y, b_x):
+        half = LOW_UNIT / 2
+        mim(canvas, x, y, LOW_UNIT)
+        corner = (snap(x - half + INSET), snap(y + half - INSET))
+        contact(canvas, *corner)
+        path(canvas, "met4", 0.3, [corner, (b_x, corner[1])])
+        stack(canvas, b_x, corner[1], "met2", "met4")
+        self.b = (b_x, corner[1])
+        self.t = (x, snap(y - half - 0.6))
+        canvas.box("met3", x - 0.25, self.t[1] - 0.3, x + 0.25, y)
+        via2(canvas, *self.t)
 
 
 def draw(out):
     canvas = Canvas("core")
     bottom = -3.0
-    array = CapArray(canvas, 0.0, 0.0)
-    left = array.x0 + array.width + 12.4
-    trunks, rows = draw_ota(canvas, left + 27.0, 0.0, left, left + 47.5)
-    draw_switches(canvas, array, trunks, bottom)
+    array = CapArray(canvas, 0.0, 0.0, joiner_x=31.25, drop_x=30.45)
 
-    # sum from the array to its trunk, vint from cf's bottom plates to the ota output
-    y = array.gap_y(2)
-    canvas.box("met4", array.sum_x - 0.25, y - 0.25, trunks.x["sum"], y + 0.25)
+    # the low-light group sits east of b's switches, so that t_low's wires keep clear of b's
+    east = 39.8
+    low = LowCapacitor(canvas, east + 1.2, array.gap_y(3), b_x=33.5)
+    left = east + 11.7
+    trunks, rows = draw_ota(canvas, left, 0.0)
+    drops = [draw_plate_switches(canvas, array, bottom), draw_packet_switches(canvas, array, bottom, low, east)]
+
+    # sum from the upper comb to its trunk, vint from cf's bottom plates to the ota output
+    y = array.gap_y(5)
+    path(canvas, "met4", 0.5, [(array.joiner_x, y), (trunks.x["sum"], y)])
     via3(canvas, trunks.x["sum"], y)
-    x, y = array.centre(4, 4)[0], array.gap_y(3)
-    via2(canvas, x, y)
-    canvas.box("met2", x, y - 0.15, trunks.x["out"], y + 0.15)
+    x, y = array.vint
+    path(canvas, "met2", 0.3, [(x, y), (trunks.x["out"], y)])
     via2(canvas, trunks.x["out"], y)
 
-    # vss rail under the array: the dummy ring and the packet's bottom plates
-    rail = -1.0
-    canvas.box("met2", 0.0, rail - 0.25, trunks.x["vss"], rail + 0.25)
-    via2(canvas, trunks.x["vss"], rail)
-    for column in range(1, CapArray.SIZE - 1):
-        x = array.centre(0, column)[0]
-        canvas.box("met3", x - 0.5, rail - 0.25, x + 0.5, 0.5)
-        via2(canvas, x, rail)
-    for x, y in array.packet_bottom:
-        canvas.box("met2", x - 0.15, rail, x + 0.15, y)
+    # rails under the array
+    west = min(drop[0] for drop in drops) - 0.2
+    canvas.box("met2", west, VSS_RAIL - 0.25, trunks.x["vss"], VSS_RAIL + 0.25)
+    via2(canvas, trunks.x["vss"], VSS_RAIL)
+    canvas.box("met2", min(drop[1] for drop in drops) - 0.2, VDD_RAIL - 0.15, trunks.x["vdd"], VDD_RAIL + 0.15)
+    via2(canvas, trunks.x["vdd"], VDD_RAIL)
+    canvas.box("met2", min(drop[2] for drop in drops) - 0.2, VREF_RAIL - 0.15, max(drop[2] for drop in drops) + 0.2,
+               VREF_RAIL + 0.15)
 
     # ports on the trunks
     for net, port in (("sum", "sum"), ("out", "vint"), ("vdd", "vdd"), ("vss", "vss"), ("vbp", "vbp"),

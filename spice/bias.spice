@@ -1,8 +1,8 @@
 .subckt bias vdd vss vbp vbn vcp vcn vth
 
 * beta multiplier
-xn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ the unit nmos that vbn is defined on, 1 ua at tt
-xn2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4 mult=4  $ 4 units, ratio 4 to xn1
+xn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ the unit nmos that vbn is defined on, 1 ua at tt, the ota sinks' own unit so that they track it
+xn2 vbp vbn degen vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 mult=4  $ 4 units, ratio 4 to xn1
 xp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ the unit pmos that vbp is defined on
 xp2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit, mirrors xp1 into xn1
 xrb1 degen rb1 vss sky130_fd_pr__res_high_po w=0.69 l=30  $ four segments of 14.5 kohm, 58 kohm gives 1 ua at tt
@@ -18,20 +18,20 @@ xpullup1 pull1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.12
 xpullup2 pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series
 xpullup3 pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series
 xpullup4 kickon vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ series
-xsensor kickon vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ 2 units, kick stops below a tenth of the final current
+xsensor kickon vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2  $ 2 units, kick stops below a tenth of the final current
 xkick vbp kickon vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong enough to start within the supply ramp at ss_cold
 
 * nmos cascode gate
 xcnp vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ unit, 1 ua
-xcnn vcn vcn cnlow vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of one ota cascode unit, source raised like the cascode's
-xrcn1 cnlow rcn1 vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 0.2 v at 1 ua, sets the folding node
-xrcn2 rcn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=100  $ segment
+xcnn vcn vcn cnlow vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of one ota cascode unit, source raised like the cascode's
+xrcn1 cnlow rcn1 vss sky130_fd_pr__res_high_po w=0.35 l=105  $ about 0.21 v at 1 ua, sets the folding node, best low-end gain at 85 c
+xrcn2 rcn1 vss vss sky130_fd_pr__res_high_po w=0.35 l=105  $ segment
 
 * pmos cascode gate
-xcpn vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit, 1 ua
+xcpn vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit, 1 ua
 xcpp vcp vcp cphigh vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ replica of one ota cascode unit
-xrcp1 vdd rcp1 vss sky130_fd_pr__res_high_po w=0.35 l=100  $ about 0.2 v at 1 ua across the top mirror
-xrcp2 rcp1 cphigh vss sky130_fd_pr__res_high_po w=0.35 l=100  $ segment
+xrcp1 vdd rcp1 vss sky130_fd_pr__res_high_po w=0.35 l=105  $ about 0.21 v at 1 ua across the top mirror, above its vdsat at every corner
+xrcp2 rcp1 cphigh vss sky130_fd_pr__res_high_po w=0.35 l=105  $ segment
 
 * comparator threshold
 * vth is a ptat drop on top of a diode's vgs, and their temperature slopes nearly cancel. The branch runs at

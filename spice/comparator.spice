@@ -5,7 +5,7 @@
 * by the output, so the tail node never sees a switched load. The steering gates take out and its inverse
 * outc rather than outb, so a slice moves only when out itself switches and not while gain creeps through
 * the first inverter's threshold, where both of its switches would conduct and short dn1 to dn2.
-xmnt ns vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ two units, 2 ua
+xmnt ns vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2 mult=2  $ two units of the bias block's vbn device, 2 ua
 xmn1 dn1 inp ns vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ lvt in weak inversion for the lowest vgs
 xmn2 dn2 inn ns vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=16 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ matches xmn1
 xmn3 hn inp ns vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ hysteresis slice, 0.84 um puts the hysteresis near 1.5% of q/cf

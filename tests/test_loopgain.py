@@ -170,3 +170,115 @@ def test_phase_follows_past_minus_180():
     gains = [1e4 / (1 + 1j * frequency / 1e3) / (1 + 1j * frequency / 1e4) ** 2 for frequency in frequencies]
     result = loopgain.margins(frequencies, gains)
     assert result.phase_margin_deg < -30
+
+
+def sweep_rows(levels, gains):
+    return [[level, gain] for level, gain in zip(levels, gains)]
+
+
+def test_gain_over_range_interpolates_the_ends():
+    # gain falling linearly towards the low end: 70 dB at 0.40 V, 80 dB at 1.10 V
+    levels = [0.40 + 0.05 * index for index in range(15)]
+    gains = [70 + (level - 0.40) / 0.70 * 10 for level in levels]
+    result = loopgain.gain_over_range(sweep_rows(levels, gains), 0.425, 1.025)
+    assert result.low_db == pytest.approx(70 + 0.025 / 0.70 * 10, abs=1e-9)
+    assert result.high_db == pytest.approx(70 + 0.625 / 0.70 * 10, abs=1e-9)
+    assert result.minimum_db == pytest.approx(result.low_db)
+    assert result.minimum_at_v == pytest.approx(0.425)
+
+
+def test_gain_over_range_finds_the_worst_in_either_order():
+    levels = [0.40 + 0.05 * index for index in range(15)]
+    rising = [70 + index for index in range(15)]
+    falling = list(reversed(rising))
+    low_worst = loopgain.gain_over_range(sweep_rows(levels, rising), 0.425, 1.025)
+    high_worst = loopgain.gain_over_range(sweep_rows(levels, falling), 0.425, 1.025)
+    assert low_worst.minimum_at_v == pytest.approx(0.425)
+    assert high_worst.minimum_at_v == pytest.approx(1.025)
+    assert low_worst.minimum_db == pytest.approx(70.5)
+    assert high_worst.minimum_db == pytest.approx(71.5)
+
+
+def test_gain_over_range_sees_a_dip_inside():
+    levels = [0.40 + 0.05 * index for index in range(15)]
+    gains = [80.0] * 15
+    gains[7] = 60.0
+    result = loopgain.gain_over_range(sweep_rows(levels, gains), 0.425, 1.025)
+    assert result.minimum_db == 60.0
+    assert result.minimum_at_v == pytest.approx(levels[7])
+    # the same dip just outside the range does not count
+    outside = loopgain.gain_over_range(sweep_rows(levels, gains), 0.425, 0.725)
+    assert outside.minimum_db > 60.0
+
+
+def test_gain_over_range_refuses_short_or_broken_sweeps():
+    levels = [0.40 + 0.05 * index for index in range(15)]
+    gains = [75.0] * 15
+    with pytest.raises(MeasureError, match="not the range"):
+        loopgain.gain_over_range(sweep_rows(levels[1:], gains[1:]), 0.425, 1.025)
+    with pytest.raises(MeasureError, match="not the range"):
+        loopgain.gain_over_range(sweep_rows(levels[:-3], gains[:-3]), 0.425, 1.025)
+    with pytest.raises(MeasureError, match="does not rise"):
+        loopgain.gain_over_range(sweep_rows(list(reversed(levels)), gains), 0.425, 1.025)
+    with pytest.raises(MeasureError):
+        loopgain.gain_over_range(sweep_rows(levels, gains[:5] + [math.nan] + gains[6:]), 0.425, 1.025)
+    with pytest.raises(MeasureError, match="empty"):
+        loopgain.gain_over_range(sweep_rows(levels, gains), 1.025, 0.425)
+    with pytest.raises(MeasureError):
+        loopgain.gain_over_range([], 0.425, 1.025)
+
+
+def deck_rows(targets, gains, offset=0.0002, frequency=10.0):
+    return [[target, target + offset, gain, frequency] for target, gain in zip(targets, gains)]
+
+
+def test_sweep_levels_passes_good_rows():
+    targets = [0.41 + 0.01 * index for index in range(65)]
+    gains = [74 + 0.1 * index for index in range(65)]
+    found = loopgain.sweep_levels(deck_rows(targets, gains), 65, 10.0, 0.005)
+    assert [level for level, _ in found] == pytest.approx([target + 0.0002 for target in targets])
+    assert [gain for _, gain in found] == gains
+
+
+def test_sweep_levels_refuses_stale_or_missing_rows():
+    targets = [0.41 + 0.01 * index for index in range(65)]
+    gains = [75.0] * 65
+    rows = deck_rows(targets, gains)
+    with pytest.raises(MeasureError, match="rows"):
+        loopgain.sweep_levels(rows[:-1], 65, 10.0, 0.005)
+    # a failed operating point keeps the previous step's vint
+    stale = [row[:] for row in rows]
+    stale[30][1] = stale[29][1]
+    with pytest.raises(MeasureError, match="aimed"):
+        loopgain.sweep_levels(stale, 65, 10.0, 0.005)
+    # a failed ac run leaves the operating point plot, whose frequency is not the sweep's
+    wrong = [row[:] for row in rows]
+    wrong[12][3] = 0.0
+    with pytest.raises(MeasureError, match="Hz"):
+        loopgain.sweep_levels(wrong, 65, 10.0, 0.005)
+    garbled = [row[:] for row in rows]
+    garbled[3] = garbled[3][:3]
+    with pytest.raises(MeasureError):
+        loopgain.sweep_levels(garbled, 65, 10.0, 0.005)
+
+
+def test_ota_pm_post_reads_a_sweep_folder(tmp_path):
+    import ota_pm
+
+    (tmp_path / "gain_range.txt").write_text("0.8 0.125 64\n")
+    targets = [0.8 - 0.125 - 0.26 + (0.125 * 2 + 0.37) * index / 64 for index in range(65)]
+    gains = [70 + 10 * index / 64 for index in range(65)]
+    (tmp_path / "gain_sweep.txt").write_text(
+        "\n" + "".join(" ".join(f"{value:.6f}" for value in row) + "\n" for row in deck_rows(targets, gains)))
+    low, high, result = ota_pm.range_gain(tmp_path)
+    assert (low, high) == pytest.approx((0.425, 1.025))
+    assert result.minimum_at_v == pytest.approx(0.425)
+    assert 70 < result.minimum_db < 71
+
+    (tmp_path / "gain_range.txt").write_text("0.8 0.125\n")
+    with pytest.raises(MeasureError):
+        ota_pm.range_gain(tmp_path)
+    (tmp_path / "gain_range.txt").write_text("0.8 0.125 64\n")
+    (tmp_path / "gain_sweep.txt").unlink()
+    with pytest.raises(MeasureError):
+        ota_pm.range_gain(tmp_path)

@@ -130,6 +130,27 @@ class RangeGain:
     high_db: float
 
 
+def sweep_levels(rows, count, frequency, tolerance):
+    """(vint, gain in dB) rows of a gain sweep from rows of (target, vint, gain in dB, frequency).
+
+    A failed operating point or ac run in the deck's loop leaves the previous vectors in place, so every row
+    must hold vint within tolerance of its own target and a gain read at the sweep's frequency.
+    """
+    if len(rows) != count:
+        raise MeasureError(f"the gain sweep has {len(rows)} rows, {count} expected")
+    found = []
+    for row in rows:
+        if len(row) != 4 or not all(map(math.isfinite, row)):
+            raise MeasureError(f"a gain sweep row holds {row}")
+        target, level, gain, at = row
+        if abs(level - target) > tolerance:
+            raise MeasureError(f"vint is {level:.4f} V at a step that aimed for {target:.4f} V")
+        if not math.isclose(at, frequency, rel_tol=1e-6):
+            raise MeasureError(f"a gain at {target:.4f} V was read at {at:g} Hz, not {frequency:g} Hz")
+        found.append((level, gain))
+    return found
+
+
 def gain_over_range(rows, low, high):
     """Smallest gain over vint from low to high, from rows of (vint, gain in dB) rising in vint.
 

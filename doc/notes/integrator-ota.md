@@ -1,193 +1,201 @@
 # Integrator OTA and core
 
-The OTA is a folded cascode with a pmos input pair at 0 V common mode. Fourteen unit pmos devices on vbp feed
-the tail (14 uA at tt). The pair (W = 60 um, L = 1 um) sits in its own n-well tied to the tail, so it has no
-body effect, and works near weak inversion. Each folding node is sunk by ten unit nmos devices on vbn, which
-leaves about 3 uA for each cascode branch. The nmos and pmos cascodes are three units each, the same units as
-the replicas in the bias block, so the folding nodes sit at the 0.2 V drop of the vcn replica and the top
-mirror keeps 0.2 V across its devices. The top mirror (W = 8 um, L = 1 um) is kept small because its gate load
-sets the mirror pole. inn drives the output-side folding node, so vint rises when the summing node falls.
+The OTA is a folded cascode with a pmos input pair at 0 V common mode. Eighteen unit pmos devices on vbp feed
+the tail (18 uA at tt). The pair sits in its own n-well tied to the tail, so it has no body effect, and works
+in weak inversion. Each folding node is sunk by twelve nmos units of W = L = 5 um on vbn, which leaves about
+3 uA for each cascode branch. The bias block defines vbn on the same 5 um unit (xn1), so the sinks copy it at
+every corner. The nmos cascodes are three units of W = 4 um, L = 1 um, the unit of the vcn replica, and the
+pmos cascodes three units of the vcp replica's unit. inn drives the output-side folding node, so vint rises
+when the summing node falls.
 
-In core, Cf is fourteen 30 fF units of cap_mim_m3_1 (0.42 pF), in one array with the packet capacitor's two
-units (doc/layout.md). It was a 14 um square (0.40 pF) when the results below were taken. Its top plate (c0) is on the summing node and its bottom
-plate (c1) on vint, so the bottom plate's larger parasitic to the substrate loads the OTA output rather than
-the summing node, where it would lower the feedback factor. The only OTA terminal on the summing node is the
-gate of xinn, so the OTA adds no junction there.
-
-## Results
-
-The loop gain is from benches/ota_pm.sp, which rebuilds the loop from ota.spice, packet.spice and a Cf of
-core's size, with the photodiode, the comparator and 0.2 pF on vint, and holds the operating point with a
-1 GH servo to vth. The command was `signoff sim signoff/culmen_count.toml ota_pm --corner CORNER`. The OTA
-gain is v(out)/v(sum) at 100 Hz in the same deck, and the offset is the summing-node voltage at the operating
-point.
-
-| Figure | ss_cold | tt | ff_hot |
+| Group | Devices | Size | Reason |
 |---|---|---|---|
-| phase margin, dump closed (deg) | 76.4 | 78.6 | 79.6 |
-| phase margin, dump open (deg) | 75.5 | 78.0 | 79.1 |
-| unity-gain frequency, dump closed (MHz) | 7.03 | 7.43 | 8.25 |
-| unity-gain frequency, dump open (MHz) | 7.45 | 7.83 | 8.63 |
-| low-frequency loop gain, dump closed (dB) | 66.5 | 66.1 | 64.7 |
-| low-frequency loop gain, dump open (dB) | 66.9 | 66.4 | 65.3 |
-| OTA gain at vint = vth (dB) | 78.5 | 79.1 | 79.0 |
-| systematic input offset (uV) | -252 | -193 | -138 |
-| vint at the operating point (V) | 0.8097 | 0.8009 | 0.8059 |
+| tail | xtail | 18 units pfet 4/2 | 9 uA a side puts the loop near 4.3 MHz at ss_cold with the large pair, which settles a dump in 223 ns |
+| input pair | xinp, xinn | pfet W = 300 um, L = 3 um | 900 um2 a side for a 0.28 mV offset term, in weak inversion |
+| folding sinks | xsink1, xsink2 | 12 units nfet 5/5 | 300 um2 a side for a 0.37 mV term, and the bias block's own unit so that the cascode current tracks |
+| nmos cascodes | xncas1, xncas2 | 3 units nfet 4/1 | W/L of 4 lowers Vdsat at the low end of vint, and the short gate keeps the folding node light |
+| pmos cascodes | xpcas1, xpcas2 | 3 units pfet 4/2 | the vcp replica's unit at the replica's current |
+| top mirror | xtop1, xtop2 | pfet W = 6 um, L = 1.5 um | its gate load sets the mirror pole, so it gets the least area |
 
-Headroom and power come from an operating point of bias and ota with the output held at 0.8 V.
+The bias block changed with it: xn1, xn2, xsensor and xcpn are nfet 5/5, the vcn replica xcnn is nfet 4/1, and
+the two resistor pairs that set the folding node and the top mirror's drop are 105 um long (about 0.21 V at
+1 uA). The 5/5 unit keeps W/L at 1, so the reference current is 1.5% to 1.9% below the former one and vth 2 mV to
+4 mV lower (0.7976 V at tt, 0.8077 V at ss_cold, 0.8019 V at ff_hot, from an operating point of the bias block
+alone run by hand, not kept). Gate area is 1,800 um2 for the pair, 600 um2 for the sinks and about 230 um2 for
+the rest.
 
-| Quantity | ss_cold | tt | ff_hot |
-|---|---|---|---|
-| folding node (V) | 0.159 | 0.204 | 0.251 |
-| Vdsat of the folding sink (V) | 0.067 | 0.093 | 0.121 |
-| pair threshold magnitude less 4 Vt (V) | 1.071 | 0.932 | 0.810 |
-| tail source-drain voltage (V) | 0.489 | 0.783 | 1.055 |
-| Vdsat of the tail (V) | 0.090 | 0.119 | 0.149 |
-| top mirror source-drain voltage (V) | 0.150 | 0.202 | 0.255 |
-| current of each input device (uA) | 4.84 | 6.82 | 9.35 |
-| gm of each input device (uS) | 103 | 114 | 134 |
-| OTA supply current (uA) | 12.9 | 18.6 | 25.8 |
-| OTA power (uW) | 20.8 | 33.4 | 51.1 |
+In core, Cf is sixteen 30 fF units of cap_mim_m3_1 (0.49 pF), so Q/Cf is 0.125 V. Its top plate (c0) is on the
+summing node and its bottom plate (c1) on vint, so the bottom plate's larger parasitic to the substrate loads the
+OTA output rather than the summing node. The only OTA terminal on the summing node is the gate of xinn.
 
-The OTA gain stays above 74.9 dB for an output from 0.55 V to 1.05 V at every corner (above 77 dB at ss_cold),
-and above 67 dB down to 0.45 V. That was a 100 Hz AC sweep of the OTA with its output servoed to each level.
+## Loop gain and phase margin
 
-A single dump into the core (iph = 0, phases with 2 ns edges behind 100 ohm, comparator and 0.2 pF on vint)
-moved vint by 0.164 V. It settled to 0.01% of that step 183 ns after dump closed at tt and 217 ns at ss_cold.
-At ff_hot vint keeps ramping at 152 V/s through the dump phase, because about 56 pA flows from vref through
-the off phi1 gate of the packet and the closed dump switch into the summing node. Measured against that ramp,
-vint settled in 221 ns. This transient deck was run by hand and is not in the repository.
+benches/ota_pm.sp rebuilds the loop from ota.spice, packet.spice and a Cf of core's size, with the photodiode
+(20 nA), the comparator and 0.2 pF on vint, and holds the operating point with a 1 GH servo to vth. The OTA gain
+is v(out)/v(sum) at 100 Hz and the offset is the summing-node voltage at the operating point, which carries the
+20 nA through the servo. Run with `signoff sim signoff/culmen_count.toml ota_pm --schematic --corner
+tt,ss_cold,ff_hot -j 1 --out build/ota/pm` (schematic). The ota_gain row adds the runs at 85 C.
+
+| Figure | ss_cold | tt | ff_hot | tt, 85 C | ss, 1.62 V, 85 C |
+|---|---|---|---|---|---|
+| phase margin, dump closed (deg) | 62.04 | 66.13 | 68.70 | 67.61 | 66.64 |
+| phase margin, dump open (deg) | 61.24 | 65.55 | 68.27 | 67.07 | 65.93 |
+| unity-gain frequency, dump closed (MHz) | 4.30 | 4.63 | 5.15 | 4.54 | 4.09 |
+| unity-gain frequency, dump open (MHz) | 4.41 | 4.74 | 5.25 | 4.64 | 4.20 |
+| low-frequency loop gain, dump open (dB) | 62.01 | 61.46 | 60.17 | 61.23 | 62.07 |
+| OTA gain at vint = vth (dB) | 80.72 | 81.79 | 82.41 | 81.85 | 81.14 |
+| summing node at the operating point (uV) | -199 | -151 | -111 | -147 | -187 |
+
+ss_cold has the least margin because the cascode branch carries the least current there (1.7 uA against 2.6 uA
+at tt), and with it the folding-node pole.
+
+## Gain over the vint range
+
+The same deck steps the servo's target from 10 mV below vth - Q/Cf - 0.25 V to 10 mV above vth + Q/Cf + 0.1 V in
+64 steps and reads the gain at 10 Hz at each. Every row carries its target, vint and the ac frequency, and
+benches/ota_pm.py refuses a row whose vint is more than 5 mV from its target or whose gain was not read at 10 Hz,
+because a failed operating point or ac run would leave the previous step's vectors in place. The gain at each end
+is interpolated between the steps either side. Same command as above.
+
+| Corner | vint range (V) | Gain at the low end (dB) | Gain at the high end (dB) | Least gain (dB) |
+|---|---|---|---|---|
+| tt, 85 C | 0.4248 to 1.0248 | 74.16 | 82.52 | 74.16 |
+| ss, 1.62 V, 85 C | 0.4273 to 1.0273 | 74.68 | 81.19 | 74.68 |
+| ff_hot | 0.4269 to 1.0269 | 73.40 | 83.29 | 73.40 |
+| ss_cold | 0.4326 to 1.0326 | 77.81 | 81.14 | 77.81 |
+| tt | 0.4226 to 1.0226 | 76.77 | 82.42 | 76.77 |
+
+The gain falls only towards the low end, where the sink and the nmos cascode share about 0.43 V. At ff_hot the
+folding node is at 0.255 V, so the cascode has 0.17 V against a Vdsat of 0.08 V and the sink 0.255 V against
+0.12 V, and both sit in their knees. The row needs 74 dB and ff_hot misses it by 0.6 dB (see Open items).
+
+## Headroom and power
+
+An operating point of bias and ota with the output held at 0.8 V, from a deck run by hand with ngspice on the
+model header that signoff writes (not kept).
+
+| Quantity | ss_cold | tt | ff_hot | tt, 85 C |
+|---|---|---|---|---|
+| folding node (V) | 0.160 | 0.206 | 0.255 | 0.241 |
+| Vdsat of the folding sink (V) | 0.064 | 0.092 | 0.122 | 0.114 |
+| pair threshold magnitude less 4 Vt (V) | 1.090 | 0.954 | 0.835 | 0.845 |
+| tail source-drain voltage (V) | 0.477 | 0.773 | 1.046 | 0.868 |
+| Vdsat of the tail (V) | 0.090 | 0.118 | 0.148 | 0.139 |
+| top mirror source-drain voltage (V) | 0.155 | 0.206 | 0.259 | 0.242 |
+| Vdsat of the top mirror (V) | 0.100 | 0.136 | 0.173 | 0.161 |
+| current of each input device (uA) | 6.12 | 8.60 | 11.81 | 9.82 |
+| gm of each input device (uS) | 134 | 148 | 173 | 146 |
+| cascode branch current (uA) | 1.74 | 2.60 | 3.70 | 3.05 |
+| OTA supply current (uA) | 15.7 | 22.4 | 31.0 | 25.7 |
+| OTA power (uW) | 25.5 | 40.3 | 61.4 | 46.3 |
+
+The whole circuit drew 66.3 uW at tt (supply_power_uw printed by the deck of `signoff sim
+signoff/culmen_count.toml power --schematic --corner tt --out build/ota/power`). That run gave no row figure,
+because its post script refused the register table (6 columns where it reads 7), so the figure is the deck's
+own print, not a judged row.
+
+## Dump settling
+
+A single dump into core (iph = 0, phases with 2 ns edges behind 100 ohm, the comparator and 0.2 pF on vint, vint
+preset to 0.88 V, Gear steps of at most 0.5 ns) moved vint by 0.126 V. The time from drive closing until vint
+last leaves 0.01% of the step, measured against the slope of the last 94 ns, was as follows. This transient deck
+was run by hand on the model header that signoff writes and is not in the repository.
+
+| Corner | ss_cold | tt | ff_hot | tt, 85 C | ss, 1.62 V, 85 C |
+|---|---|---|---|---|---|
+| settling (ns) | 223 | 199 | 174 | 210 | 238 |
 
 ## Random input offset
 
-In the kit's models the mismatch of nfet_01v8 and pfet_01v8 is a threshold shift alone, with sigma(Vt)
-= A/sqrt(W·L·mult), W and L in um, A = 3.356 mV·um for the nfet and 5.856 mV·um for the pfet. The nfet's shift
-is further scaled by the factor of width and length that also scales its corner shift (1.128 for the 2 um
-unit). The models' current-factor term (through the oxide thickness) is commented out, so no group adds offset
-through its current factor. Each group's term below is sigma(Vt) of one side times the offset that 1 mV of Vt
-on that side moves, times sqrt(2) for the two sides. That offset per mV was taken by shifting each device's
-delvto by 1 mV in an operating point of the schematic with the servo of benches/ota_offset.sp (a deck run by
-hand with ngspice on the model header that signoff writes, not kept). It is close to the group's gm over the
-pair's: the sinks' 160 uS against the pair's 114 uS at tt gives 1.40, and 1.396 was found.
+In the kit's models the mismatch of nfet_01v8 and pfet_01v8 is a threshold shift alone, sigma(Vt)
+= A/sqrt(W·L·mult) with W and L in um, A = 3.356 mV·um for the nfet and 5.856 mV·um for the pfet. The nfet's
+shift is further scaled by the factor of width and length that scales its corner shift (1.020 for the 5 um
+unit, 1.128 for the former 2 um unit). Each group's term is sigma(Vt) of one side times the ratio of the group's
+gm to the pair's, times sqrt(2) for the two sides. That ratio was within 3% of the offset that 1 mV of Vt moved
+in the former circuit. The gm come from the operating point above.
 
-| Group | Devices, each side | sigma(Vt) of one side (mV) | Offset per mV, tt / ff_hot | Term at tt (mV) | Term at ff_hot (mV) |
-|---|---|---|---|---|---|
-| input pair | xinp, xinn: pfet 60/1 | 0.756 | 1.006 / 1.008 | 1.076 | 1.078 |
-| folding sinks | xsink1, xsink2: 10 units nfet 2/2 | 0.599 | 1.396 / 1.374 | 1.182 | 1.163 |
-| top mirror | xtop1, xtop2: pfet 8/1 | 2.070 | 0.327 / 0.330 | 0.957 | 0.966 |
-| nmos cascodes | xncas1, xncas2: 3 units nfet 2/2 | 1.093 | 0.019 / 0.018 | 0.029 | 0.028 |
-| pmos cascodes | xpcas1, xpcas2: 3 units pfet 4/2 | 1.195 | 0.004 / 0.003 | 0.006 | 0.006 |
-| tail and bias block | xtail and every device of bias | | below 0.002 | 0.003 | 0.003 |
-| sum in quadrature | | | | 1.86 | 1.86 |
+| Group | sigma(Vt) of one side (mV) | gm over the pair's gm, tt / ff_hot | Term at tt (mV) | Term at ff_hot (mV) |
+|---|---|---|---|---|
+| input pair, pfet 300/3 | 0.195 | 1 / 1 | 0.276 | 0.276 |
+| folding sinks, 12 units nfet 5/5 | 0.198 | 1.33 / 1.28 | 0.372 | 0.359 |
+| top mirror, pfet 6/1.5 | 1.952 | 0.210 / 0.204 | 0.581 | 0.564 |
+| sum in quadrature | | | 0.743 | 0.723 |
 
-The sinks, the pair and the top mirror dominate, each near 1 mV. The design review's estimate (1.5 mV, the
-sinks at 0.7 mV) took the sinks' gm below the pair's, but near weak inversion the sinks' 9.3 uA against the
-pair's 6.8 uA gives them the larger gm.
+The cascodes, the tail and the bias block add less than 0.03 mV together.
 
-benches/ota_offset.sp holds the OTA in the core at vint = vth with a dc servo from vint to the summing node, as
-the OTA transfer of the block benches does, and prints the summing-node voltage as offset_uv. It runs on the
-extracted core, which draws the pair as eight 7.5 um fingers a side, the top mirror as two 4 um fingers a side
-and every unit as a device of its own, each with its own draw, so each side's expected sigma(Vt) is the
-schematic's. The runs were on commit c3eff89 with the bench uncommitted.
+benches/ota_offset.sp holds the OTA in the core at vint = vth with a dc servo from vint to the summing node and
+prints the summing-node voltage as offset_uv. Each sample's run.log under the run's folder holds one
+`offset_uv = ` line, and the sigma below is the sample standard deviation (n - 1) of those 100 lines, taken by
+reading every `*_sample_*/run.log` and refusing a sample without the line. signoff printed the same sigma.
 
 | Command | Samples | Mean (mV) | Sigma (mV) | Least and greatest (mV) |
 |---|---|---|---|---|
-| `signoff sim signoff/culmen_count.toml ota_offset --corner ff_hot --samples 30 --seed 1` | 30 | -0.62 | 1.73 | -6.00, 2.41 |
-| the same with `--samples 200` | 200 | 0.11 | 1.95 | -6.00, 5.55 |
-| the same at `--corner tt` | 200 | 0.09 | 1.96 | -6.15, 5.55 |
+| `signoff sim signoff/culmen_count.toml ota_offset --schematic --samples 100 --seed 1 --corner tt --out build/ota/offset_tt` | 100 | -0.081 | 0.702 | -2.096, 1.366 |
+| the same with `--corner ff_hot --out build/ota/offset_ff_hot` | 100 | -0.059 | 0.682 | -1.995, 1.342 |
 
-Without mismatch the deck gave -7 uV at tt and 20 uV at ff_hot. The systematic offset in the Results table is
-larger (-193 uV at tt) because the 20 nA photocurrent of benches/ota_pm.sp is drawn from the OTA output
-through its servo, which takes about I/gm at the input. A copy of that deck run by hand at ss_cold read
--252 uV on the summing node with its photodiode and -47 uV without it, which is what ota_offset gives on the
-schematic at ss_cold. A sigma taken from 200 samples is known to about 10% at 95% confidence, so the sum of
-the terms (1.86 mV) agrees with the sampled 1.95 mV and 1.96 mV. The 200 samples took 83 s of CPU at ff_hot
-and 92 s at tt, three at a time. The same samples moved vth by 14 mV sigma through the bias block's own
-mismatch.
+A sigma from 100 samples is known to about 14% at 95% confidence, so the sampled figures agree with the sums of
+the terms. The former sizes gave 1.95 mV at ff_hot and 1.96 mV at tt (200 samples each). At 85 C the sampled
+0.68 mV turns into 0.24 pA sigma of diode current, against the budget of 0.6 mV (the architecture, Budgets, OTA
+input offset, random).
 
-signoff drew these samples although the bench feeds no row. Each sample's deck carries
-`.param MC_MM_SWITCH=1` and `.option seed=N`, where N is 10,000 times the --seed value plus the sample's
-number from 1 (20001 and 20002 for `--seed 2`), and the run without mismatch carries MC_MM_SWITCH=0 and seed
-1. A given seed repeats its draws: sample 10001 gave -141.1 uV in both the 30-sample and the 200-sample run.
+## Open items
 
-At 85 C each mV of offset turns into 0.345 pA of diode current, so the sampled sigma is 0.67 pA and 3 sigma
-is 2.0 pA, against the random-offset budget of sigma ≤ 0.6 mV (the architecture, Budgets, OTA input offset,
-random). The OTA misses that budget by a factor of 3.3, and ota.spice is unchanged here.
+Two figures miss: the random offset (0.70 mV at tt, 0.68 mV at ff_hot, against 0.6 mV) and the least gain over
+the vint range at ff_hot (73.40 dB against 74 dB). The phase margin at ss_cold (61.2 deg against 60) and the
+dump settling leave no room to trade for either with these devices. The steps below were each tried against the
+final sizes, with candidate netlists dropped into the ota_pm, ota_offset and settling decks and run by hand
+(not kept).
 
-Keeping each group's W/L keeps its current, gm and Vdsat to first order, so the gate area alone moves its
-term. The sizes below reach the budget by the same terms and were not simulated.
+| Step from the final sizes | Effect | Cost |
+|---|---|---|
+| tail of 19 units, sinks unchanged | 74.11 dB at ff_hot, sink and top terms about 5% down | 58.8 deg at ss_cold |
+| nmos cascodes of 8/2 | 75.53 dB at ff_hot | 57.5 deg at ss_cold, 298 ns of settling |
+| nmos cascodes of four 4/1 units | 73.69 dB at ff_hot | 298 ns of settling at ss_cold |
+| top mirror of 8/1 | top term from about 0.58 mV to 0.75 mV | gains 1.0 deg |
 
-| Group | Now | For sigma ≤ 0.6 mV | Gate area a side | Term at tt (mV) |
-|---|---|---|---|---|
-| input pair | W = 60 um, L = 1 um | W = 162 um, L = 2.7 um | 437 um2, 7.3 times | 0.40 |
-| folding sinks | 10 units of W = 2 um, L = 2 um | 10 units of W = 7 um, L = 7 um | 490 um2, 12 times | 0.30 |
-| top mirror | W = 8 um, L = 1 um | W = 24 um, L = 3 um | 72 um2, 9 times | 0.32 |
-| sum with the cascodes | | | | 0.59 |
+On the former pair of 300/2 the same held for the sinks and the top mirror: sinks of 6/6 took their term from
+0.36 mV to 0.30 mV for 2.4 deg, and a top mirror of 6/3 (about 0.32 mV) cost 6 deg against 8/1.
 
-Their capacitance moves what the present sizes were chosen for. The pair's gate is on the summing node, where
-it lowers the loop's feedback factor and unity-gain frequency. The sinks' drains load the folding nodes. The
-top mirror's gate sets the mirror pole, and a mirror of W = 24 um and L = 2 um already cut the open-loop
-unity-gain frequency from 35 MHz to 21 MHz (see Failures met on the way). A sink unit of another size also no
-longer copies the bias block's 2 um unit exactly, so the cascode branch current must be checked. Any such
-resize needs the pm row, the packet settling and the OTA gain run again.
+Raising vth by 25 mV would give the low end of the range the headroom that ff_hot lacks, since only the low end
+limits the gain. That is a change to the comparator threshold, not to this block, and was not made.
 
 ## Failures met on the way
 
-Widened devices did not carry k unit currents. At tt an nfet_01v8 of W = 16 um on vbn carried 1.25 uA per unit
-width and a pfet_01v8 of W = 40 um on vbp 0.75 uA, because those widths fall in other model bins than the unit
-devices. `ngspice -b` on a deck comparing them at the tt operating point of vbn and vbp showed it. Every
-current source on vbn and vbp, and every cascode, is now made of repeated unit devices.
+Sinks of larger units did not track the 2 um bias unit. At the same vbn a 5/5 unit carried 1.37 to 1.86 times
+the current of a 2/2 unit per W/L over the corners, and that error lands on the cascode branch, which carries the
+difference between a sink and half the tail. A deck comparing candidate units at the operating point of vbn
+showed it. The bias block now defines vbn on the sinks' own unit.
 
-The first cut (widened tail and sinks, cascodes of L = 1 um) had 59.1 dB of gain at ss_cold, and its top
-mirror had 0.095 V across it against a Vdsat of 0.13 V. The cascode replicas in the bias block did not match
-the OTA's cascodes in width or length. An open-loop AC deck of bias and ota at ss_cold showed both. Cascodes
-of L = 2 um, built from the replica's own unit, raised the gain to 78.5 dB and the top mirror's margin to
-0.15 V.
+A pair of large area gave less phase margin than its lower unity-gain frequency promised. The pair's drain
+charge follows the gate through the channel, which the models give as a transcapacitance cdg of about 1.2 fF per
+um2, so each input device adds a lag of about the loop frequency over gm/(2 pi cdg) (31 MHz for 600 um2 at
+ss_cold). The input capacitance grows at nearly the same rate, so that lag depends mostly on the pair's area. A
+pair of 600 um2 on the former 14 uA tail gave 69 deg at ss_cold against 75 deg for the former 60 um2 pair,
+although its unity-gain frequency fell from 7.4 MHz to 4.4 MHz (dump closed).
 
-A top mirror of W = 24 um and L = 2 um put about 0.8 pF on its gate, and the mirror pole cut the open-loop
-unity-gain frequency into 0.5 pF from 35 MHz to 21 MHz. The same open-loop deck showed it, and W = 8 um with
-L = 1 um removed it.
+Sinks near their knee loaded the folding node. At ss_cold the folding node is at 0.16 V, 2.5 times the sinks'
+Vdsat, where a 7/7 unit still has 14 fF to 34 fF of drain capacitance from its channel (0.2 V to 0.15 V across
+it). Thirteen such units a side cost 11 deg at ss_cold against thirteen 2/2 units. The folding node follows the bias current, which is PTAT,
+so it cannot be raised at cold without taking the cascode's headroom at 85 C. The sinks were held to 5/5.
 
-## Repeated units against fingered devices
+The top mirror's offset and its pole trade directly. Its term goes with gm/sqrt(area) and the pole with
+gm/area, so at a fixed term the pole falls as the mirror's gm rises. Against the former 8/1, a mirror of 4/4 in
+strong inversion (0.23 mV) cost 8 deg, 6/3 cost 6 deg and 6/1.5 cost 1 deg.
 
-Every current source on vbn and vbp and every cascode is built of repeated unit devices. One kit device of
-k fingers of the unit width (W = k times the unit, nf = k, the same L) was compared with k separate units at
-the operating point of each branch, and none agreed within 0.5% at every corner. The deck is
-benches/merge.sp, run with `signoff sim signoff/culmen_count.toml merge --corner CORNER` (with `--at temp=85`
-on ss_cold and `--at temp=-40` on ff_hot for the two crossings) at commit d343519. It holds the ota at
-vint = vth with a bench servo, copies each branch's drain, gate and source voltages onto the test devices, and
-prints the fingered device's current less that of the units, in percent of the latter.
+Wider nmos cascodes slowed the dump settling. Units of 5/1, 6/1 or 8/2, or four units of 4/1, raised the
+low-end gain by 0.3 dB to 2.1 dB but left a slow tail that took 295 ns to 318 ns to settle at ss_cold against
+223 ns. vcn recovered visibly more slowly in those runs, so the larger cascode gates on vcn are the likely
+cause. The cascodes stayed at three units of 4/1.
 
-| Group | k | Units at tt (uA) | tt | ss_cold | ff_hot | ss, 1.62 V, 85 C | ff, 1.98 V, -40 C |
-|---|---|---|---|---|---|---|---|
-| tail, pfet 4/2 | 14 | 13.64 | 0.0001 | 0.91 | -0.57 | 0.62 | -0.83 |
-| sink on fold1, nfet 2/2 | 10 | 9.28 | 0.0000 | 4.18 | -2.69 | 2.95 | -3.78 |
-| sink on fold2, nfet 2/2 | 10 | 9.28 | 0.0000 | 4.18 | -2.69 | 2.95 | -3.78 |
-| nmos cascode on fold1, nfet 2/2 | 3 | 2.46 | 0.0001 | 3.27 | -2.09 | 2.28 | -2.97 |
-| nmos cascode on fold2, nfet 2/2 | 3 | 2.46 | 0.0001 | 3.26 | -2.09 | 2.28 | -2.97 |
-| pmos cascode under top1, pfet 4/2 | 3 | 2.46 | 0.0001 | 0.71 | -0.43 | 0.47 | -0.64 |
-| pmos cascode under top2, pfet 4/2 | 3 | 2.46 | 0.0001 | 0.71 | -0.43 | 0.46 | -0.64 |
+Earlier, widened devices did not carry k unit currents (a 16 um nfet on vbn carried 1.25 uA per unit width at tt),
+because other widths fall in other model bins, and the first cut had cascodes of L = 1 um that did not match
+their replicas. Every current source and cascode is still made of repeated units of its replica.
 
-The error columns are in percent. The fingered device falls in the same model bin as its unit, which is why
-the currents agree at tt. At the other corners the kit shifts the threshold voltage by a corner term scaled
-by a factor of the device's total width and length, not of its finger width, so a device of ten 2 um fingers
-gets the shift of a 20 um device. For nfet_01v8 at L = 2 um that factor is 1.13 for a 2 um unit and 1.00 for
-20 um, so at ss the fingered sink has a threshold 1.9 mV lower than its units and carries 4% more current. In
-the folded cascode that error lands on the cascode branch, which carries the difference between a sink and
-half the tail. The pfet's corner term is smaller, which is why the tail and the pmos cascodes come closest,
-but they still miss 0.5% at ss_cold and at ff, -40 C.
+## Repeated units
 
-A fingered device would also carry less mismatch than one unit, because the kit's mismatch term scales as
-1/sqrt(l*w*mult). With w = k times the unit it would carry the averaged mismatch of its k units, as the k
-separate units do in a mismatch run.
-
-Each group of units is therefore written as one unit device with m = k and mult = k. ngspice multiplies the
-kit's device by m, and the kit's mismatch term takes mult, so the device carries k unit currents and the
-mismatch of k averaged units. The same deck, with those devices in place of the fingered ones, gave currents
-within 1e-9% of the k separate units at tt, ss_cold and ff_hot (`signoff sim signoff/culmen_count.toml merge
---corner CORNER`). Note that the k units then share one mismatch draw, scaled to k units, where k separate
-instances would draw k times; for devices in parallel the spread of the sum is the same.
-
-Written this way the ota has 11 transistor instances in place of 50, and the bias block 11 in place of 18. One
-256-clock conversion of the convert bench at tt then took 109 s of CPU alone, against 135 s with the
-repeated units (both through tools/timed/ngspice).
+Each group of units is written as one unit device with m = k and mult = k. ngspice multiplies the kit's device by
+m, and the kit's mismatch term takes mult, so the device carries k unit currents and the mismatch of k averaged
+units. A device of k fingers of the unit width instead takes the corner shift of its total width, which at ss
+moved a ten-finger sink 4% from its ten units (benches/merge.sp, `signoff sim signoff/culmen_count.toml merge
+--corner CORNER`, on the former sizes at commit d343519). Note that the k units then share one mismatch draw,
+scaled to k units. For devices in parallel the spread of the sum is the same.

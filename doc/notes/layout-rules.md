@@ -13,3 +13,19 @@ in the script, and the next run of `signoff run signoff/core.toml --only drc,lvs
 
 The recharge bench read the packet's top plate as xchip.xcore.xpacket.top, which the extracted core does not
 have, since Magic's flat netlist names it xpacket_top. The deck now reads that name and says so.
+
+## Redraw for the two-plate packets
+
+The redrawn core (two packets on plate b, new switches, an 8 x 5 array) hit the failures below on its way to
+a clean `signoff run signoff/core.toml`.
+
+| Check | Where | Cause | Fix |
+|---|---|---|---|
+| nwell.1, n-well width 0.84 um | the wells of the two pmos halves of drive and drive_low | A well around one 0.42 um row and its tap, with the usual 0.18 um margin, was 0.78 um high. | These wells are drawn 0.4 um past the row and the tap. |
+| lvtn.2, lvtn spacing 0.38 um | between the nmos and pmos halves of drive_low | The two lvt rows were 0.31 um apart in lvtn. | The pmos half moved 0.2 um east. |
+| nsdm.1, nsdm spacing 0.38 um | between dump and guard | The rows were placed by their start, not their end, and left 0.22 um of nsdm between them. | guard moved 0.2 um east. |
+| LU.2, LU.3 (Magic), a tap within 15 um of every diffusion | the resized OTA's folding sinks and input pair | Four rows of 5 um sinks lay between two substrate taps 27 um apart, and the pair's 18.75 um fingers between two well taps. | A substrate tap follows every second row of sinks, and a well tap lies between the pair's two rows. |
+| LVS, b split | guard's b column | With b's via stack moved west of guard, the met2 line from the array stopped at the stack and left guard's riser open. | The line runs to the last riser, and the stack joins it separately. |
+| t_coupling, b to t_low 0.19 fF | the low-light group | b's risers and line came within about 2 um of t_low's bus and columns, which added 0.11 fF to the 0.08 fF of the capacitor's own contact. | The low-light group and its capacitor moved 3 um east and b's stack 1.5 um west, 0.128 fF. |
+| t_coupling, b to t 0.19 fF at best | every packet unit | Magic counts met4 over a MIM's bottom plate as coupling, though the capm lies between them, so one via3 contact on a unit reads 0.09 fF from b to t (0.13 fF with a 0.3 um plate margin, 1.26 fF with the via3 array over the whole capm). | One via3 at the corner of each unit with a 0.33 um landing, and a 0.15 um plate margin. The floor of two contacts stays above the 0.1 fF limit. |
+| Q/Cf margin, sum to vint 10.4 fF | the OTA's trunks | The sum and vint trunks were neighbours for their whole height. | The vss trunk sits between them, 5.2 fF. |
