@@ -37,8 +37,8 @@ xrcp2 rcp1 cphigh vss sky130_fd_pr__res_high_po w=0.35 l=105  $ segment
 * vth is a ptat drop on top of a diode's vgs, and their temperature slopes nearly cancel. The branch runs at
 * 4 ua so that a disturbance from the comparator input decays with about 75 ns on the capacitor.
 xthp vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4  $ 4 units for 4 ua
-xrth1 vth rth1 vss sky130_fd_pr__res_high_po w=0.69 l=31  $ 0.12 v at 4 ua, trimmed for 0.80 v at tt
-xrth2 rth1 thlow vss sky130_fd_pr__res_high_po w=0.69 l=31  $ segment
+xrth1 vth rth1 vss sky130_fd_pr__res_high_po w=0.69 l=38  $ 0.15 v at 4 ua, trimmed for 0.825 v at tt, which gives the ota its gain at the low end of vint
+xrth2 rth1 thlow vss sky130_fd_pr__res_high_po w=0.69 l=38  $ segment
 xthn thlow thlow vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ 2 units, each at twice its current, ctat part
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.9 pf absorbs comparator kickback, bottom plate on vss
 .ends bias

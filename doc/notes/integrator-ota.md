@@ -34,7 +34,7 @@ benches/ota_pm.sp rebuilds the loop from ota.spice, packet.spice and a Cf of cor
 (20 nA), the comparator and 0.2 pF on vint, and holds the operating point with a 1 GH servo to vth. The OTA gain
 is v(out)/v(sum) at 100 Hz and the offset is the summing-node voltage at the operating point, which carries the
 20 nA through the servo. Run with `signoff sim signoff/culmen_count.toml ota_pm --schematic --corner
-tt,ss_cold,ff_hot -j 1 --out build/ota/pm` (schematic). The ota_gain row adds the runs at 85 C.
+tt,ss_cold,ff_hot -j 1 --out build/ota/pm` (schematic), on the tree of commit 809b3b1 before vth was raised. The ota_gain row adds the runs at 85 C.
 
 | Figure | ss_cold | tt | ff_hot | tt, 85 C | ss, 1.62 V, 85 C |
 |---|---|---|---|---|---|
@@ -140,8 +140,8 @@ input offset, random).
 
 ## Open items
 
-Two figures miss: the random offset (0.70 mV at tt, 0.68 mV at ff_hot, against 0.6 mV) and the least gain over
-the vint range at ff_hot (73.40 dB against 74 dB). The phase margin at ss_cold (61.2 deg against 60) and the
+The random offset misses (0.70 mV at tt, 0.68 mV at ff_hot, against 0.6 mV), and with vth at 0.80 V the least
+gain over the vint range at ff_hot did too (73.40 dB against 74 dB, fixed below). The phase margin at ss_cold (61.2 deg against 60) and the
 dump settling leave no room to trade for either with these devices. The steps below were each tried against the
 final sizes, with candidate netlists dropped into the ota_pm, ota_offset and settling decks and run by hand
 (not kept).
@@ -156,8 +156,22 @@ final sizes, with candidate netlists dropped into the ota_pm, ota_offset and set
 On the former pair of 300/2 the same held for the sinks and the top mirror: sinks of 6/6 took their term from
 0.36 mV to 0.30 mV for 2.4 deg, and a top mirror of 6/3 (about 0.32 mV) cost 6 deg against 8/1.
 
-Raising vth by 25 mV would give the low end of the range the headroom that ff_hot lacks, since only the low end
-limits the gain. That is a change to the comparator threshold, not to this block, and was not made.
+Only the low end of the range limits the gain, so vth was raised by about 25 mV, with the two resistors of the
+threshold branch in the bias block from 31 um to 38 um long. vth is then 0.823 V at tt, 0.827 V at ss_cold and
+0.833 V at ff_hot, and the range moves up with it. `signoff sim signoff/culmen_count.toml ota_pm --corner
+tt,ss_cold,ff_hot -j 1` (the deck builds the loop from the schematic parts), on the tree of commit 809b3b1 with that
+change:
+
+| Corner | vth (V) | Least gain over the range (dB) | Phase margin (deg) |
+|---|---|---|---|
+| tt | 0.8228 | 77.67 | 65.6 |
+| ss_cold | 0.8272 | 78.15 | 61.3 |
+| ff_hot (85 C) | 0.8328 | 75.74 | 68.3 |
+| tt, 85 C | 0.8295 | 76.00 | 67.1 |
+| ss, 1.62 V, 85 C | 0.8310 | 76.13 | 66.0 |
+
+The same command at commit 809b3b1, with vth at 0.80 V, gave every figure of the tables above to the printed
+digits.
 
 ## Failures met on the way
 
