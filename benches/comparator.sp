@@ -1,7 +1,9 @@
 culmen-count comparator delay at 10 mV overdrive and hysteresis at both ends of the vint range, against the packet step
-.include photodiode.spice
 
+* packet_step is the fall of vint in one dump of benches/packet_step.sp at the same corner, which
+* benches/comparator.py runs first.
 .csparam supply={vdd}
+.csparam packet_step_v={packet_step}
 
 vsupply vdd 0 {vdd}
 xbias vdd 0 vbp vbn vcp vcn vth bias
@@ -31,32 +33,6 @@ xhigh_register 0 high_out vdd 0 0 vdd vdd high_q sky130_fd_sc_hd__dfrtp_1
 clow_out low_out 0 5f
 chigh_out high_out 0 5f
 
-* packet step
-* One forced dump of the core, on its own bias so that it does not disturb the comparators above. The
-* packet sits at rest from the start, then guard opens, dump closes, phi1 opens and drive closes with 4 ns
-* gaps.
-xcore_bias vdd 0 core_vbp core_vbn core_vcp core_vcn core_vth bias
-vreference reference_drive 0 {vref}
-rreference reference_drive vref 1k
-creference vref 0 2p
-vguard guard_drive 0 pwl(0 {vdd} 2u {vdd} 2.002u 0)
-rguard guard_drive guard 100
-vdump dump_drive 0 pwl(0 0 2.004u 0 2.006u {vdd})
-rdump dump_drive dump 100
-vphi1 phi1_drive 0 pwl(0 {vdd} 2.008u {vdd} 2.010u 0)
-rphi1 phi1_drive phi1 100
-vdrive drive_drive 0 pwl(0 0 2.012u 0 2.014u {vdd})
-rdrive drive_drive drive 100
-vdrive_b drive_b_drive 0 pwl(0 {vdd} 2.012u {vdd} 2.014u 0)
-rdrive_b drive_b_drive drive_b 100
-vlow_rest low_rest_drive 0 {vdd}
-rlow_rest low_rest_drive low_rest 100
-xpd sum 0 photodiode iph=0
-xcore vdd 0 sum vint vref dump guard phi1 drive drive_b low_rest 0 low_rest core_vbp core_vbn core_vcp core_vcn core
-xloop vdd 0 vint core_vth decision core_vbn core_vbp comparator
-cpin vint 0 0.2p
-cdecision decision 0 5f
-.ic v(vint)=0.88 v(sum)=0
 
 * Trip points are read with Gear steps. With the trapezoidal steps of the whole-circuit benches the trip
 * points at ff_hot moved by up to 0.33 mV from the Gear figures, 11% of the hysteresis.
@@ -65,15 +41,11 @@ cdecision decision 0 5f
 .control
 let middle = supply / 2
 
-* threshold of the started bias, and the packet step read just before guard opens and 480 ns after drive closes
-save v(vth) v(vint)
+* threshold of the started bias
+save v(vth)
 tran 20n 20u
 meas tran vth_v find v(vth) at=20u > /dev/null
-meas tran vint_charged find v(vint) at=1.99u > /dev/null
-meas tran vint_dumped find v(vint) at=2.494u > /dev/null
-let packet_step_v = vint_charged - vint_dumped
 print vth_v
-print packet_step_v
 
 if (vth_v gt 0.6) & (vth_v lt 1.0) & (packet_step_v gt 0.1) & (packet_step_v lt 0.3)
 

@@ -233,8 +233,9 @@ Review of the built design and of the revised plan
 --------------------------------------------------
 
 R19 to R30 come from a review of the built design at commit c3eff89, and R31 to R35 from a review of the revised
-plan (packet switching, low-light range, new budgets). R19 to R24 and R27 to R29 are repaired. R25, R26 and R30
-to R35 belong to later work and stand in signoff/pending under their IDs.
+plan (packet switching, low-light range, new budgets). R19 to R25, R27 to R29, R31 and R32 are repaired, with
+the rows of R25 and R32 that still miss in signoff/pending under their own keys. R26, R30 and R33 to R35 belong
+to later work and stand in signoff/pending under their IDs.
 
 .. list-table::
    :header-rows: 1
@@ -304,7 +305,11 @@ to R35 belong to later work and stand in signoff/pending under their IDs.
      - serious
      - A packet whose summing-side plate stays at 0 V, t's wiring clear of the summing node, and the step taken
        across the recharge.
-     - With the packet's redesign (signoff/pending R25). model_reading shows the fault today.
+     - The two-plate packet (spice/packet.spice): b is held at 0 V by guard or dump, each t by phi1 and its drive
+       transmission gate, and the packet measurement reads each step 100 ns after the rising edge, after t has
+       returned to vss. Rows packet_q and packet_q_low at tt on the extracted core, t_coupling in
+       signoff/core.toml, and reading_error, which misses (signoff/pending, doc/notes/reading-gain.md).
+       model_reading is met at tt.
    * - R26
      - Mismatch and temperature moved the comparator's hysteresis over most of its band.
      - serious
@@ -343,13 +348,16 @@ to R35 belong to later work and stand in signoff/pending under their IDs.
        refuse every packet.
      - serious
      - The independent check meters the charge through guard into b.
-     - With the packet's redesign (signoff/pending R31).
+     - The packet measurement meters the current of the guard devices into b from just before phi1 closes to the
+       reading, and refuses a packet outside 2% of Q (0.3 fC for the low-light packet). vref's charge a packet
+       is printed beside it (benches/measure/circuit.py, tests/test_packet.py).
    * - R32
      - At 3 sigma of a 0.6 mV offset the dark frame drifts 0.25 V, past a 0.15 V budget.
      - serious
      - The drift may use the 0.25 V that the vint range gives, with Cf at least 0.45 pF.
-     - leak_mismatch judges the drift against 0.25 V today; Cf and the OTA's range with the core's redraw
-       (signoff/pending R32).
+     - Cf of 16 units (0.48 pF at tt), the OTA resized for a 0.70 mV sigma (doc/notes/integrator-ota.md), vth
+       raised to about 0.825 V so that the gain is at least 74 dB over the range at 85 C (row ota_gain), and
+       leak_mismatch at the mean + 3 sigma of 8 samples at ff_hot.
    * - R33
      - A start that changed the range during a frame would count small packets as large ones, with no flag.
      - serious
@@ -359,9 +367,12 @@ to R35 belong to later work and stand in signoff/pending under their IDs.
      - The CPU budget left out the revision's own rows.
      - serious
      - Every new row is costed bench by bench before it lands.
-     - doc/notes/cpu-time.md, and signoff/pending R34 for the rows still to come.
+     - The later gaps come from taps of one delay line (rtl/ctrl_phase.sv), and the phases testbench was cut
+       to 13 clocks after it was costed (doc/notes/phase-logic.md). doc/notes/cpu-time.md, and signoff/pending
+       R34 for the low-light rows still to come.
    * - R35
      - The 1 pA reading's 5% was given to noise and to the finite-gain term at once.
      - moderate
      - Noise of a reading at 15 fA rms, and the OTA's gain at least 74 dB over the vint range at 85 C.
-     - With the noise work (signoff/pending R35).
+     - The OTA's gain over the vint range at 85 C is row ota_gain (benches/ota_pm.sp). The noise row comes with
+       the noise work (signoff/pending R35).
