@@ -23,7 +23,7 @@ preset to 0.88 V. The packet step Q/Cf is vint just before guard opens less vint
 benches/comparator.py runs the packet step first and passes it to the comparator deck. Both were one deck until
 the core was redrawn with the larger OTA, when simulating the core through the comparator's ramps made a run
 cost about 400 s of CPU. Split, the three runs at tt (the corner and its two supply crossings) took 140 s
-together (`signoff sim signoff/culmen_count.toml comparator --corner tt`, commit 50c5d0e). Trip points
+together (`signoff sim signoff/culmen_count.toml comparator --corner tt`, commit 5abe042). Trip points
 come from a ramp of 0.25 mV/us over 60 mV, then from a second ramp that starts 2 mV outside the first trip
 points, at most 0.25 mV/us and 2 ns a step. Every output must cross exactly once each way on both ramps, or
 the deck gives no figure. The delay is from a step that starts 100 mV beyond the other trip point and ends
