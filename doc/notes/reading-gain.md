@@ -32,8 +32,30 @@ The summing node read 5 ns before the rising edges of the first 20 clocks of the
 with b is 65 fF, the 60.7 fF capacitor with the low-light capacitor and the switches' junctions on b. These
 two runs were the inl bench's own decks cut to 20 clocks with v(iin) written, run by hand.
 
-## Fix
+## Attempts
 
-The error is v_e·(C + C_b)/Q, so at 45 nA it stays under 0.05% only with v_e under about 0.45 mV, which needs
-the OTA's transconductance raised by at least 1.5 times over the load that vint presents. The input pair near
-weak inversion gives gm close to its current over n·Vt, so the tail current is the lever.
+| Attempt | Commit | 10 nA | 20 nA | 30 nA | 45 nA (%) |
+|---|---|---|---|---|---|
+| two-plate packet, former OTA (14 uA tail), schematic, tt | f611a7e | −0.024 | −0.042 | −0.067 | −0.087 |
+| OTA resized (18 uA tail, pair of 900 um2), core redrawn, extracted, tt | 6c94aef | −0.035 | −0.065 | −0.073 | −0.102 |
+| the same at ss_cold | 6c94aef | −0.063 | −0.061 | −0.087 | −0.114 |
+| the same at ff_hot | 6c94aef | −0.067 | −0.058 | −0.088 | −0.116 |
+| tail of 19 units on the resized OTA | not kept | | | | |
+
+The first two rows are `signoff sim signoff/culmen_count.toml inl --corner CORNER`, the first with
+`--schematic`. The resized OTA lowered the tracking error at 45 nA from 0.68 mV to 0.55 mV (12.1 uV a nA), but
+the drawn b carries more wiring, and the charge a packet now rises by 1.07 aC a nA, so b leaves with about
+88 fF. An extra 0.5 pF on vint in the same 20-clock deck at 45 nA raised the tracking error to 0.87 mV, which
+gives the OTA's transconductance as 144 uS and the load that vint presents (the comparator's input pair, Cf's
+bottom plate and the wiring) as 365 fF, so the error is I·1.76/gm. A tail of 19 units, the third attempt, was
+run on the OTA's loop bench and left 58.8 deg of phase margin at ss_cold against 60 deg (doc/notes/integrator-ota.md),
+for about 5% more gm.
+
+## Bounds
+
+At 45 nA the error stays under 0.05% only if C_b·(1 + C_L/Cf)/gm is under about 0.33 ns, against 1.07 ns now.
+The OTA's transconductance is bounded by its current, which the OTA's share of the power budget (45 uW) holds
+near today's 40 uW at tt, and by the phase margin at ss_cold, 61.3 deg. b cannot fall below the 66 fF of the
+two capacitors and the switches, and C_L is mostly the comparator's input pair. The row stays open in
+signoff/pending at its figures above. model_reading misses at ff_hot for the same cause, because the model holds
+no tracking error.
