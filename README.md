@@ -3,15 +3,18 @@ culmen-count
 
 culmen-count is a photodiode current-to-digital front end for the ambient-light peripheral of a
 microcontroller, on SKY130 at 1.8 V. It converts 0.5 nA to 45 nA into a count of charge packets by synchronous
-charge balancing. A packet is a 60 fF MIM capacitor charged to vref, about 74 fC at typical with its wiring.
+charge balancing. A packet is the charge C·vref of a 60 fF MIM capacitor, 59.7 fC at typical as drawn.
 The integrator is never reset, so no photocharge is lost at any point of the clock, and the count plus the
 residue on the integrator gives the charge to a fraction of a packet.
 
 The photodiode cathode is the summing node of an integrator held at 0 V. Its current raises the integrator
 output vint by I·T/Cf in each 1 MHz clock. A continuous-time comparator compares vint with vth, and its output
-is sampled at each rising clock edge. When the decision is 1, the packet capacitor, charged to vref while
-the clock is high, is dumped into the summing node while the clock is low, and vint falls by Q/Cf. Over N
-clocks
+is sampled at each rising clock edge. The packet capacitor's summing-side plate (b) stays at 0 V in every phase,
+held by guard, or by dump while it is joined to the summing node. When the decision is 1, dump joins b to the
+summing node while the clock is low and drive takes the other plate (t) from vss to vref, so exactly C·vref flows
+into the node and vint falls by Q/Cf. At the next rising edge dump opens, guard holds b, and phi1 returns t to
+vss. A 6 fF capacitor on the same b, with its own phi1 and drive, makes the packet of the low-light range. Over
+N clocks
 
     I·N·T = count·Q + Cf·(vint(end) − vint(start))
 
@@ -22,16 +25,17 @@ fraction.
                  vref ──1 kΩ──┐                                vdd
                               │                                 │
             ┌──────────── core ───────────────┐             bias ── vbp vbn vcp vcn vth
-            │  packet (60 fF MIM)             │
-            │    phi1   top plate to vref     │
-  iin ──┬───┤    dump   top plate to sum      │
- (sum)  │   │    guard  middle node to vss    │
+            │  packet (60 fF and 6 fF MIM)    │
+            │    drive  t to vref             │
+            │    phi1   t to vss              │
+  iin ──┬───┤    dump   b to sum              │
+ (sum)  │   │    guard  b to vss              │
         │   │             ┌─── Cf ───┐        │
   photo-├───┼────────(−)──┤          │        │
   diode │   │             │   ota    ├─ vint ─┼──► comparator ── cmp ──► decision register
        vss  │     vss──(+)┘          │        │                              │
             └─────────────────────────────────┘                              ▼
-   clk ──► phase generator ──► phi1, phi1_b, dump, dump_b, guard ◄── dump enable
+   clk ──► phase generator ──► guard, dump, phi1, drive, drive_b (and the low-light set) ◄── dump enable
                                                                           │
                                                                           ▼
    start, frame ──────────────────────────► packet counter, frame control ──► count, done, over, dark, counting

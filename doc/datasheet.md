@@ -4,8 +4,9 @@ culmen-count converts the current of a photodiode into a count of charge packets
 peripheral of a microcontroller. It is built on SKY130 and runs from one supply of 1.62 V to 1.98 V with a
 1 MHz clock. The photodiode's cathode is the summing node of an integrator whose output (vint) is never
 reset. Each rising clock edge samples a comparator that watches vint against a threshold, and each decision of
-1 dumps one packet, a 60 fF capacitor charged to vref (65 fC to 84 fC across the corners with its wiring),
-into the summing node in the second half of that clock. The packet counter
+1 dumps one packet into the summing node in the second half of that clock. The packet is the charge that a
+60 fF capacitor takes when one plate is driven from vss to vref while the other is held at 0 V by the summing
+node (50.6 fC to 69.9 fC across the corners, with the MIM's own corner spread). The packet counter
 adds the dumps of a frame of up to 131,071 clocks.
 
 No photocharge is lost at any point of the clock, so over the counted clocks
@@ -74,7 +75,7 @@ dark frame that is subtracted from a light frame must follow it this way.
 
 ### Gain trim
 
-Q is set by the packet capacitor, its wiring and vref. It differs from 60 fC by the amounts in the gain error
+Q is set by the packet capacitor and vref. It differs from 60 fC by the amounts in the gain error
 plot below, so the count has a gain error of the same size before trim. Trim belongs to firmware, as a factor
 applied to the reading.
 
