@@ -15,8 +15,9 @@ xchip vdd 0 iin vref clk vint dump rst_n enable culmen_count
 * The phase logic is every cell a transistor, so its own supply current counts. At the whole-circuit
 * benches' settings its registers flipped off their clock edges, so the charge tolerance and the step are
 * tightened, and benches/registers.py gives the figure only if no register output changed away from its edge.
-* Gear steps at ngspice's trtol of 7 took 40% less time than trapezoidal steps at the benches' trtol of 1 and
-* moved the power by 0.2%. With a 5 ns step two register outputs changed away from their edges.
+* Gear steps at ngspice's trtol of 7 took 887 s of CPU at tt against 1,448 s for trapezoidal steps at the
+* benches' trtol of 1 (that run with more beside it), and moved the power by 0.2%. With a 5 ns step two
+* register outputs changed away from their edges.
 .option chgtol=1e-16 method=gear trtol=7
 
 * The transient runs from the control section alone, because with a .tran line beside it the run was made twice.
