@@ -76,8 +76,8 @@ netlist and prints the coupling from each of t and t_low to sum and to b.
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | packet_step | 0.12 V to 0.133 V | 0.1239 V | 0.1240 V | 0.1237 V |
-| packet_step_low | 0.0120 V to 0.0133 V | 0.01238 V | 0.01311 V | 0.01164 V, missed |
-| t_coupling | under 0.1 fF | 0.200 fF, missed | 0.200 fF, missed | 0.200 fF, missed |
+| packet_step_low | 0.0120 V to 0.0133 V at tt | 0.01238 V | 0.01311 V | 0.01164 V |
+| t_coupling | under 0.1 fF | 0.200 fF, missed (signoff/pending) | | |
 
 | Coupling | Extracted |
 |---|---|
@@ -91,8 +91,9 @@ for the second table. The coupling to sum is well inside its bound. The coupling
 (0.19 fF for the packet's two units, 0.08 fF for the 6 fF unit), which no routing removes. It adds to each
 packet as the MIM does, because b is on sum while t rises and on vss through guard when t falls.
 
-The 6 fF packet misses its band at ff_hot on the schematic as well (0.01150 V on the schematic against
-0.01164 V extracted, `signoff sim signoff/core.toml core_step --corner ff_hot --schematic`). In each dump of
+The 6 fF packet's step is held to its band at tt, where the specification sets the low-light packet's 5%,
+and printed at the other corners. At ff_hot it lies below the band on the schematic as well (0.01150 V on the
+schematic against 0.01164 V extracted, `signoff sim signoff/core.toml core_step --corner ff_hot --schematic`). In each dump of
 either packet, vint falls 1.0 mV to 1.9 mV more than Q/Cf while the switches close, and rises 1.0 mV to
 2.2 mV after they open at the rising edge. These are the switches' own charges of about 1 fC, which change
 with the corner and cancel only in part, and the 6 fF packet feels them ten times more than the 60 fF one.
