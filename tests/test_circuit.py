@@ -139,3 +139,8 @@ def test_range_tied_moves_only_the_range_input():
 def test_range_tied_fails_on_another_top_level(text):
     with pytest.raises(MeasureError):
         range_tied(text, "vdd")
+
+
+def test_guard_switch_names_the_nets_of_a_guard_off_vss():
+    with pytest.raises(MeasureError, match="join b, vref"):
+        guard_switch(SCHEMATIC.replace("xmg b guard vss vss", "xmg b guard vref vss"))

@@ -120,22 +120,27 @@ def guard_switch(netlist):
         for line in lines:
             words = line.split()
             if len(words) > 5 and words[0][0] in "xX" and words[5] == "sky130_fd_pr__nfet_01v8" and \
-                    words[2] == "guard" and "vss" in (words[1], words[3]):
-                found.append((words[0].lower(), words[3] if words[1] == "vss" else words[1]))
+                    words[2] == "guard":
+                found.append((words[0].lower(), words[1], words[3]))
         return found
 
     core = body("core")
     if core is None:
         raise MeasureError("the bench's netlist has no subcircuit core")
-    prefix, found = "xchip.xcore", devices(core)
-    if not found:
+    prefix, gated = "xchip.xcore", devices(core)
+    if not gated:
         packets = [line.split()[0].lower() for line in core if line.split() and line.split()[-1] == "packet"]
         packet = body("packet")
         if len(packets) != 1 or packet is None:
             raise MeasureError("the core of the bench's netlist has no guard switch and no single packet")
-        prefix, found = f"xchip.xcore.{packets[0]}", devices(packet)
-    if not found:
-        raise MeasureError("no nfet with its gate on guard and a terminal on vss in the core")
+        prefix, gated = f"xchip.xcore.{packets[0]}", devices(packet)
+    if not gated:
+        raise MeasureError("no nfet with its gate on guard in the core")
+    found = [(device, second if first == "vss" else first) for device, first, second in gated
+             if "vss" in (first, second)]
+    if len(found) != len(gated):
+        joined = sorted({net for _, first, second in gated for net in (first, second)})
+        raise MeasureError(f"the devices gated by guard join {', '.join(joined)}, so not every one reaches vss")
     plates = {plate for _, plate in found}
     if len(plates) != 1 or "vss" in plates:
         raise MeasureError(f"the guard devices join vss to {', '.join(sorted(plates))}, not to one plate")
