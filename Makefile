@@ -12,7 +12,7 @@ PYTHON_EXE ?= python3
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # command benches that run Icarus or OpenROAD and no ngspice, so tools/run_times.py times their wall alone
-UNSIMULATED := logic flow
+UNSIMULATED := logic flow coupling
 JOBS ?= 8
 
 .PHONY: all logic layout plot test demo crossings flow sweep clean
