@@ -11,7 +11,8 @@ PYTHON_EXE ?= python3
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# command benches that run Icarus or OpenROAD and no ngspice, so tools/run_times.py times their wall alone
+# command benches that run Icarus, OpenROAD or only read a netlist, and no ngspice, so tools/run_times.py
+# times their wall alone
 UNSIMULATED := logic flow coupling
 JOBS ?= 8
 
