@@ -278,8 +278,10 @@ to later work and stand in signoff/pending under their IDs.
      - serious
      - The model takes the comparator's trip-point centre, and the readings (count + residue) of the same
        frame are compared, with x at both ends on both sides.
-     - Project row model_reading at every corner, at most 0.05 packet. It is missed by 0.12 to 0.15 packet,
-       which is the packet fault R25 (doc/notes/model.md), and stands in signoff/pending.
+     - Project row model_reading at every corner, at most 0.05 packet. With the drawn single-plate packet it
+       missed by 0.12 to 0.15 packet (R25, doc/notes/model.md). With the two-plate packet it reads 0.046 (tt),
+       0.045 (ss_cold) and 0.060 (ff_hot), and the miss at ff_hot stands in signoff/pending with its cause
+       (doc/notes/reading-gain.md).
    * - R23
      - The model's hot leakage was a 60 us slope with the clock stopped, which cannot see a fault that acts in
        idle clocks.

@@ -89,10 +89,10 @@ model header that signoff writes (not kept).
 | OTA supply current (uA) | 15.7 | 22.4 | 31.0 | 25.7 |
 | OTA power (uW) | 25.5 | 40.3 | 61.4 | 46.3 |
 
-The whole circuit drew 66.3 uW at tt (supply_power_uw printed by the deck of `signoff sim
-signoff/culmen_count.toml power --schematic --corner tt --out build/ota/power`). That run gave no row figure,
-because its post script refused the register table (6 columns where it reads 7), so the figure is the deck's
-own print, not a judged row.
+The whole circuit drew 66.3 uW at tt on the schematic core (supply_power_uw printed by the deck of `signoff sim
+signoff/culmen_count.toml power --schematic --corner tt`), and 68.1 uW with the extracted core as a judged row
+(`signoff sim signoff/culmen_count.toml power --corner tt` at commit 809b3b1, once the deck wrote the range
+register into its register table).
 
 ## Dump settling
 
