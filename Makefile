@@ -14,7 +14,11 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # command benches that run Icarus, OpenROAD or only read a netlist, and no ngspice, so tools/run_times.py
 # times their wall alone
 UNSIMULATED := logic flow coupling
-JOBS ?= 8
+# signoff starts its runs in the order of its rows, as many at once as -j, and the power deck, the longest
+# single run, comes after 16 others. Twice the cores lets it start at once; the simulations themselves still
+# run at most one a core, since every ngspice waits for one of the benches' slots (benches/measure/ngspice.py).
+JOBS ?= $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $(JOBS) )))
 
 .PHONY: all logic layout plot test demo crossings flow sweep clean
 .DELETE_ON_ERROR:
@@ -59,7 +63,7 @@ test: logic layout
 	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		start=$$(date +%s); times > build/times-before.txt; \
-		PATH="$(CURDIR)/tools/timed:$$PATH" signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log || true; \
+		PATH="$(CURDIR)/tools/timed:$$PATH" signoff run $$config -j $(SIGNOFF_JOBS) 2>&1 | tee build/signoff-$$name.log || true; \
 		wall=$$(( $$(date +%s) - start )); times > build/times-after.txt; \
 		cpu=$$(awk -v after=$$(seconds build/times-after.txt) -v before=$$(seconds build/times-before.txt) 'BEGIN { print after - before }'); \
 		echo; python3 tools/run_times.py build/signoff/$$name --wall $$wall --cpu $$cpu --unsimulated $(UNSIMULATED) || status=1; \

@@ -31,6 +31,11 @@ def check_log(text):
 
 SLOTS = Path(tempfile.gettempdir()) / f"culmen-count-slots-{os.getuid()}"
 PRIORITY = 0
+# The environment variable that tells tools/timed/ngspice that its caller already holds a slot.
+HELD = "CULMEN_COUNT_SLOT"
+# Decks that signoff runs itself take a slot through tools/timed/ngspice ahead of every bench's own runs: signoff
+# starts them only when its queue reaches them, and the power deck, the longest single run, is among them.
+DECK_PRIORITY = 999999
 
 
 def set_priority(clocks):
@@ -92,9 +97,9 @@ def slot(slots=None, folder=SLOTS, poll=0.2, priority=None):
 def run(deck, log):
     """Run one deck in batch mode, in its own folder, and return the checked log."""
     deck, log = Path(deck), Path(log)
-    with slot(), open(log, "w") as stream:
+    with slot() as number, open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=os.environ | {HELD: str(number)})
     text = log.read_text(errors="replace")
     check_log(text)
     if done.returncode != 0:

@@ -173,8 +173,10 @@ The datasheet's plots are drawn outside CI by `python3 tools/datasheet_plots.py 
 --run "NAME OF THE RUN"` after `make test`, which needs matplotlib.
 
 `.ci/run` installs what `make test` needs and then runs it. During `make test` every simulation runs through
-tools/timed/ngspice, which records its CPU in its run folder. The whole-circuit benches run at most as many
-simulations at once as the machine has cores, the longest bench first.
+tools/timed/ngspice, which records its CPU in its run folder. Every simulation waits for one of as many slots
+as the machine has cores: the decks that signoff runs itself go first, then the benches' own runs, the longest
+bench first. signoff runs with twice as many jobs as cores, so that it starts the power deck, the longest single
+run, at once although it comes after 16 other runs in the order of the rows.
 
 Files
 -----
