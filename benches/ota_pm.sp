@@ -52,6 +52,10 @@ cvint_dump load_dump 0 5f
 csum_hold sum_hold 0 5f
 cvint_hold load_hold 0 5f
 
+* Sparse 1.3 in place of the configuration's KLU: with KLU the operating point of the open loop at tt settled
+* with vint at 0.03 V, and the deck is short enough that the solver costs nothing here.
+.option sparse
+
 .save v(vth) v(sum_dump) v(ota_dump) v(vint_dump) i(vprobe_dump) i(vload_dump)
 .save v(sum_hold) v(ota_hold) v(vint_hold) i(vprobe_hold) i(vload_hold)
 

@@ -17,9 +17,12 @@ PRESET = 0.85
 # where a coarse step can race it through the decision register at the falling edge, or late in the low phase.
 CHANGES = (0.3, 0.8)
 
-# the settings that showed no runt dump where the benches' settings once did
+# the settings that showed no runt dump where the benches' settings once did. Gear steps at ngspice's trtol of 7
+# took 247 s of CPU for the tight closed loop at tt and 94 s for a forced run, against 373 s and 121 s for
+# trapezoidal steps at the benches' trtol of 1 (Sparse 1.3, decks of the CI run of commit 4142d87, two
+# runs at once), and moved vint_difference_mv at tt from 0.0795 to 0.0836.
 TIGHT_STEP = 1e-9
-TIGHT_OPTIONS = "chgtol=1e-16"
+TIGHT_OPTIONS = "chgtol=1e-16 method=gear trtol=7"
 
 # closed loop at a current where most clocks dump, from vint near vth
 LOOP_CURRENT = 45e-9

@@ -162,7 +162,8 @@ xlogic vdd 0 clk rst_n cmp low_light dump guard phi1 drive drive_b phi1_low driv
 {chr(10).join(f"cload_{port} {port} 0 {farads:.3g}" for port, farads in LOADS.items())}
 
 * The cells' inner nodes hold a few fC, below the default charge tolerance, so it is tightened for the delays.
-.option chgtol=1e-16 method=gear
+* At 1e-15 every delay at tt came within 1.7 ps of the run at 1e-16 for 61% of its CPU; at the default it was 15 ps.
+.option chgtol=1e-15 method=gear
 .save {" ".join(f"v({net})" for net in saved)}
 .control
 set num_threads=1

@@ -37,6 +37,9 @@ Each was measured on 20-clock conversions at tt, at 20 nA or at 45 nA, where mos
 | knots every 0.5 ns on the bench clock's edges | 4% more points, keeps the registers right at 5 ns edges | yes |
 | a late clock of delay cells for the decision register and the request | 7% more points at 45 nA with two cells, keeps the registers right at 5 ns edges | yes, three cells |
 | Sparse 1.3 in place of KLU | the same CPU on a 15-clock ff_hot run, 4% more on 40 clocks at tt | yes, to stay on ngspice's default solver |
+| KLU in place of Sparse 1.3, with the extracted core of two packets | a 256-clock conversion 7% less CPU, the tight closed loop of time_step 19% less | yes, and ota_pm keeps Sparse, whose open loop settled wrongly with KLU |
+| Gear steps at trtol 7 for time_step's tight runs | 22% less CPU for a forced run, 34% for the closed loop, vint_difference_mv 0.0795 to 0.0836 at tt | yes |
+| event_delays at chgtol 1e-15 in place of 1e-16 | 39% less CPU, every delay within 1.7 ps at tt (15 ps at the default) | yes |
 | repeated units as one kit device with m and mult | the 256-clock conversion of convert at tt from 135 s to 109 s (trapezoidal steps) | yes |
 | one packet measurement a bench run | five to one in each inl run | yes |
 | a pilot of one repetition in place of two | the packet measurement from 63 s to 52 s | yes |
