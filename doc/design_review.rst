@@ -39,8 +39,11 @@ added cases S1 to S5, which are listed after the first table.
      - leak at ff_hot over 1,000 running clocks, and the idle_moves row of the phases deck, which counts
        idle clocks in which guard or dump moved, at every corner. The planted fault
        tests/faults/guard_idle.patch feeds the guard gate from the inverted clock, so guard opens in every
-       clock, and must fail leak (7.10 pA at ff_hot in `signoff sim ... leak --corner ff_hot` on a patched
-       copy of commit 944f984).
+       clock. It failed leak before the two-plate packet (7.10 pA at ff_hot in `signoff sim ... leak --corner
+       ff_hot` on a patched copy of commit 944f984). With the two-plate packet b carries the packet's MIM, and
+       leak reads 0.109 pA with the fault (CI run of commit 4142d87), so that entry stands as a listed miss in
+       signoff/pending, and a second entry of the same patch fails idle_moves (6 clocks at tt on a patched
+       copy).
    * - R4
      - The integrator has no DC operating point, so Tian's method measured a clipped stage.
      - fatal
@@ -288,10 +291,12 @@ to later work and stand in signoff/pending under their IDs.
      - serious
      - The model's leakage is a dark reading of the whole circuit with the clock running, 300 clocks at the
        same corner and temperature, with the static slope printed beside it.
-     - The model bench prints both. guard_idle moves the model's leakage from 0.13 pA to 7.90 pA out of the
-       node, but the dark frame subtracts a leak of that sign, so read_45pa stays at 0.0028% and a second
-       guard_idle entry on read_45pa is not planted (signoff/pending, doc/notes/model.md). guard_source_vref,
-       whose leak enters the node, still fails read_45pa (5.68% on a patched copy).
+     - The model bench prints both. Before the two-plate packet, guard_idle moved the model's leakage from
+       0.13 pA to 7.90 pA out of the node, but the dark frame subtracts a leak of that sign, so read_45pa stayed
+       at 0.0028% and a guard_idle entry on read_45pa is not planted (signoff/pending, doc/notes/model.md), and
+       guard_source_vref failed read_45pa (5.68% on a patched copy). With the two-plate packet the packet
+       measurement refuses guard_source_vref's packet, so the model bench gives no value and that entry is a
+       listed miss in signoff/pending, with no circuit fault that moves a model figure.
    * - R24
      - The count rows were met from a centre preset, and the product's frame at 0.5 nA and ff_hot counted 1 for
        1.960.

@@ -69,7 +69,7 @@ dark frame that is subtracted from a light frame must follow it this way.
 |---|---|
 | frame = 0 | The start is ignored. No frame begins and done does not follow. A running or queued frame is not affected. |
 | start during the hold-off | Queues the next frame, as during a running frame |
-| light above full scale (Q/T, 65 nA to 84 nA) | over is set for every frame with a counted clock in the run of ones once the run reaches 32, and the run carries across frame boundaries |
+| light above full scale (Q/T, 50.6 nA to 69.9 nA) | over is set for every frame with a counted clock in the run of ones once the run reaches 32, and the run carries across frame boundaries |
 | clock stopped | The loop stops with it. The next start is held off as above. |
 | reset during a frame | Every output clears and no done follows |
 
@@ -81,7 +81,7 @@ applied to the reading.
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit 7fe008c (`signoff run
+Every figure below comes from `bash .ci/run` on a clean clone of commit c115000 (`signoff run
 signoff/culmen_count.toml`), unless it names another run. Transistor figures are from ngspice with the core as
 Magic extracts it (capacitance only) and the bias block, the comparator and the phase logic as netlists. In
 the closed-loop runs the phase logic's registers and delay lines are event models with delays taken from the
@@ -91,44 +91,55 @@ from block runs at the same corner by the same bench run.
 
 | Figure | Condition | Limit | Result (worst) | Where | Source |
 |---|---|---|---|---|---|
-| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | 0.0591 | ss_cold | extracted core |
-| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0586 | tt sample 2 | extracted core |
-| INL at typical | stretch row | 0.1 %FS | 0.0574 | tt | extracted core |
-| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.612 | ff_hot | extracted core |
-| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | 0.106 | tt | extracted core |
-| summing-node leakage | dark, clock running, 300 clocks | 2 pA | 0.134 | ff_hot | extracted core |
-| summing-node leakage under mismatch | 8 fixed-seed samples at ff_hot, as the drift of a 100 ms dark frame, mean + 3σ | 0.25 V | 0.625, not met | ff_hot | extracted core |
-| integrator phase margin | both switch states | 60° min | 75.3 | ss_cold | schematic of the core's parts |
-| bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 10.01 | ss_cold | bias block, loaded by the core and the comparator |
-| supply power | 45 nA, 1 MHz | 150 uW | 61.6 | tt | extracted core |
-| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0062 | tt at 85 C | model |
-| 11 pA reading | the same, stretch row | 5% | 0.0254 | ff_hot at 85 C | model |
-| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.483 | ss_cold | model |
-| count less I·N·T/Q, the product's frame | five currents, start, hold-off and 256 counted clocks | 1 count | 0.960 | ff_hot (0.5 nA) | model |
+| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | 0.0255 | ff_hot | extracted core |
+| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0270 | tt sample 1 | extracted core |
+| INL at typical | stretch row | 0.1 %FS | 0.0199 | tt | extracted core |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.555 | ff_hot | extracted core |
+| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | 0.309 | tt | extracted core |
+| reading less I·N·T/Q | 10 nA to 45 nA, 256 clocks | 0.05% of the reading | 0.114, not met | ss_cold, 45 nA | extracted core |
+| summing-node leakage | dark, clock running, 300 clocks | 2 pA | 0.0039 | ff_hot | extracted core |
+| summing-node leakage under mismatch | 8 fixed-seed samples at ff_hot, as the drift of a 100 ms dark frame, mean + 3σ | 0.25 V | 0.158 | ff_hot | extracted core |
+| integrator phase margin | both switch states | 60° min | 61.3 | ss_cold | schematic of the core's parts |
+| OTA open-loop gain | over the vint range at 85 C | 74 dB min | 75.7 | ff_hot | schematic of the core's parts |
+| bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 14.28 | ss_cold | bias block, loaded by the core and the comparator |
+| supply power | 45 nA, 1 MHz | 150 uW | 68.4 | tt | extracted core |
+| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0040 | ff_hot at 85 C | model |
+| 11 pA reading | the same, stretch row | 5% | 0.0084 | ss_cold at 85 C | model |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.472 | ff_hot | model |
+| count less I·N·T/Q, the product's frame | five currents, start, hold-off and 256 counted clocks | 1 count | 0.831 | ss_cold | model |
 | model against transistors | one frame at 20 nA, count | 1 count | 0 | every corner | model and extracted core |
-| model against transistors | the same frame, count + residue | 0.05 packet | 0.148, not met | ff_hot | model and extracted core |
+| model against transistors | the same frame, count + residue | 0.05 packet | 0.053, not met | ff_hot | model and extracted core |
 
-The leakage under mismatch is set by the OTA's random input offset, 1.95 mV σ, through the photodiode's
-conductance at 85 C. The model's reading of the convert frame lies 0.12 to 0.15 packet above the transistors'
-at every corner, because part of the charge of the packet's wiring reaches the summing node after vint is
-read. Both stand open until the packet and the OTA are redesigned.
+The reading falls below I·N·T/Q as the current rises, by the amounts below (inl bench, in % of the reading):
 
-Q, the gain of the converter, is measured by the packet measurement of each bench run:
+| Corner | 10 nA | 20 nA | 30 nA | 45 nA |
+|---|---|---|---|---|
+| tt | -0.032 | -0.063 | -0.071 | -0.101 |
+| ss_cold | -0.057 | -0.058 | -0.083 | -0.114 |
+| ff_hot | -0.061 | -0.052 | -0.083 | -0.111 |
 
-| Corner | Q (fC) | Cf/Q (1/V) | Full scale Q/T (nA) |
-|---|---|---|---|
-| tt | 74.3 | 6.166 | 74.3 |
-| ss_cold | 84.4 | 6.292 | 84.4 |
-| ff_hot | 65.3 | 6.019 | 65.3 |
+While vint ramps, the OTA holds the summing node within its tracking error I·(1 + C_L/Cf)/gm of 0 V, 0.55 mV at
+45 nA and tt, and b carries that voltage on about 88 fF into each packet (doc/notes/reading-gain.md). The count
+alone stays within one packet, and the INL with the residue within 0.03 %FS, but the reading less I·N·T/Q misses
+its 0.05% from 20 nA up, and the model, which does not hold this term, reads the 20 nA frame up to 0.053 packet
+above the transistors.
+
+Q, the gain of the converter, is measured by the packet measurement of each bench run (convert bench):
+
+| Corner | Q (fC) | Cf/Q (1/V) | Full scale Q/T (nA) | Low-light Q (fC) | Low-light full scale (nA) |
+|---|---|---|---|---|---|
+| tt | 59.750 | 8.084 | 59.75 | 5.963 | 5.96 |
+| ss_cold | 69.908 | 8.079 | 69.91 | 7.377 | 7.38 |
+| ff_hot | 50.625 | 8.098 | 50.63 | 4.765 | 4.77 |
 
 ### Transfer and INL
 
 ![transfer and INL](transfer-inl.png)
 
 The points are the inl bench's readings on transistors at each corner. The lines are the model over 124
-currents from 11 pA to 45 nA (`make sweep` at commit 7fe008c, recorded in doc/model-sweep.csv), whose own INL
-is under 0.001 %FS at every corner. The model holds no device that bends the transfer, so its lines show the
-loop alone, and the transistor INL of about 0.06 %FS belongs to the devices.
+currents from 11 pA to 45 nA (`make sweep` at commit 3a3c5cb, recorded in doc/model-sweep.csv). The model holds
+no device that bends the transfer, so its lines show the loop alone, and the transistor INL of about 0.02 %FS
+belongs to the devices, most of it the reading's fall with current above.
 
 ### Range
 
@@ -142,8 +153,14 @@ frame less a 100 ms dark frame at 85 C.
 
 ![gain error](gain-error.png)
 
-Q is larger than 60 fC at every corner, mostly from about 10 fF of wiring on the packet's top plate and from
-the MIM corner. The count is 1/Q times the charge, so its gain error is of the same size and opposite sign.
+Q is set by the MIM capacitor and vref, so the gain error before trim follows the MIM's corner. Against 60 fC,
+Q is -0.42% at tt, +16.5% at ss_cold and -15.6% at ff_hot, and the low-light Q against 6 fC -0.62%, +22.9% and
+-20.6%. The count is 1/Q times the charge, so its gain error is of the same size and opposite sign. The low-light
+packet spreads wider over the corners than the 60 fF one.
+
+At tt, Q is 59.743 fC at -40 C, 59.750 fC at 27 C and 59.754 fC at 85 C (`signoff sim signoff/culmen_count.toml
+convert --corner tt --at temp=-40,85` on a clean clone of commit c115000, and the CI run), a drift of 1.4 ppm/K. The low-light Q is
+5.961, 5.963 and 5.966 fC, 7.1 ppm/K.
 
 ### Against a reset converter
 

@@ -86,8 +86,8 @@ netlist and prints the coupling from each of t and t_low to sum and to b.
 | t_low to sum | 0.005 fF |
 | t_low to b | 0.128 fF |
 
-These figures are from `signoff run signoff/core.toml`, with `signoff sim signoff/core.toml coupling --corner tt`
-for the second table. The coupling to sum is well inside its bound. The coupling to b is set by the contacts
+These figures are from `signoff run signoff/core.toml` in the CI run of commit c115000, whose coupling bench
+printed the second table as well. The coupling to sum is well inside its bound. The coupling to b is set by the contacts
 (0.19 fF for the packet's two units, 0.08 fF for the 6 fF unit), which no routing removes. It adds to each
 packet as the MIM does, because b is on sum while t rises and on vss through guard when t falls.
 
@@ -101,4 +101,4 @@ with the corner and cancel only in part, and the 6 fF packet feels them ten time
 The planted fault tests/faults/layout_vint_via.patch leaves out the via2 that joins Cf's bottom plates to the
 line to the OTA output. LVS fails on it with vint split in two. tests/faults/guard_source_vref.patch ties
 guard's source to vref in the schematic and the drawing alike, and the patched layout is clean in DRC and
-LVS.
+LVS; its fault entry fails packet_step, 0.266 V to 0.270 V in the same CI run.

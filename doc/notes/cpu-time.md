@@ -225,3 +225,56 @@ low-light rows at ss_cold and ff_hot move to a recorded make target.
 .ci/run prints its own total from the shell's `times`. Its first form called `times` inside a command
 substitution, which runs in a subshell that has no children of its own, and printed 0.0 CPU-minutes after a
 24.8-minute run. It now writes `times` to a file from its own shell.
+
+## Two-plate packets and the redrawn core
+
+The core drawn with the two packets and the resized OTA (commit 809b3b1) extracts to 112 transistors and 141
+capacitors, and the phase logic grew by the low-light range's gates. Every run with every logic cell a
+transistor grew the most: power from 6.3 to 15.0 CPU-minutes, and time_step from 16.6 to 47.4.
+
+A first CI run of commit d4ceb94 spent 29.7 minutes on the rows of culmen_count.toml alone before its faults
+and was cut off there with no total. signoff starts its runs in the order of the rows, as many at once as -j,
+and the power deck, the longest single run, comes after 16 others, so it started 6.5 minutes in and set the
+end of the run.
+
+`.ci/run` on a clean clone of commit 4142d87, with signoff at twice as many jobs as cores and every ngspice in
+the benches' slots (tools/timed/ngspice), took 23.7 minutes and 167.9 CPU-minutes and failed on three planted
+faults (doc/notes/model.md). By kind of run over its rows: the deck benches 21.1 CPU-minutes (power 15.0),
+time_step's tight closed loops 17.3 and tight forced runs 27.7, event_delays 15.5 in 32 bench runs, and the
+conversions 43.1. Three changes took it down, each measured on that run's decks:
+
+| Change | Measured |
+|---|---|
+| Gear steps at trtol 7 for time_step's tight runs | a forced run 121 s to 94 s, the closed loop 373 s to 247 s, two runs at once |
+| event_delays at chgtol 1e-15 | 31 s to 19 s alone, every delay within 1.7 ps |
+| KLU for the configuration, Sparse kept in ota_pm | a 256-clock conversion 62.1 s to 58.0 s, the tight closed loop 247 s to 201 s, four runs at once |
+
+trtol 3 for the benches was tried on the inl bench at tt beside a run at trtol 1 and took more CPU in each
+conversion (112 s against 105 s at 45 nA), so trtol stays 1.
+
+`.ci/run` on a clean clone of commit c115000 took 18.4 minutes and 131.6 CPU-minutes; the signoff run of
+culmen_count.toml 17.8 minutes and 130.8 CPU-minutes, and that of core.toml 0.1 minutes. tools/run_times.py
+printed:
+
+| bench | runs | CPU, longest run (min) | CPU, all runs (min) | wall, longest run (min) |
+|---|---|---|---|---|
+| comparator | 5 | 0.79 | 3.64 | 4.64 |
+| convert | 3 | 2.42 | 6.85 | 8.42 |
+| flow | 1 | no ngspice | no ngspice | 3.50 |
+| inl | 8 | 5.80 | 42.81 | 8.39 |
+| leak | 9 | 0.87 | 7.30 | 1.14 |
+| logic | 1 | no ngspice | no ngspice | 0.18 |
+| model | 6 | 1.05 | 6.17 | 15.36 |
+| ota_pm | 6 | 0.38 | 1.64 | 0.39 |
+| phases | 3 | 1.21 | 3.36 | 1.38 |
+| power | 1 | 12.19 | 12.19 | 12.71 |
+| recharge | 3 | 0.51 | 1.50 | 1.55 |
+| startup | 3 | 0.05 | 0.16 | 0.09 |
+| time_step | 3 | 10.27 | 29.42 | 6.93 |
+
+The ngspice CPU of the rows was 115.0 minutes; the rest of the 130.8 is the eight planted faults (2.3 minutes of
+wall), the model's and the control's Icarus runs, the flow and signoff itself. The model bench's wall is mostly
+waiting for a slot, since its runs are the shortest. The 256-clock conversion of convert at 20 nA and tt took
+63.5 s of CPU. What is left of the 150 CPU-minutes, about 18, is less than the low-light rows at three corners
+(about 17 by the costs above, R34) together with the hysteresis samples, so those rows will need their own
+savings or a recorded make target at ss_cold and ff_hot.

@@ -88,4 +88,21 @@ stays at 0.0028% on the patched copy: the charge leaves the node in idle clocks 
 dark frame alike, so the loop balances it as light and the dark frame subtracts it. The light frame at 45 pA
 has 55 fewer idle clocks in 100,000 than the dark frame, which moves the reading by about 4 fA. A fault entry of
 guard_idle on read_45pa would therefore not be caught, and is not planted. It stands in signoff/pending with
-this reason. The leak row still catches guard_idle (7.90 pA against 2 pA).
+this reason. The leak row still caught guard_idle then (7.90 pA against 2 pA).
+
+Both figures above are from the one-plate packet. With the two-plate packet (commit 809b3b1 on), in the CI run of
+commit 4142d87:
+
+- guard_idle leaves b floating on the packet's MIM in idle clocks with t at vss and dump open, so guard's
+  release moves b by a few mV and the dump device draws almost nothing from the summing node. leak reads
+  0.109 pA at ff_hot with the fault, against 0.004 pA without it and 2 pA allowed. The entry on leak is a
+  listed miss in signoff/pending; the same patch fails idle_moves of the phases deck (6 clocks at tt), entry
+  guard_idle_moves.
+- guard_source_vref holds b at vref between dumps, so each dump moves b from vref to the summing node as well
+  as t from vss to vref, about twice the packet. The packet measurement's guard meter finds guard's device
+  joining b to vref and refuses, so every bench that starts from a packet measurement, leak and model among
+  them, gives no value, and signoff counts no value as no catch. Both entries are listed misses in
+  signoff/pending. In signoff/core.toml the same patch fails packet_step: 0.270 V against 0.12 V to 0.133 V
+  at tt (`signoff sim signoff/core.toml core_step --corner tt` on a patched copy of commit 4142d87).
+- No planted circuit fault now moves a figure of the model. One needs a slip that raises the hot leakage
+  while the packet stays within the guard meter's 2%, which is not planted yet.

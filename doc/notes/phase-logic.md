@@ -145,7 +145,7 @@ Each patch under tests/faults was applied to a copy of the project, built with `
 | Fault | Row | Figure on the patched copy |
 |---|---|---|
 | phi1_early.patch | gap_phi1_dump | -0.926 ns at ff_hot (gap_phi1_drive -6.69 ns) |
-| guard_idle.patch | leak | idle_moves 11 at ff_hot in the phases testbench, guard opening in every idle clock |
+| guard_idle.patch | leak (listed miss with the two-plate packet) and idle_moves | idle_moves 11 at ff_hot in the phases testbench, guard opening in every idle clock |
 | enable_no_reset.patch | logic_reset | 5 unknown outputs (dump, guard, phi1, drive, drive_b) in reset with the clock stopped low |
 | logic_run_cleared.patch | logic_bench | 2 failures (short_frames_80na and light_step, over not set after a run that crosses a frame boundary) |
 

@@ -59,3 +59,7 @@ near today's 40 uW at tt, and by the phase margin at ss_cold, 61.3 deg. b cannot
 two capacitors and the switches, and C_L is mostly the comparator's input pair. The row stays open in
 signoff/pending at its figures above. model_reading misses at ff_hot for the same cause, because the model holds
 no tracking error.
+
+In the CI run of commit c115000 (KLU for the benches) the reading less I·N·T/Q at 10, 20, 30 and 45 nA was
+-0.032, -0.063, -0.071 and -0.101% at tt, -0.057, -0.058, -0.083 and -0.114% at ss_cold and -0.061, -0.052,
+-0.083 and -0.111% at ff_hot, and model_reading 0.044, 0.043 and 0.053 packets.
