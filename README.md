@@ -111,8 +111,8 @@ own tables label whole-circuit runs "schematic" because not every cell is extrac
 | t_coupling (signoff/core.toml) | largest coupling from t or t_low to sum or b | at most 0.1 fF | 0.200, missed | | once | extracted core, pending ('tool:') |
 
 The rows from convert_tt to flow_hold are the specification's; the rest are this project's own rows. The
-startup figures are the worst of the ramp from zero and the two dips at each corner: 9.71 µs at tt, 14.28 µs
-at ss_cold. Q is 59.750 fC at tt, 69.908 fC at ss_cold and 50.625 fC at ff_hot, and the 6 fF packet's 5.963,
+startup figures are the worst of the ramp from zero and the two dips at each corner: 11.59 µs at tt, 14.28 µs
+at ss_cold and 9.71 µs at ff_hot. Q is 59.750 fC at tt, 69.908 fC at ss_cold and 50.625 fC at ff_hot, and the 6 fF packet's 5.963,
 7.377 and 4.765 fC. reading_error misses at every corner: the reading falls below I·N·T/Q by 0.101% at tt,
 0.114% at ss_cold and 0.111% at ff_hot at 45 nA, because b leaves the summing node at the OTA's tracking error
 while vint ramps (doc/notes/reading-gain.md), and model_reading misses at ff_hot for the same cause. The
