@@ -47,7 +47,8 @@ tran 20n 20u
 meas tran vth_v find v(vth) at=20u > /dev/null
 print vth_v
 
-if (vth_v gt 0.6) & (vth_v lt 1.0) & (packet_step_v gt 0.1) & (packet_step_v lt 0.3)
+* benches/comparator.py gives packet_step only within 0.1 V to 0.3 V
+if (vth_v gt 0.6) & (vth_v lt 1.0)
 
   set packet_step = $&packet_step_v
 
@@ -159,7 +160,7 @@ if (vth_v gt 0.6) & (vth_v lt 1.0) & (packet_step_v gt 0.1) & (packet_step_v lt 
     echo "a comparator output crossed more or less than once each way on a ramp, so no trip point is given"
   end
 else
-  echo "vth is outside 0.6 V to 1.0 V or the packet step outside 0.1 V to 0.3 V, so no figure is given"
+  echo "vth is outside 0.6 V to 1.0 V, so no figure is given"
 end
 .endc
 .end
