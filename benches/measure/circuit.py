@@ -182,11 +182,12 @@ def clock_source(rising, rise=2e-9, duty=0.5):
 
 
 def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=STEP, saved=(), clock=None, options=None,
-         written=(), logic="events", low_light=False):
+         written=(), logic="events", low_light=False, sources=None):
     """A deck of the whole circuit with the bench's sources, run to stop with at most that time step.
 
     The clock rises at every edge from 0 to clocks - 1, or only at the edges listed in rising, unless clock gives
-    the whole source line. options adds an .option line to the configuration's own. Only vint, dump
+    the whole source line. sources, where given, stands for benches/sources.spice and the clock, and must drive
+    vdd, clk, vref and rst_n. options adds an .option line to the configuration's own. Only vint, dump
     and the vectors in saved are kept: with every node kept, a 256-clock run held over 1 GB and grew to the end,
     and the parallel runs of one signoff run were killed for want of memory. The register outputs and their
     clocks are written beside, for simulate() to check.
@@ -213,8 +214,7 @@ def deck(name, corner, body, clocks, stop, forced=False, rising=None, step=STEP,
 {top_level(forced, logic, low_light)}
 
 .param period={PERIOD} first_edge={FIRST_EDGE}
-.include "{ROOT / 'benches/sources.spice'}"
-{clock or clock_source(range(clocks) if rising is None else rising)}
+{sources or bench_sources(clock or clock_source(range(clocks) if rising is None else rising))}
 
 xchip vdd 0 iin vref clk vint dump rst_n enable{extra} {top}
 {body}
@@ -232,6 +232,11 @@ wrdata {name}.txt {" ".join(["v(vint)", "v(dump)", *written])}
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     return path
+
+
+def bench_sources(clock):
+    path = ROOT / "benches/sources.spice"
+    return f'.include "{path}"\n{clock}'
 
 
 def logic_node(net):
