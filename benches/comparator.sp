@@ -6,7 +6,7 @@ culmen-count comparator delay at 10 mV overdrive and hysteresis at both ends of 
 .csparam packet_step_v={packet_step}
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 vbp vbn vcp vcn vth bias
+xbias vdd 0 vbp vbn vcp vcn vth clamp bias
 
 * The ota that drives vint is modelled as 5 kohm, its closed-loop output impedance near 1 MHz, with the
 * 0.2 pF pin load. The threshold input sees the same 5 kohm. The control section sets every level below.

@@ -3,7 +3,7 @@ core: fall of vint in one dump of each packet, the core alone with the bias and 
 .include photodiode.spice
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 vbp vbn vcp vcn vth bias
+xbias vdd 0 vbp vbn vcp vcn vth clamp bias
 
 * packet reference behind its source impedance and pin capacitance
 vreference reference_drive 0 {vref}
@@ -22,7 +22,7 @@ vphi1_low phi1_low 0 pwl(0 {vdd} 3.01u {vdd} 3.012u 0 4.015u 0 4.017u {vdd})
 vdrive_low drive_low 0 pwl(0 0 3.015u 0 3.017u {vdd} 4.01u {vdd} 4.012u 0)
 vdrive_low_b drive_low_b 0 pwl(0 {vdd} 3.015u {vdd} 3.017u 0 4.01u 0 4.012u {vdd})
 
-xcore vdd 0 sum vint vref dump guard phi1 drive drive_b phi1_low drive_low drive_low_b vbp vbn vcp vcn core
+xcore vdd 0 sum vint vref dump guard phi1 drive drive_b phi1_low drive_low drive_low_b vbp vbn vcp vcn clamp core
 xpd sum 0 photodiode iph=0
 cpin vint 0 0.2p
 .ic v(vint)=0.9 v(sum)=0

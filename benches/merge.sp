@@ -7,7 +7,7 @@ culmen-count merged current sources and cascodes against their repeated units
 * 4% away from tt, because the kit scales its corner shift of threshold by the whole width.
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 vbp vbn vcp vcn vth bias
+xbias vdd 0 vbp vbn vcp vcn vth clamp bias
 
 * ota held at vint = vth by a bench servo on its inverting input
 xota vdd 0 0 sum vint vbp vbn vcp vcn ota

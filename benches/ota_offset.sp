@@ -1,7 +1,7 @@
 culmen-count OTA input offset at vint = vth
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 vbp vbn vcp vcn vth bias
+xbias vdd 0 vbp vbn vcp vcn vth clamp bias
 
 * packet reference behind its source impedance
 vreference reference_drive 0 {vref}
@@ -9,7 +9,7 @@ rreference reference_drive vref 1k
 
 * The core idles with guard and both phi1 closed. The servo holds the summing node at vint less vth, so at the
 * operating point the summing node is the input offset within 1/A of it.
-xcore vdd 0 sum vint vref 0 vdd vdd 0 vdd vdd 0 vdd vbp vbn vcp vcn core
+xcore vdd 0 sum vint vref 0 vdd vdd 0 vdd vdd 0 vdd vbp vbn vcp vcn clamp core
 eservo sum 0 vint vth 1
 
 .control

@@ -11,7 +11,7 @@ culmen-count integrator loop gain by Tian's method, dump closed and dump open, a
 .csparam qcf={qcf}
 
 vsupply vdd 0 {vdd}
-xbias vdd 0 vbp vbn vcp vcn vth bias
+xbias vdd 0 vbp vbn vcp vcn vth clamp bias
 
 * packet reference behind its source impedance and pin capacitance
 vreference reference_drive 0 {vref}

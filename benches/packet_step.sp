@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 
 * One forced dump of the core with its own bias. The packet sits at rest from the start, then guard opens,
 * dump closes, phi1 opens and drive closes with 4 ns gaps.
-xcore_bias vdd 0 core_vbp core_vbn core_vcp core_vcn core_vth bias
+xcore_bias vdd 0 core_vbp core_vbn core_vcp core_vcn core_vth core_clamp bias
 vreference reference_drive 0 {vref}
 rreference reference_drive vref 1k
 creference vref 0 2p
@@ -22,7 +22,7 @@ rdrive_b drive_b_drive drive_b 100
 vlow_rest low_rest_drive 0 {vdd}
 rlow_rest low_rest_drive low_rest 100
 xpd sum 0 photodiode iph=0
-xcore vdd 0 sum vint vref dump guard phi1 drive drive_b low_rest 0 low_rest core_vbp core_vbn core_vcp core_vcn core
+xcore vdd 0 sum vint vref dump guard phi1 drive drive_b low_rest 0 low_rest core_vbp core_vbn core_vcp core_vcn core_clamp core
 xloop vdd 0 vint core_vth decision core_vbn core_vbp comparator
 cpin vint 0 0.2p
 cdecision decision 0 5f

@@ -49,7 +49,7 @@ def powerup(corner, vth):
         f"ilight iin 0 pwl(0 0 {LIGHT:.9g} 0 {LIGHT + 10e-9:.9g} {CURRENT:.6g})",
         f".meas tran sum_after_ramp find v(iin) at={RAMP + 2e-6:.9g}",
         f".meas tran vint_after_ramp find v(vint) at={RAMP + 2e-6:.9g}",
-        f".meas tran sum_end find v(iin) at={stop:.9g}",
+        f".meas tran sum_end find v(iin) at={circuit.edge(clocks):.9g}",
     ])
     path = circuit.deck(name, corner, body, clocks + 1, stop, saved=["v(iin)"], sources=sources(clocks + 1))
     log = circuit.simulate(path, corner)

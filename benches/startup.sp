@@ -13,12 +13,12 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd}
 + {second-1u-fall} {vdd} {second-1u} 0 {second} 0 {second+ramp} {vdd}
 + {third-10u-fall} {vdd} {third-10u} 0 {third} 0 {third+ramp} {vdd})
 
-xbias vdd 0 vbp vbn vcp vcn vth bias
+xbias vdd 0 vbp vbn vcp vcn vth clamp bias
 
 * loads on the bias lines
 * The core idles with guard and phi1 closed, its switch gates on the supply as the phase logic holds them.
 * The servo sets vint to vth for the operating point alone, because 1 GH carries less than 1 pA within the run.
-xcore vdd 0 sum vint vref 0 vdd vdd 0 vdd vdd 0 vdd vbp vbn vcp vcn core
+xcore vdd 0 sum vint vref 0 vdd vdd 0 vdd vdd 0 vdd vbp vbn vcp vcn clamp core
 xpd sum 0 photodiode iph=0
 lservo vint servo 1e9
 eservo servo sum vth 0 1
@@ -41,6 +41,10 @@ cvth vth 0 10f
 * reference current through a unit nmos on vbn
 vsense vdd sense_drain dc 0
 xsense sense_drain vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Sparse 1.3 in place of the configuration's KLU: with KLU the transient stopped on a time step too small in
+* its first nanosecond, while the supply was still below 1 mV.
+.option sparse
 
 * the started state, for the operating point only
 .nodeset v(vbn)=0.64 v(vbp)={vdd-1.1}

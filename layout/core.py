@@ -700,8 +700,11 @@ def draw_plate_switches(canvas, array, bottom):
 
 
 def draw_packet_switches(canvas, array, bottom, low, east):
-    """dump and guard on b, and phi1_low and drive_low on the low-light capacitor's t_low, right of the array."""
+    """The start-up clamp and dump on the summing node, guard on b, and phi1_low and drive_low on the low-light
+    capacitor's t_low, right of the array."""
     y = 17.0
+    sum_x = 32.4
+    clamp = Row(canvas, sum_x - 1.435, y, "n", 0.42, 1, ["vss", "sum"], ["clamp"], {"clamp": "bottom"}, [])
     dump = Row(canvas, 33.2, y, "n", 0.42, 0.15, ["sum", "b"], ["dump"], {"dump": "bottom"}, [])
     guard = Row(canvas, 34.6, y, "n", 0.42, 0.15, ["b", "vss"], ["guard"], {"guard": "bottom"}, [])
     phi1_low = Row(canvas, east, y, "n", 0.42, 4, ["t_low", "vss"], ["phi1_low"], {"phi1_low": "bottom"}, [])
@@ -711,12 +714,11 @@ def draw_packet_switches(canvas, array, bottom, low, east):
                   {"drive_low_b": "bottom"}, [], lvt=True)
     tap_y = 19.8
     well_tap = (east + 8.6, east + 9.4)
-    tap_row(canvas, "p", 32.8, east + 5.15, tap_y)
+    tap_row(canvas, "p", clamp.x0 - 0.2, east + 5.15, tap_y)
     tap_row(canvas, "n", *well_tap, y + 0.21)
     well(canvas, [drive_p], (*well_tap, y + 0.005, y + 0.415), margin=0.4)
 
-    # sum: dump's drain west on met1 and up to the joiner on met4
-    sum_x = 32.4
+    # sum: dump's drain west on met1 to the clamp's, and up to the joiner on met4
     canvas.box("met1", sum_x, y, dump.column_x[0], dump.y1)
     stack(canvas, sum_x, y + 0.21, "met1", "met4")
     path(canvas, "met4", 0.4, [(array.joiner_x, y + 0.21), (sum_x, y + 0.21)])
@@ -737,8 +739,8 @@ def draw_packet_switches(canvas, array, bottom, low, east):
     path(canvas, "met2", 0.3, [(phi1_low.column_x[0], t_bus), (drive_p.column_x[1], t_bus)])
     path(canvas, "met2", 0.3, [(low.t[0], t_bus), low.t])
 
-    # vss: both sources to the substrate tap, which drops to the rail
-    for x in (guard.column_x[1], phi1_low.column_x[1]):
+    # vss: the sources to the substrate tap, which drops to the rail
+    for x in (clamp.column_x[0], guard.column_x[1], phi1_low.column_x[1]):
         riser(canvas, x, y, tap_y)
     vss_x = east + 5.0
     canvas.box("met1", vss_x - 0.15, VSS_RAIL, vss_x + 0.15, tap_y)
@@ -758,7 +760,7 @@ def draw_packet_switches(canvas, array, bottom, low, east):
     canvas.box("met1", vdd_x - 0.15, VDD_RAIL, vdd_x + 0.15, y + 0.21)
     via1(canvas, vdd_x, VDD_RAIL)
 
-    for row, net in ((dump, "dump"), (guard, "guard"), (phi1_low, "phi1_low"), (drive_n, "drive_low"),
+    for row, net in ((clamp, "clamp"), (dump, "dump"), (guard, "guard"), (phi1_low, "phi1_low"), (drive_n, "drive_low"),
                      (drive_p, "drive_low_b")):
         gate_line(canvas, row, net, bottom)
     return vss_x, vdd_x, vref_x

@@ -1,4 +1,4 @@
-.subckt bias vdd vss vbp vbn vcp vcn vth
+.subckt bias vdd vss vbp vbn vcp vcn vth clamp
 
 * beta multiplier
 xn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ the unit nmos that vbn is defined on, 1 ua at tt, the ota sinks' own unit so that they track it
@@ -41,4 +41,14 @@ xrth1 vth rth1 vss sky130_fd_pr__res_high_po w=0.69 l=38  $ 0.15 v at 4 ua, trim
 xrth2 rth1 thlow vss sky130_fd_pr__res_high_po w=0.69 l=38  $ segment
 xthn thlow thlow vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2  $ 2 units, each at twice its current, ctat part
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.9 pf absorbs comparator kickback, bottom plate on vss
+
+* summing-node clamp
+* clamp holds the integrator's summing node at vss from the kick until a few microseconds after it. The input
+* pair's tail rises by about 1 v as the bias starts and drags the floating summing node up through the pair's
+* gate, and with vint still at its low rail the loop cannot pull it back.
+xholdn kick_b kickon vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ overrides xholdp while the kick holds vbp low
+xholdp kick_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few tens of na once started, lifts kick_b when the kick ends
+xset clamp kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges xchold to vdd within the kick
+xrelease clamp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 50 na from the reference, discharges xchold after the kick
+xchold clamp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.14 pf, with xrelease holds the clamp a few us past the kick
 .ends bias

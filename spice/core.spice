@@ -1,4 +1,4 @@
-.subckt core vdd vss sum vint vref dump guard phi1 drive drive_b phi1_low drive_low drive_low_b vbp vbn vcp vcn
+.subckt core vdd vss sum vint vref dump guard phi1 drive drive_b phi1_low drive_low drive_low_b vbp vbn vcp vcn clamp
 
 * integrator
 xota vdd vss vss sum vint vbp vbn vcp vcn ota
@@ -10,4 +10,7 @@ xcf sum vint sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=16 mf=16  $ 16 units of 
 
 * packet
 xpacket vdd vss vref sum dump guard phi1 drive drive_b phi1_low drive_low drive_low_b packet
+
+* start-up clamp
+xclamp sum clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ junctions at 0 v when off as dump's, long for little off current at 85 c
 .ends core

@@ -1,7 +1,7 @@
 * culmen-count top level
 .subckt culmen_count vdd vss iin vref clk vint dump rst_n enable
-xbias vdd vss vbp vbn vcp vcn vth bias
-xcore vdd vss iin vint vref dump guard phi1 drive drive_b phi1_low drive_low drive_low_b vbp vbn vcp vcn core
+xbias vdd vss vbp vbn vcp vcn vth clamp bias
+xcore vdd vss iin vint vref dump guard phi1 drive drive_b phi1_low drive_low drive_low_b vbp vbn vcp vcn clamp core
 xcomparator vdd vss vint vth cmp vbn vbp comparator
 * The range input stays on the normal range until the frame control drives it.
 xlogic vdd vss clk rst_n cmp vss dump guard phi1 drive drive_b phi1_low drive_low drive_low_b enable ctrl_phase
@@ -12,6 +12,7 @@ cvbn vbn vss 10f
 cvcp vcp vss 5f
 cvcn vcn vss 5f
 cvth vth vss 10f
+cclamp clamp vss 5f
 ccmp cmp vss 5f
 cdump dump vss 5f
 cguard guard vss 5f

@@ -46,7 +46,7 @@ def ota_transfer(corner, vth, q_over_cf, name="ota_transfer"):
     fit_low, fit_high = fit_range(vth, q_over_cf)
     body = "\n".join([
         "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vbp vbn vcp vcn vth bias",
+        "xbias vdd 0 vbp vbn vcp vcn vth clamp bias",
         "vreference reference_drive 0 {vref}",
         "rreference reference_drive vref 1k",
         "* switches at rest",
@@ -58,12 +58,12 @@ def ota_transfer(corner, vth, q_over_cf, name="ota_transfer"):
         "* servo, DC only",
         "vtarget target 0 0",
         "eservo sum 0 vint target 1",
-        "xcore vdd 0 sum vint vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn core",
+        "xcore vdd 0 sum vint vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn clamp core",
         "* output limits",
         f"vsum_low sum_low 0 {OTA_SPAN:.6g}",
-        "xcore_low vdd 0 sum_low vint_low vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn core",
+        "xcore_low vdd 0 sum_low vint_low vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn clamp core",
         f"vsum_high sum_high 0 {-OTA_SPAN:.6g}",
-        "xcore_high vdd 0 sum_high vint_high vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn core",
+        "xcore_high vdd 0 sum_high vint_high vref dump guard phi1 drive drive_b phi1 drive drive_b vbp vbn vcp vcn clamp core",
     ])
     control = (f"dc vtarget {fit_low:.6g} {fit_high:.6g} {TARGET_STEP:.6g}\n"
                f"wrdata {name}.txt v(sum) v(vint) v(vint_low) v(vint_high)")
@@ -126,7 +126,7 @@ def comparator_timing(corner, vth, name="comparator_timing"):
              (step_down, vth + OVERDRIVE), (step_down + 1e-9, vth - OVERDRIVE), (stop, vth - OVERDRIVE)]
     body = "\n".join([
         "vsupply vdd 0 {vdd}",
-        "xbias vdd 0 vbp vbn vcp vcn vth bias",
+        "xbias vdd 0 vbp vbn vcp vcn vth clamp bias",
         "vinput input_drive 0 pwl(" + " ".join(f"{at:.12g} {level:.6g}" for at, level in drive) + ")",
         "rinput input_drive inp 5k",
         "cinput inp 0 0.2p",
