@@ -29,8 +29,8 @@ added cases S1 to S5, which are listed after the first table.
        junction alone gives 2 pA.
      - fatal
      - Every junction on the summing node sits at zero bias while the dump switch is off.
-     - leak at ff_hot, on the extracted core, whose only junction on sum is the dump switch's nmos half as in
-       the schematic (doc/layout.md), and one run outside CI with gmin at 1e-15, which moved leak_pa by
+     - leak at ff_hot, on the extracted core, whose only junctions on sum are the nmos of the dump switch and
+       of the start-up clamp, as in the schematic (doc/layout.md), and one run outside CI with gmin at 1e-15, which moved leak_pa by
        0.00006 pA against the 0.1 pA allowed (doc/notes/leak-gmin.md).
    * - R3
      - A guard released in every clock pumps its turn-off charge out of the summing node, up to 100 pA.
@@ -383,3 +383,8 @@ to later work and stand in signoff/pending under their IDs.
      - Noise of a reading at 15 fA rms, and the OTA's gain at least 74 dB over the vint range at 85 C.
      - The OTA's gain over the vint range at 85 C is row ota_gain (benches/ota_pm.sp). The noise row comes with
        the noise work (signoff/pending R35).
+   * - C1
+     - After a supply ramp the summing node sat near 1 V and vint at its low rail until photocharge cleared it.
+     - serious
+     - A start-up clamp holds the summing node at vss through the bias start-up.
+     - Row powerup_count (doc/notes/powerup-clamp.md).

@@ -24,7 +24,7 @@ fraction.
 ```
                  vref ──1 kΩ──┐                                vdd
                               │                                 │
-            ┌──────────── core ───────────────┐             bias ── vbp vbn vcp vcn vth
+            ┌──────────── core ───────────────┐             bias ── vbp vbn vcp vcn vth clamp
             │  packet (60 fF and 6 fF MIM)    │
             │    drive  t to vref             │
             │    phi1   t to vss              │
@@ -49,7 +49,8 @@ SIGNOFF OPEN for signoff/core.toml and for signoff/culmen_count.toml. The rows a
 met are listed in signoff/pending, with the reason for each. doc/datasheet.md gives the same results with their
 plots.
 
-The core (OTA, Cf, the two packet capacitors and their switches) is drawn (doc/layout.md). Every whole-circuit
+The core (OTA, Cf, the two packet capacitors, their switches and the summing node's start-up clamp) is drawn
+(doc/layout.md). Every whole-circuit
 bench simulates it as Magic extracts it (capacitance only), beside the hand-written netlists of the bias block
 and the comparator, with the estimated wire loads between blocks of spice/culmen_count.spice. The phase logic
 comes from one Yosys netlist in two forms. In the closed-loop benches its registers, delay lines and the gates
@@ -82,6 +83,7 @@ own tables label whole-circuit runs "schematic" because not every cell is extrac
 | flow_route | routing and antenna violations | 0 | 0 | | once | OpenROAD flow, sky130hd |
 | flow_setup | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 100.99 | | once | routed netlist with parasitics |
 | flow_hold | worst hold slack, the same | at least 0 ns | 0.231 | | once | routed netlist with parasitics |
+| powerup_count | count less I·N·T/Q at 20 nA over the 26 clocks from 40.2 µs, after a 10 µs supply ramp from 0 V with no initial condition | at most 1 count | 0.703 | tt | tt, ss_cold, ff_hot | extracted core, ctrl_phase's registers as event models; `signoff sim signoff/culmen_count.toml powerup` at each corner on commit ecb8a0d |
 | packet_q | Q of the 60 fF packet | 58.2 fC to 61.8 fC at tt | 59.750 | tt | tt (printed at every corner) | extracted core |
 | packet_q_low | Q of the 6 fF packet | 5.7 fC to 6.3 fC at tt | 5.963 | tt | tt (printed at every corner) | extracted core |
 | reading_error | reading less I·N·T/Q, 10 nA to 45 nA | at most 0.05% of the reading | 0.114, missed | ss_cold (45 nA) | tt, ss_cold, ff_hot | extracted core, pending |

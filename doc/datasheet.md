@@ -52,9 +52,18 @@ output and abandons a frame in progress without a done pulse.
 
 A start that does not follow a running frame (after reset, power-up, a stopped clock or an idle gap) is held
 off until a decision of 1 is followed by a decision of 0. This puts the loop back in its interval after vint
-has been driven to a rail or the photodiode has been forward biased. In range, the hold-off lasts a few
-clocks. With no light, it ends after 40,000 clocks with dark set. With the decisions held at 1 by light above
-full scale, it ends after 256 clocks with over set. done therefore follows every start.
+has been driven to a rail or the photodiode has been forward biased. From the upper rail the hold-off lasts a
+few clocks. From the lower rail it lasts until the photocurrent has raised vint to vth, Cf·(vth − vint)/I.
+With no light, it ends after 40,000 clocks with dark set. With the decisions held at 1 by light above full
+scale, it ends after 256 clocks with over set. done therefore follows every start.
+
+At power-up, and after a supply dip that stops the bias, the summing node is held at vss from the bias
+start-up until 2 us to 4 us after it, and is then released at its virtual ground with vint on one of its
+rails. After a 10 us ramp vint was on the upper rail at every corner, and with 20 nA the dumps brought it
+into its interval 5 to 10 clocks after reset was released. After a 100 us ramp at tt it was on the lower rail
+(0.13 V), and 20 nA raised it to vth in 18 clocks. From the lower rail 0.5 nA takes about 670 clocks, and
+below about 8 pA the first hold-off ends on the dark time-out. The powerup bench counts 20 nA over the 26
+clocks from 40.2 us after a 10 us ramp from 0 V, within 1 of I·N·T/Q at every corner (table below).
 
 ### Back-to-back frames
 
@@ -102,6 +111,7 @@ from block runs at the same corner by the same bench run.
 | integrator phase margin | both switch states | 60° min | 61.3 | ss_cold | schematic of the core's parts |
 | OTA open-loop gain | over the vint range at 85 C | 74 dB min | 75.7 | ff_hot | schematic of the core's parts |
 | bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 14.28 | ss_cold | bias block, loaded by the core and the comparator |
+| count less I·N·T/Q after power-up | 10 us supply ramp from 0 V, 20 nA, 26 clocks from 40.2 us | 1 count | 0.703 | tt | extracted core, `signoff sim signoff/culmen_count.toml powerup` at each corner on commit ecb8a0d |
 | supply power | 45 nA, 1 MHz | 150 uW | 68.4 | tt | extracted core |
 | 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0040 | ff_hot at 85 C | model |
 | 11 pA reading | the same, stretch row | 5% | 0.0084 | ss_cold at 85 C | model |

@@ -2,7 +2,8 @@
 
 ![core layout](layout.png)
 
-The core (the integrator OTA, Cf, the two packet capacitors and their switches) is one flat cell drawn by
+The core (the integrator OTA, Cf, the two packet capacitors, their switches and the summing node's start-up
+clamp) is one flat cell drawn by
 layout/core.py with klayout.db. `make layout` writes build/layout/core.gds, and `make plot` writes the
 picture above from it with the kit's layer colours. The cell is 138 um by 100 um (13,773 um2), and its height
 is the OTA's.
@@ -13,7 +14,7 @@ is the OTA's.
 |---|---|
 | left edge | phi1 and the drive transmission gate on plate t |
 | left | the capacitor array, 8 x 5 MIM units of 30 fF on a 6 um pitch |
-| middle | dump and guard on plate b, the 6 fF capacitor beside the array's centre, then phi1_low and the drive_low transmission gate on its plate t_low |
+| middle | the start-up clamp on sum, dump and guard on plate b, the 6 fF capacitor beside the array's centre, then phi1_low and the drive_low transmission gate on its plate t_low |
 | right | the OTA in rows between two groups of vertical met3 trunks, one trunk a net |
 
 The packet's two plates leave the array on opposite sides of its centre. t is joined on met3 between the
@@ -25,9 +26,9 @@ t_low leaves on its south side to phi1_low and drive_low.
 Cf's top plates (sum) reach two met4 combs in the gaps above rows 1 and 5. The units beside the packet reach
 the combs through the outer column gaps, so no sum wire comes within 5 um of t's plates or crosses t's line,
 and t crosses neither sum nor b anywhere, which leaves nothing to shield. The combs meet in a met4 joiner
-outside the ring, which feeds dump's drain, the only junction on sum (R2), and the upper comb runs on to the
-sum trunk and the input pair's gate bars. b passes under the joiner on met2, which is harmless because both
-nodes sit at 0 V.
+outside the ring, which feeds the drains of dump and of the start-up clamp beside it, the only junctions on
+sum, both nmos with their junctions at 0 V while off (R2), and the upper comb runs on to the sum trunk and the
+input pair's gate bars. b passes under the joiner on met2, which is harmless because both nodes sit at 0 V.
 
 Every phase line runs straight down on met1 from its gate bar to the bottom edge, where all ports are
 labelled, and none passes under sum. Three met2 rails under the array (vss, vdd and vref) join both switch
