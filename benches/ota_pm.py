@@ -1,4 +1,5 @@
-"""Phase margin of the integrator loop, and the OTA gain over the vint range, from the runs of benches/ota_pm.sp."""
+"""Phase margin of the integrator loop at vth and both ends of the vint range, and the OTA gain over the vint range,
+from the runs of benches/ota_pm.sp."""
 
 import os
 import sys
@@ -11,7 +12,12 @@ from measure import MeasureError, loopgain, ngspice  # noqa: E402
 STATES = ("dump", "hold")
 WINDOW = 0.05
 
+# loads on vint: nothing but the comparator and wiring, then the benches' 0.2 pF of pin load
+LOADS = ("bare", "pin")
+LEVELS = ("low", "vth", "high")
+
 # vint range about vth, beyond the packet step: the dark-frame drift below, the comparator's margin above
+# The loop gain is taken at vth and at vth +/- (Q/Cf + MARGIN), the ends of the range that the datasheet gives.
 DRIFT = 0.25
 MARGIN = 0.1
 
@@ -20,18 +26,28 @@ SWEEP_HZ = 10.0
 LEVEL_TOLERANCE = 0.005
 
 
-def check_operating_point(folder):
-    """vint of both states, which must sit within WINDOW of vth before any loop gain counts."""
-    rows = ngspice.read_table(folder / "operating_point.txt", 3)
-    vint_dump, vint_hold, vth = rows[0]
-    for state, vint in zip(STATES, (vint_dump, vint_hold)):
-        if abs(vint - vth) >= WINDOW:
-            raise MeasureError(f"vint is {vint:.4f} V with the {state} switch state, "
-                               f"more than {WINDOW * 1e3:.0f} mV from vth ({vth:.4f} V)")
+def check_operating_point(folder, edge):
+    """Check that vint of both states sits within WINDOW of its target at every load and level.
+
+    Each row of operating_point.txt holds the load's index, the servo's shift from vth, vth and vint of both
+    states. The shifts must be -edge, 0 and +edge for each load.
+    """
+    rows = ngspice.read_table(folder / "operating_point.txt", 5)
+    expected = [(load, shift) for load in range(len(LOADS)) for shift in (-edge, 0.0, edge)]
+    found = [(row[0], row[1]) for row in rows]
+    if len(found) != len(expected) or any(load != want_load or abs(shift - want_shift) > 1e-6
+                                           for (load, shift), (want_load, want_shift) in zip(found, expected)):
+        raise MeasureError(f"operating_point.txt holds the points {found}, not {expected}")
+    for load, shift, vth, *vints in rows:
+        target = vth + shift
+        for state, vint in zip(STATES, vints):
+            if abs(vint - target) >= WINDOW:
+                raise MeasureError(f"vint is {vint:.4f} V with the {state} switch state and the {LOADS[int(load)]} "
+                                   f"load, more than {WINDOW * 1e3:.0f} mV from its target ({target:.4f} V)")
 
 
-def range_gain(folder):
-    """(low, high, RangeGain) of the ota gain over vth - Q/Cf - DRIFT to vth + Q/Cf + MARGIN."""
+def sweep_settings(folder):
+    """(vth, Q/Cf, steps) that the deck wrote for its gain sweep."""
     settings = ngspice.read_table(folder / "gain_range.txt", 3)
     if len(settings) != 1:
         raise MeasureError(f"gain_range.txt holds {len(settings)} rows, 1 expected")
@@ -40,8 +56,14 @@ def range_gain(folder):
         raise MeasureError(f"the packet step Q/Cf reads {step} V")
     if steps < 2 or steps != int(steps):
         raise MeasureError(f"the gain sweep reads {steps} steps")
+    return vth, step, int(steps)
+
+
+def range_gain(folder):
+    """(low, high, RangeGain) of the ota gain over vth - Q/Cf - DRIFT to vth + Q/Cf + MARGIN."""
+    vth, step, steps = sweep_settings(folder)
     low, high = vth - step - DRIFT, vth + step + MARGIN
-    rows = loopgain.sweep_levels(ngspice.read_table(folder / "gain_sweep.txt", 4), int(steps) + 1,
+    rows = loopgain.sweep_levels(ngspice.read_table(folder / "gain_sweep.txt", 4), steps + 1,
                                  SWEEP_HZ, LEVEL_TOLERANCE)
     return low, high, loopgain.gain_over_range(rows, low, high)
 
@@ -53,25 +75,31 @@ def main():
         return 1
     folder = Path(folder)
     try:
-        check_operating_point(folder)
-        results, amplifier = {}, {}
-        for state in STATES:
-            voltage = loopgain.load_run(folder / f"{state}_voltage.txt")
-            current = loopgain.load_run(folder / f"{state}_current.txt")
-            results[state] = loopgain.loop_margins(voltage, current)
-            amplifier[state] = loopgain.amplifier_gain_db(voltage)
-        _, worst = loopgain.worst(results)
         low, high, swing = range_gain(folder)
+        check_operating_point(folder, sweep_settings(folder)[1] + MARGIN)
+        results, amplifier = {}, {}
+        for load in LOADS:
+            for level in LEVELS:
+                for state in STATES:
+                    voltage = loopgain.load_run(folder / f"{state}_{load}_{level}_voltage.txt")
+                    current = loopgain.load_run(folder / f"{state}_{load}_{level}_current.txt")
+                    results[load, level, state] = loopgain.loop_margins(voltage, current)
+                    amplifier[load, level, state] = loopgain.amplifier_gain_db(voltage)
+        worst = {load: loopgain.worst({key: result for key, result in results.items() if key[0] == load})
+                 for load in LOADS}
     except MeasureError as error:
         print(f"ota_pm: {error}", file=sys.stderr)
         return 1
 
-    for state, result in results.items():
-        print(f"pm_{state}_deg = {result.phase_margin_deg:.2f}")
-        print(f"unity_gain_{state}_mhz = {result.unity_gain_hz / 1e6:.4f}")
-        print(f"loop_gain_{state}_db = {result.low_frequency_gain_db:.2f}")
-        print(f"ota_gain_{state}_db = {amplifier[state]:.2f}")
-    print(f"pm_deg = {worst.phase_margin_deg:.2f}")
+    for (load, level, state), result in results.items():
+        prefix = "" if load == "bare" else f"{load}_"
+        print(f"{prefix}pm_{state}_{level}_deg = {result.phase_margin_deg:.2f}")
+        print(f"{prefix}unity_gain_{state}_{level}_mhz = {result.unity_gain_hz / 1e6:.4f}")
+        if load == "bare" and level == "vth":
+            print(f"loop_gain_{state}_db = {result.low_frequency_gain_db:.2f}")
+            print(f"ota_gain_{state}_db = {amplifier[load, level, state]:.2f}")
+    print(f"pm_deg = {worst['bare'][1].phase_margin_deg:.2f}")
+    print(f"pin_pm_deg = {worst['pin'][1].phase_margin_deg:.2f}")
     print(f"vint_low_v = {low:.4f}")
     print(f"vint_high_v = {high:.4f}")
     print(f"gain_low_db = {swing.low_db:.2f}")

@@ -1,4 +1,4 @@
-culmen-count integrator loop gain by Tian's method, dump closed and dump open, and the OTA gain over the vint range
+culmen-count integrator loop gain by Tian's method, dump closed and dump open, at vth and both ends of the vint range, and the OTA gain over the vint range
 .include ../spice/ota.spice
 .include ../spice/packet.spice
 .include photodiode.spice
@@ -27,12 +27,12 @@ xcf_dump sum_dump load_dump sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=16 mf=16 
 xpacket_dump vdd 0 vref sum_dump vdd 0 0 vdd 0 vdd 0 vdd packet
 xpd_dump sum_dump 0 photodiode iph=20n
 xcomparator_dump vdd 0 load_dump vth decision_dump vbn vbp comparator
-cpin_dump load_dump 0 0.2p
+cpin_dump load_dump 0 0
 lservo_dump load_dump servo_dump 1e9
-eservo_dump servo_dump sum_dump vth 0 1
+vlevel_dump level_dump vth dc 0
+eservo_dump servo_dump sum_dump level_dump 0 1
 
 * dump open: guard and phi1 closed, drive open
-* vlevel_hold moves the servo's target, and with it vint, for the gain over the vint range.
 xota_hold vdd 0 0 sum_hold ota_hold vbp vbn vcp vcn ota
 vprobe_hold ota_hold vint_hold dc 0 ac 0
 iinject_hold 0 vint_hold dc 0 ac 0
@@ -41,7 +41,7 @@ xcf_hold sum_hold load_hold sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=16 mf=16 
 xpacket_hold vdd 0 vref sum_hold 0 vdd vdd 0 vdd vdd 0 vdd packet
 xpd_hold sum_hold 0 photodiode iph=20n
 xcomparator_hold vdd 0 load_hold vth decision_hold vbn vbp comparator
-cpin_hold load_hold 0 0.2p
+cpin_hold load_hold 0 0
 lservo_hold load_hold servo_hold 1e9
 vlevel_hold level_hold vth dc 0
 eservo_hold servo_hold sum_hold level_hold 0 1
@@ -62,36 +62,72 @@ cvint_hold load_hold 0 5f
 .control
 set wr_singlescale
 op
-let vint_dump_v = v(vint_dump)
-let vint_hold_v = v(vint_hold)
 let vth_v = v(vth)
-let offset_dump_uv = 1e6 * v(sum_dump)
-let offset_hold_uv = 1e6 * v(sum_hold)
-print vint_dump_v vint_hold_v vth_v offset_dump_uv offset_hold_uv
-echo "$&vint_dump_v $&vint_hold_v $&vth_v" > operating_point.txt
 set vth_text = "$&vth_v"
 
-* no loop gain from an operating point off vth
-if (abs(vint_dump_v - vth_v) < 0.05) & (abs(vint_hold_v - vth_v) < 0.05)
-  alter vprobe_dump acmag=1
-  ac dec 20 100 1g
-  wrdata dump_voltage.txt v(ota_dump) v(vint_dump) i(vprobe_dump) i(vload_dump) v(sum_dump)
-  alter vprobe_dump acmag=0
-  alter iinject_dump acmag=1
-  ac dec 20 100 1g
-  wrdata dump_current.txt v(ota_dump) v(vint_dump) i(vprobe_dump) i(vload_dump) v(sum_dump)
-  alter iinject_dump acmag=0
-  alter vprobe_hold acmag=1
-  ac dec 20 100 1g
-  wrdata hold_voltage.txt v(ota_hold) v(vint_hold) i(vprobe_hold) i(vload_hold) v(sum_hold)
-  alter vprobe_hold acmag=0
-  alter iinject_hold acmag=1
-  ac dec 20 100 1g
-  wrdata hold_current.txt v(ota_hold) v(vint_hold) i(vprobe_hold) i(vload_hold) v(sum_hold)
-  alter iinject_hold acmag=0
-else
-  echo "vint is more than 50 mV from vth at the operating point, so no loop gain is taken"
+* loop gain with nothing on vint but the comparator and wiring, then with 0.2 pF of pin load, each at vth and
+* at both ends of the vint range
+* vlevel moves the servo's target, and with it vint. Each operating point is recorded with its load and shift,
+* and no loop gain is taken from one whose vint is more than 50 mV from its target.
+setplot const
+let edge = qcf + 0.1
+echo > operating_point.txt
+foreach load bare pin
+  strcmp bare_load $load bare
+  if $bare_load ne 0
+    alter cpin_dump 0.2p
+    alter cpin_hold 0.2p
+    let load_code = 1
+  else
+    alter cpin_dump 0
+    alter cpin_hold 0
+    let load_code = 0
+  end
+  foreach level low vth high
+    setplot const
+    strcmp low_level $level low
+    strcmp high_level $level high
+    let shift = 0
+    if $low_level = 0
+      let shift = -edge
+    end
+    if $high_level = 0
+      let shift = edge
+    end
+    alter vlevel_dump dc = $&shift
+    alter vlevel_hold dc = $&shift
+    op
+    let vint_dump_v = v(vint_dump)
+    let vint_hold_v = v(vint_hold)
+    let target_v = v(vth) + const.shift
+    let offset_dump_uv = 1e6 * v(sum_dump)
+    let offset_hold_uv = 1e6 * v(sum_hold)
+    print vint_dump_v vint_hold_v target_v offset_dump_uv offset_hold_uv
+    echo "$&const.load_code $&const.shift $vth_text $&vint_dump_v $&vint_hold_v" >> operating_point.txt
+    if (abs(vint_dump_v - target_v) < 0.05) & (abs(vint_hold_v - target_v) < 0.05)
+      alter vprobe_dump acmag=1
+      ac dec 20 100 1g
+      wrdata dump_{$load}_{$level}_voltage.txt v(ota_dump) v(vint_dump) i(vprobe_dump) i(vload_dump) v(sum_dump)
+      alter vprobe_dump acmag=0
+      alter iinject_dump acmag=1
+      ac dec 20 100 1g
+      wrdata dump_{$load}_{$level}_current.txt v(ota_dump) v(vint_dump) i(vprobe_dump) i(vload_dump) v(sum_dump)
+      alter iinject_dump acmag=0
+      alter vprobe_hold acmag=1
+      ac dec 20 100 1g
+      wrdata hold_{$load}_{$level}_voltage.txt v(ota_hold) v(vint_hold) i(vprobe_hold) i(vload_hold) v(sum_hold)
+      alter vprobe_hold acmag=0
+      alter iinject_hold acmag=1
+      ac dec 20 100 1g
+      wrdata hold_{$load}_{$level}_current.txt v(ota_hold) v(vint_hold) i(vprobe_hold) i(vload_hold) v(sum_hold)
+      alter iinject_hold acmag=0
+    else
+      echo "vint is more than 50 mV from its target at the operating point, so no loop gain is taken"
+    end
+  end
 end
+alter vlevel_dump dc = 0
+alter vlevel_hold dc = 0
 
 * gain over the vint range
 * The servo steps vint from 10 mV below vth - qcf - 0.25 V to 10 mV above vth + qcf + 0.1 V, so that the

@@ -282,3 +282,41 @@ def test_ota_pm_post_reads_a_sweep_folder(tmp_path):
     (tmp_path / "gain_sweep.txt").unlink()
     with pytest.raises(MeasureError):
         ota_pm.range_gain(tmp_path)
+
+
+def operating_rows(vth=0.8, edge=0.225, offset=-0.0002):
+    return [[load, shift, vth, vth + shift + offset, vth + shift + offset]
+            for load in (0, 1) for shift in (-edge, 0.0, edge)]
+
+
+def write_rows(path, rows):
+    path.write_text("\n" + "".join(" ".join(f"{value:.6f}" for value in row) + "\n" for row in rows))
+
+
+def test_ota_pm_operating_points_at_each_load_and_level(tmp_path):
+    import ota_pm
+
+    write_rows(tmp_path / "operating_point.txt", operating_rows())
+    ota_pm.check_operating_point(tmp_path, 0.225)
+
+    # vint of one state 60 mV from its target at the low end
+    rows = operating_rows()
+    rows[3][4] -= 0.06
+    write_rows(tmp_path / "operating_point.txt", rows)
+    with pytest.raises(MeasureError, match="hold switch state and the pin load"):
+        ota_pm.check_operating_point(tmp_path, 0.225)
+
+    # a point missing, points out of order, or another edge
+    write_rows(tmp_path / "operating_point.txt", operating_rows()[:5])
+    with pytest.raises(MeasureError, match="points"):
+        ota_pm.check_operating_point(tmp_path, 0.225)
+    write_rows(tmp_path / "operating_point.txt", operating_rows()[::-1])
+    with pytest.raises(MeasureError, match="points"):
+        ota_pm.check_operating_point(tmp_path, 0.225)
+    with pytest.raises(MeasureError, match="points"):
+        ota_pm.check_operating_point(tmp_path, 0.45)
+
+    # garbled
+    (tmp_path / "operating_point.txt").write_text("0 -0.225 0.8 0.575\n")
+    with pytest.raises(MeasureError):
+        ota_pm.check_operating_point(tmp_path, 0.225)
