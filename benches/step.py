@@ -6,8 +6,8 @@ from measure import MeasureError, circuit, ngspice
 from measure.reading import count_error, reading, state
 
 PACKET_CURRENT = 20e-9
-# At 160 nA the run stopped on a time step too small once the summing node reached -0.267 V, with every setting
-# tried (doc/notes/frame-control.md).
+# At 160 nA the run stopped on a time step too small once the summing node reached -0.267 V, until the photodiode
+# bench model kept its depletion formula past that forward bias (doc/notes/frame-control.md).
 OVER_CURRENT = 80e-9
 OVER_CLOCKS = 50
 CURRENT = 45e-9
