@@ -57,8 +57,8 @@ chgtol=1e-16 with maxord=2, and fc=0.9 on the bench photodiode's capacitance. Th
 and a forward-biased photodiode is shown on the model alone (logic bench cases clock_stop_20na and
 restart_45na), and the whole circuit above full scale stands in signoff/pending.
 
-The fc tried then moved only the area term of the bench photodiode's capacitance. Its sidewall term changes
-formula at the same 0.267 V (fcs times php), and with fc and fcs both at 0.9 (commit ecb8a0d, for the start-up
+fc alone moves only the area term of the bench photodiode's capacitance. Its sidewall term changes formula at
+the same 0.267 V (fcs times php), and with fc and fcs both at 0.9 (commit ecb8a0d, for the start-up
 deck, doc/notes/powerup-clamp.md) the step from 160 nA ran at tt and ss_cold: count_err 0.198 and 0.215 on the
 first frame after hold-offs of 129 and 95 clocks, over 0. These runs called benches/step.py's main() at each
 corner with its current changed from a script outside the project, in a folder holding the netlists and ngspice
