@@ -24,6 +24,8 @@ vprobe_dump ota_dump vint_dump dc 0 ac 0
 iinject_dump 0 vint_dump dc 0 ac 0
 vload_dump vint_dump load_dump dc 0
 xcf_dump sum_dump load_dump sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=16 mf=16  $ exactly xcf of core
+xcsum_dump sum_dump 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ exactly xcsum of core
+xclamp_dump sum_dump 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ xclamp of core, open
 xpacket_dump vdd 0 vref sum_dump vdd 0 0 vdd 0 vdd 0 vdd packet
 xpd_dump sum_dump 0 photodiode iph=20n
 xcomparator_dump vdd 0 load_dump vth decision_dump vbn vbp comparator
@@ -38,6 +40,8 @@ vprobe_hold ota_hold vint_hold dc 0 ac 0
 iinject_hold 0 vint_hold dc 0 ac 0
 vload_hold vint_hold load_hold dc 0
 xcf_hold sum_hold load_hold sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=16 mf=16  $ exactly xcf of core
+xcsum_hold sum_hold 0 sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ exactly xcsum of core
+xclamp_hold sum_hold 0 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ xclamp of core, open
 xpacket_hold vdd 0 vref sum_hold 0 vdd vdd 0 vdd vdd 0 vdd packet
 xpd_hold sum_hold 0 photodiode iph=20n
 xcomparator_hold vdd 0 load_hold vth decision_hold vbn vbp comparator

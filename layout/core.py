@@ -1,4 +1,5 @@
-"""Draws the culmen-count core (integrator ota, Cf, the two packet capacitors and their switches) for sky130."""
+"""Draws the culmen-count core (integrator ota, Cf, the summing node's capacitor and clamp, the two packet capacitors
+and their switches) for sky130."""
 
 import argparse
 from pathlib import Path
@@ -32,6 +33,8 @@ WELL = 0.18           # nwell over p+ diffusion
 CAP_UNIT = 3.71       # capm side of one 30 ff mim unit, as in core.spice and packet.spice
 CAP_PITCH = 6.0       # a 2.29 um gap between capms holds a met4 wire and keeps tabs 1.34 um from the next capm
 LOW_UNIT = 1.56       # capm side of the 6 ff unit
+SUM_SIDE = 26.0       # capm side of xcsum on the summing node, as in core.spice
+SUM_GAP = 2.2         # capm to capm between the ring's top row and xcsum, 1.34 um past the ring's tabs
 PLATE = 0.15          # bottom plate past its capm (capm.3 asks 0.14)
 INSET = 0.24          # via3 centre inside a capm edge (capm.4 asks 0.14)
 
@@ -375,6 +378,30 @@ class CapArray:
         path(canvas, "met4", 0.4, [(bx, self.gap_y(3)), (self.drop_x, self.gap_y(3))])
         stack(canvas, self.drop_x, self.gap_y(3), "met2", "met4")
         self.b = (self.drop_x, self.gap_y(3))
+
+
+def draw_sum_capacitor(canvas, array):
+    """xcsum above the ring: its bottom plate joins the ring's top row (vss) on met3, and its capm reaches the
+    summing node's joiner on met4 from the north, clear of t and b."""
+    half = SUM_SIDE / 2
+    top_row = array.ROWS - 1
+    x = array.centre(top_row, array.COLUMNS // 2)[0]
+    ring_top = snap(array.centre(top_row, 0)[1] + CAP_UNIT / 2)
+    y = snap(ring_top + SUM_GAP + half)
+    mim(canvas, x, y, SUM_SIDE)
+    for column in range(1, array.COLUMNS - 1):
+        column_x = array.centre(top_row, column)[0]
+        canvas.box("met3", column_x - 0.5, ring_top, column_x + 0.5, y - half)
+
+    # a column of landings along the east edge, strapped on met4 and run to the top of the joiner
+    edge = snap(x + half - INSET)
+    pitch = 1.0
+    count = count_in(SUM_SIDE - 2 * INSET, VIA3, pitch - VIA3, 0.0)
+    levels = [snap(y + (index - (count - 1) / 2) * pitch) for index in range(count)]
+    for level in levels:
+        contact(canvas, edge, level)
+    path(canvas, "met4", 0.33, [(edge, levels[0]), (edge, levels[-1])])
+    path(canvas, "met4", 0.5, [(edge, y), (array.joiner_x, y), (array.joiner_x, array.gap_y(5))])
 
 
 def mim(canvas, x, y, side):
@@ -793,6 +820,7 @@ def draw(out):
     left = east + 11.7
     trunks, rows = draw_ota(canvas, left, 0.0)
     drops = [draw_plate_switches(canvas, array, bottom), draw_packet_switches(canvas, array, bottom, low, east)]
+    draw_sum_capacitor(canvas, array)
 
     # sum from the upper comb to its trunk, vint from cf's bottom plates to the ota output
     y = array.gap_y(5)

@@ -8,6 +8,11 @@ xcf sum vint sky130_fd_pr__cap_mim_m3_1 w=3.71 l=3.71 m=16 mf=16  $ 16 units of 
 * to the substrate then loads the ota output instead of the summing node, where it would lower the
 * feedback factor.
 
+* feedback factor
+* xcsum lowers the feedback factor so that the loop crosses below 5 MHz with nothing on vint. Capacitance on the
+* summing node, unlike capacitance on vint, adds nothing to the OTA's tracking error while vint ramps.
+xcsum sum vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26  $ 1.37 pf at tt, top plate (c0) on sum, bottom plate on vss
+
 * packet
 xpacket vdd vss vref sum dump guard phi1 drive drive_b phi1_low drive_low drive_low_b packet
 
