@@ -388,3 +388,8 @@ to later work and stand in signoff/pending under their IDs.
      - serious
      - A start-up clamp holds the summing node at vss through the bias start-up.
      - Row powerup_count (doc/notes/powerup-clamp.md).
+   * - C2
+     - The phase margin rested on bench pin load on vint. Without it, 48.8 deg at ss_cold.
+     - serious
+     - A 1.37 pF MIM on the summing node lowers the loop's crossing.
+     - Row pm with nothing on vint, three vint levels (doc/notes/loop-margin.md).

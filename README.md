@@ -49,8 +49,8 @@ SIGNOFF OPEN for signoff/core.toml and for signoff/culmen_count.toml. The rows a
 met are listed in signoff/pending, with the reason for each. doc/datasheet.md gives the same results with their
 plots.
 
-The core (OTA, Cf, the two packet capacitors, their switches and the summing node's start-up clamp) is drawn
-(doc/layout.md). Every whole-circuit
+The core (OTA, Cf, the summing node's capacitor and start-up clamp, the two packet capacitors and their
+switches) is drawn (doc/layout.md). Every whole-circuit
 bench simulates it as Magic extracts it (capacitance only), beside the hand-written netlists of the bias block
 and the comparator, with the estimated wire loads between blocks of spice/culmen_count.spice. The phase logic
 comes from one Yosys netlist in two forms. In the closed-loop benches its registers, delay lines and the gates

@@ -2,18 +2,17 @@
 
 ![core layout](layout.png)
 
-The core (the integrator OTA, Cf, the two packet capacitors, their switches and the summing node's start-up
-clamp) is one flat cell drawn by
-layout/core.py with klayout.db. `make layout` writes build/layout/core.gds, and `make plot` writes the
-picture above from it with the kit's layer colours. The cell is 138 um by 100 um (13,773 um2), and its height
-is the OTA's.
+The core (the integrator OTA, Cf, the summing node's capacitor and start-up clamp, the two packet capacitors
+and their switches) is one flat cell drawn by layout/core.py with klayout.db. `make layout` writes
+build/layout/core.gds, and `make plot` writes the picture above from it with the kit's layer colours. The cell
+is 138 um by 100 um (13,773 um2), and its height is the OTA's.
 
 ## Floorplan
 
 | Region | Contents |
 |---|---|
 | left edge | phi1 and the drive transmission gate on plate t |
-| left | the capacitor array, 8 x 5 MIM units of 30 fF on a 6 um pitch |
+| left | the capacitor array, 8 x 5 MIM units of 30 fF on a 6 um pitch, and above it xcsum, a 26 um MIM on the summing node |
 | middle | the start-up clamp on sum, dump and guard on plate b, the 6 fF capacitor beside the array's centre, then phi1_low and the drive_low transmission gate on its plate t_low |
 | right | the OTA in rows between two groups of vertical met3 trunks, one trunk a net |
 
@@ -29,6 +28,8 @@ and t crosses neither sum nor b anywhere, which leaves nothing to shield. The co
 outside the ring, which feeds the drains of dump and of the start-up clamp beside it, the only junctions on
 sum, both nmos with their junctions at 0 V while off (R2), and the upper comb runs on to the sum trunk and the
 input pair's gate bars. b passes under the joiner on met2, which is harmless because both nodes sit at 0 V.
+xcsum's top plate reaches the top of the joiner on met4 from the north, and its bottom plate joins the ring's
+top row, which is on vss, on met3.
 
 Every phase line runs straight down on met1 from its gate bar to the bottom edge, where all ports are
 labelled, and none passes under sum. Three met2 rails under the array (vss, vdd and vref) join both switch

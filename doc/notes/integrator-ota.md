@@ -26,15 +26,21 @@ the rest.
 
 In core, Cf is sixteen 30 fF units of cap_mim_m3_1 (0.49 pF), so Q/Cf is 0.125 V. Its top plate (c0) is on the
 summing node and its bottom plate (c1) on vint, so the bottom plate's larger parasitic to the substrate loads the
-OTA output rather than the summing node. The only OTA terminal on the summing node is the gate of xinn.
+OTA output rather than the summing node. The only OTA terminal on the summing node is the gate of xinn. The
+summing node also carries xcsum, a 1.37 pF MIM to vss, which lowers the feedback factor on purpose for the
+loop's margin with nothing on vint (doc/notes/loop-margin.md).
 
 ## Loop gain and phase margin
 
-benches/ota_pm.sp rebuilds the loop from ota.spice, packet.spice and a Cf of core's size, with the photodiode
-(20 nA), the comparator and 0.2 pF on vint, and holds the operating point with a 1 GH servo to vth. The OTA gain
-is v(out)/v(sum) at 100 Hz and the offset is the summing-node voltage at the operating point, which carries the
-20 nA through the servo. Run with `signoff sim signoff/culmen_count.toml ota_pm --schematic --corner
-tt,ss_cold,ff_hot -j 1 --out build/ota/pm` (schematic), on the tree of commit 809b3b1 before vth was raised. The ota_gain row adds the runs at 85 C.
+benches/ota_pm.sp rebuilds the loop from ota.spice, packet.spice and core's Cf, xcsum and clamp, with the
+photodiode (20 nA) and the comparator on vint, and holds the operating point with a 1 GH servo. It takes the
+loop gain with nothing else on vint, then with 0.2 pF of pin load, each at vth and at vth ± (Q/Cf + 0.1 V), and
+pm_deg is the worst with nothing on vint (doc/notes/loop-margin.md gives the present figures). The OTA gain is
+v(out)/v(sum) at 100 Hz and the offset is the summing-node voltage at the operating point, which carries the
+20 nA through the servo. The table below is the earlier form of the bench, with 0.2 pF on vint and at vth
+alone, run with `signoff sim signoff/culmen_count.toml ota_pm --schematic --corner tt,ss_cold,ff_hot -j 1 --out
+build/ota/pm` on the tree of commit 809b3b1, before vth was raised and before xcsum. The ota_gain row adds the
+runs at 85 C.
 
 | Figure | ss_cold | tt | ff_hot | tt, 85 C | ss, 1.62 V, 85 C |
 |---|---|---|---|---|---|
@@ -104,6 +110,8 @@ was run by hand on the model header that signoff writes and is not in the reposi
 | Corner | ss_cold | tt | ff_hot | tt, 85 C | ss, 1.62 V, 85 C |
 |---|---|---|---|---|---|
 | settling (ns) | 223 | 199 | 174 | 210 | 238 |
+
+xcsum slows the loop, and doc/notes/loop-margin.md gives the settling with it.
 
 ## Random input offset
 
