@@ -5,7 +5,10 @@
 iph cathode anode dc {iph}
 
 * dark current, 70 fA at 27 C doubling every 8 C
-bdark anode cathode i={70f * pwr(2, (temper - 27) / 8) * (exp(v(anode, cathode) / (8.617333e-5 * (temper + 273.15))) - 1)}
+* Past 40 thermal voltages of forward bias the exponential goes on along its tangent, so that a Newton step far
+* from the solution cannot overflow it.
+.func forward(x) {x < 40 ? exp(x) : exp(40) * (x - 39)}
+bdark anode cathode i={70f * pwr(2, (temper - 27) / 8) * (forward(v(anode, cathode) / (8.617333e-5 * (temper + 273.15))) - 1)}
 
 * junction capacitance
 * The capacitance cards of the kit's sky130_fd_pr__photodiode are repeated here with no saturation current,

@@ -42,9 +42,10 @@ cvth vth 0 10f
 vsense vdd sense_drain dc 0
 xsense sense_drain vbn 0 0 sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* Sparse 1.3 in place of the configuration's KLU: with KLU the transient stopped on a time step too small in
-* its first nanosecond, while the supply was still below 1 mV.
-.option sparse
+* 1 Tohm from every node to ground. Near 0 V of supply the packet's plates and the OTA's inner nodes float, and
+* the transient stopped there on a time step too small at one corner or another, with KLU or Sparse and with
+* trapezoidal or Gear steps. 1 pA a volt is nothing against the bias's microamperes.
+.option rshunt=1e12
 
 * the started state, for the operating point only
 .nodeset v(vbn)=0.64 v(vbp)={vdd-1.1}

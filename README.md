@@ -71,7 +71,7 @@ own tables label whole-circuit runs "schematic" because not every cell is extrac
 | inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0270 | tt sample 1 | five samples at tt | extracted core |
 | inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0199 | tt | tt | extracted core |
 | leak | leakage into the summing node over 300 dark clocks | at most 2 pA | 0.0039 | ff_hot | ff_hot | extracted core |
-| pm | integrator loop phase margin | at least 60° | 61.3 | ss_cold | tt, ss_cold, ff_hot | schematic of the core's parts (the deck opens the loop inside the core) |
+| pm | integrator loop phase margin, both switch states, at vth and at vth ± (Q/Cf + 0.1 V), nothing on vint but the comparator and wiring | at least 60° | 62.76 | ss_cold | tt, ss_cold, ff_hot | schematic of the core's parts (the deck opens the loop inside the core) |
 | startup | bias within 2% of final after a 10 µs supply ramp from zero and after dips to 0 V of 1 µs and 10 µs | at most 20 µs | 14.28 | ss_cold | tt, ss_cold, ff_hot | bias block, with the extracted core and the comparator as its load |
 | power | supply power at 45 nA and 1 MHz | at most 150 µW | 68.4 | tt | tt | extracted core, every logic cell a transistor |
 | read_45pa | 45 pA, 100 ms light less 100 ms dark, 85 C | at most 5% | 0.0040 | ff_hot at 85 C | each corner at 85 C | model |

@@ -108,7 +108,7 @@ from block runs at the same corner by the same bench run.
 | reading less I·N·T/Q | 10 nA to 45 nA, 256 clocks | 0.05% of the reading | 0.114, not met | ss_cold, 45 nA | extracted core |
 | summing-node leakage | dark, clock running, 300 clocks | 2 pA | 0.0039 | ff_hot | extracted core |
 | summing-node leakage under mismatch | 8 fixed-seed samples at ff_hot, as the drift of a 100 ms dark frame, mean + 3σ | 0.25 V | 0.158 | ff_hot | extracted core |
-| integrator phase margin | both switch states | 60° min | 61.3 | ss_cold | schematic of the core's parts |
+| integrator phase margin | both switch states, at vth and at both ends of the vint range, nothing on vint but the comparator and wiring | 60° min | 62.76 | ss_cold | schematic of the core's parts |
 | OTA open-loop gain | over the vint range at 85 C | 74 dB min | 75.7 | ff_hot | schematic of the core's parts |
 | bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 14.28 | ss_cold | bias block, loaded by the core and the comparator |
 | count less I·N·T/Q after power-up | 10 us supply ramp from 0 V, 20 nA, 26 clocks from 40.2 us | 1 count | 0.703 | tt | extracted core, `signoff sim signoff/culmen_count.toml powerup` at each corner on commit ecb8a0d |
