@@ -44,9 +44,10 @@ fraction.
 Results
 -------
 
-Every figure below is from `signoff run`, run by `.ci/run` on a clean clone of commit c115000, which ended
-SIGNOFF OPEN for signoff/core.toml and for signoff/culmen_count.toml. The rows and planted faults that are not
-met are listed in signoff/pending, with the reason for each. doc/datasheet.md gives the same results with their
+Every figure below is from `signoff run`, run by `.ci/run` on a clean clone of commit ce54427, which ended
+SIGNOFF OPEN for signoff/core.toml, and SIGNOFF FAIL for signoff/culmen_count.toml on one item alone: the pending
+row of model_reading, a row that this run met, which was then taken off the list. The rows and planted faults
+that are not met are listed in signoff/pending, with the reason for each. doc/datasheet.md gives the same results with their
 plots.
 
 The core (OTA, Cf, the summing node's capacitor and start-up clamp, the two packet capacitors and their
@@ -65,36 +66,36 @@ own tables label whole-circuit runs "schematic" because not every cell is extrac
 
 | Row | What | Limit | Figure (worst) | Corner of the worst | Corners run | From |
 |---|---|---|---|---|---|---|
-| convert_tt | count less I·N·T/Q, one frame at 20 nA | at most 1 count | 0.309 | tt | tt | extracted core, ctrl_frame in Icarus |
-| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks, one Q a run | at most 1 count | 0.555 | ff_hot | tt, ss_cold, ff_hot | extracted core |
-| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0255 | ff_hot | tt, ss_cold, ff_hot | extracted core |
-| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0270 | tt sample 1 | five samples at tt | extracted core |
-| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0199 | tt | tt | extracted core |
-| leak | leakage into the summing node over 300 dark clocks | at most 2 pA | 0.0039 | ff_hot | ff_hot | extracted core |
+| convert_tt | count less I·N·T/Q, one frame at 20 nA | at most 1 count | 0.327 | tt | tt | extracted core, ctrl_frame in Icarus |
+| count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks, one Q a run | at most 1 count | 0.510 | ff_hot | tt, ss_cold, ff_hot | extracted core |
+| inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0253 | ff_hot | tt, ss_cold, ff_hot | extracted core |
+| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0255 | tt sample 1 | five samples at tt | extracted core |
+| inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0183 | tt | tt | extracted core |
+| leak | leakage into the summing node over 300 dark clocks | at most 2 pA | 0.0051 | ff_hot | ff_hot | extracted core |
 | pm | integrator loop phase margin, both switch states, at vth and at vth ± (Q/Cf + 0.1 V), nothing on vint but the comparator and wiring | at least 60° | 62.76 | ss_cold | tt, ss_cold, ff_hot | schematic of the core's parts (the deck opens the loop inside the core) |
-| startup | bias within 2% of final after a 10 µs supply ramp from zero and after dips to 0 V of 1 µs and 10 µs | at most 20 µs | 14.28 | ss_cold | tt, ss_cold, ff_hot | bias block, with the extracted core and the comparator as its load |
-| power | supply power at 45 nA and 1 MHz | at most 150 µW | 68.4 | tt | tt | extracted core, every logic cell a transistor |
-| read_45pa | 45 pA, 100 ms light less 100 ms dark, 85 C | at most 5% | 0.0040 | ff_hot at 85 C | each corner at 85 C | model |
-| read_11pa | 11 pA, the same, stretch limit | at most 5% | 0.0084 | ss_cold at 85 C | each corner at 85 C | model |
-| model_count | count less I·N·T/Q at the five currents | at most 1 count | 0.472 | ff_hot | tt, ss_cold, ff_hot | model |
+| startup | bias within 2% of final after a 10 µs supply ramp from zero and after dips to 0 V of 1 µs and 10 µs | at most 20 µs | 13.94 | ss_cold | tt, ss_cold, ff_hot | bias block, with the extracted core and the comparator as its load |
+| power | supply power at 45 nA and 1 MHz | at most 150 µW | 68.3 | tt | tt | extracted core, every logic cell a transistor |
+| read_45pa | 45 pA, 100 ms light less 100 ms dark, 85 C | at most 5% | 0.0039 | ff_hot at 85 C | each corner at 85 C | model |
+| read_11pa | 11 pA, the same, stretch limit | at most 5% | 0.0082 | ff_hot at 85 C | each corner at 85 C | model |
+| model_count | count less I·N·T/Q at the five currents | at most 1 count | 0.490 | tt | tt, ss_cold, ff_hot | model |
 | model_agree | model count against transistor count, one frame at 20 nA | at most 1 count | 0 | all | tt, ss_cold, ff_hot | model and extracted core |
 | logic_bench | failing cases of the logic bench | 0 | 0 | | once | control RTL around the model, Icarus |
 | logic_reset | output bits unknown in reset with the clock stopped, after a dump clock and after a frame | 0 | 0 | | once | control RTL, Icarus |
 | flow_route | routing and antenna violations | 0 | 0 | | once | OpenROAD flow, sky130hd |
 | flow_setup | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 100.99 | | once | routed netlist with parasitics |
 | flow_hold | worst hold slack, the same | at least 0 ns | 0.231 | | once | routed netlist with parasitics |
-| powerup_count | count less I·N·T/Q at 20 nA over the 26 clocks from 40.2 µs, after a 10 µs supply ramp from 0 V with no initial condition | at most 1 count | 0.703 | tt | tt, ss_cold, ff_hot | extracted core, ctrl_phase's registers as event models; `signoff sim signoff/culmen_count.toml powerup` at each corner on commit ecb8a0d |
-| packet_q | Q of the 60 fF packet | 58.2 fC to 61.8 fC at tt | 59.750 | tt | tt (printed at every corner) | extracted core |
-| packet_q_low | Q of the 6 fF packet | 5.7 fC to 6.3 fC at tt | 5.963 | tt | tt (printed at every corner) | extracted core |
-| reading_error | reading less I·N·T/Q, 10 nA to 45 nA | at most 0.05% of the reading | 0.114, missed | ss_cold (45 nA) | tt, ss_cold, ff_hot | extracted core, pending |
-| leak_mismatch | dark-frame drift over 100 ms from the hot leakage, mean + 3σ of 8 mismatch samples | at most 0.25 V | 0.158 | ff_hot | ff_hot | extracted core |
+| powerup_count | count less I·N·T/Q at 20 nA over the 26 clocks from 40.2 µs, after a 10 µs supply ramp from 0 V with no initial condition | at most 1 count | 0.563 | ss_cold | tt, ss_cold, ff_hot | extracted core, ctrl_phase's registers as event models |
+| packet_q | Q of the 60 fF packet | 58.2 fC to 61.8 fC at tt | 59.762 | tt | tt (printed at every corner) | extracted core |
+| packet_q_low | Q of the 6 fF packet | 5.7 fC to 6.3 fC at tt | 5.968 | tt | tt (printed at every corner) | extracted core |
+| reading_error | reading less I·N·T/Q, 10 nA to 45 nA | at most 0.05% of the reading | 0.092, missed | ff_hot (45 nA) | tt, ss_cold, ff_hot | extracted core, pending |
+| leak_mismatch | dark-frame drift over 100 ms from the hot leakage, mean + 3σ of 8 mismatch samples | at most 0.25 V | 0.243 | ff_hot | ff_hot | extracted core |
 | time_step_dumps | clocks whose dumps differ from a tight run, 1 and 5 ns edges, 40% and 60% duty | at most 0 | 0 | all | tt, ss_cold, ff_hot | extracted core |
-| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.107 | tt | tt, ss_cold, ff_hot | extracted core |
+| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.101 | ff_hot | tt, ss_cold, ff_hot | extracted core |
 | event_logic_dumps | clocks whose dumps differ between the event form and every cell a transistor at tight settings, 16 clocks at 45 nA | at most 0 | 0 | all | tt, ss_cold, ff_hot | extracted core |
-| event_logic_vint | vint against the same closed-loop run | at most 1.5 mV | 0.239 | ss_cold | tt, ss_cold, ff_hot | extracted core |
-| model_reading | model reading against transistor reading (count + residue), the convert frame | at most 0.05 packets | 0.053, missed | ff_hot | tt, ss_cold, ff_hot | model and extracted core, pending |
+| event_logic_vint | vint against the same closed-loop run | at most 1.5 mV | 0.116 | ff_hot | tt, ss_cold, ff_hot | extracted core |
+| model_reading | model reading against transistor reading (count + residue), the convert frame | at most 0.05 packets | 0.033 | ff_hot | tt, ss_cold, ff_hot | model and extracted core |
 | model_frame_count | count less I·N·T/Q at the five currents over the product's frame | at most 1 count | 0.831 | ss_cold | tt, ss_cold, ff_hot | model |
-| model_dark_range | margin of vint over the dark frame to the range where the OTA gain was taken | at least 0 V | 0.236 | ff_hot at 85 C | each corner at 85 C | model |
+| model_dark_range | margin of vint over the dark frame to the range where the OTA gain was taken | at least 0 V | 0.238 | ff_hot at 85 C | each corner at 85 C | model |
 | ota_gain | smallest OTA open-loop gain over the vint range at 85 C | at least 74 dB | 75.74 | ff_hot at 85 C | each corner at 85 C | schematic of the core's parts |
 | gap_guard_dump | smallest gap between guard and dump edges | at least 2 ns | 2.69 | ff_hot | tt, ss_cold, ff_hot | phase logic alone |
 | gap_phi1_dump | smallest gap between phi1 and dump edges | at least 2 ns | 2.85 | ff_hot | tt, ss_cold, ff_hot | phase logic alone |
@@ -102,22 +103,23 @@ own tables label whole-circuit runs "schematic" because not every cell is extrac
 | drive_width | shortest drive phase | at least 450 ns | 495.9 | tt | tt, ss_cold, ff_hot | phase logic alone |
 | dump_width | shortest dump phase | at least 450 ns | 495.8 | tt | tt, ss_cold, ff_hot | phase logic alone |
 | idle_moves | clocks with a dump enable of 0 in which guard or dump moved | at most 0 | 0 | all | tt, ss_cold, ff_hot | phase logic alone |
-| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 4.01 | ss_cold | tt, ss_cold, ff_hot | extracted core |
+| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 4.58 | ss_cold | tt, ss_cold, ff_hot | extracted core |
 | comparator_delay | comparator delay at 10 mV overdrive, both ends of the vint range | at most 100 ns | 52.6 | ss_cold | tt, ss_cold, ff_hot | comparator schematic |
 | hysteresis_low | comparator hysteresis at vth - 0.34 V, % of Q/Cf | 1% to 2% | 1.13 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, step of the extracted core |
-| hysteresis_high | comparator hysteresis at vth + 0.34 V, % of Q/Cf | 1% to 2% | 1.08 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, step of the extracted core |
-| hysteresis_ff_low_supply | hysteresis at vth - 0.34 V, ff at 1.62 V and 85 C | 1% to 2% | 2.16, missed | ff_hot at 1.62 V | ff_hot at 1.62 V | as above, pending |
+| hysteresis_high | comparator hysteresis at vth + 0.34 V, % of Q/Cf | 1% to 2% | 1.09 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, step of the extracted core |
+| hysteresis_ff_low_supply | hysteresis at vth - 0.34 V, ff at 1.62 V and 85 C | 1% to 2% | 2.18, missed | ff_hot at 1.62 V | ff_hot at 1.62 V | as above, pending |
 | hysteresis_ss_high_supply | hysteresis at vth + 0.34 V, ss at 1.98 V and -40 C | 1% to 2% | 0.875, missed | ss_cold at 1.98 V | ss_cold at 1.98 V | as above, pending |
-| packet_step (signoff/core.toml) | fall of vint in one dump of the 60 fF packet into the core alone | 0.12 V to 0.133 V | 0.1237 to 0.1240 | ff_hot (least) | tt, ss_cold, ff_hot | extracted core |
-| packet_step_low (signoff/core.toml) | the same for the 6 fF packet | 0.0120 V to 0.0133 V at tt | 0.01238 at tt | tt | tt (printed at every corner) | extracted core |
+| packet_step (signoff/core.toml) | fall of vint in one dump of the 60 fF packet into the core alone | 0.12 V to 0.133 V | 0.1237 to 0.1239 | ff_hot (least) | tt, ss_cold, ff_hot | extracted core |
+| packet_step_low (signoff/core.toml) | the same for the 6 fF packet | 0.0120 V to 0.0133 V at tt | 0.01235 at tt | tt | tt (printed at every corner) | extracted core |
 | t_coupling (signoff/core.toml) | largest coupling from t or t_low to sum or b | at most 0.1 fF | 0.200, missed | | once | extracted core, pending ('tool:') |
 
 The rows from convert_tt to flow_hold are the specification's; the rest are this project's own rows. The
-startup figures are the worst of the ramp from zero and the two dips at each corner: 11.59 µs at tt, 14.28 µs
-at ss_cold and 9.71 µs at ff_hot. Q is 59.750 fC at tt, 69.908 fC at ss_cold and 50.625 fC at ff_hot, and the 6 fF packet's 5.963,
-7.377 and 4.765 fC. reading_error misses at every corner: the reading falls below I·N·T/Q by 0.101% at tt,
-0.114% at ss_cold and 0.111% at ff_hot at 45 nA, because b leaves the summing node at the OTA's tracking error
-while vint ramps (doc/notes/reading-gain.md), and model_reading misses at ff_hot for the same cause. The
+startup figures are the worst of the ramp from zero and the two dips at each corner: 11.22 µs at tt, 13.94 µs
+at ss_cold and 9.81 µs at ff_hot. The phase margin with the benches' 0.2 pF on vint is 72.71, 69.89 and 74.35
+degrees at tt, ss_cold and ff_hot (doc/notes/loop-margin.md). Q is 59.762 fC at tt, 69.924 fC at ss_cold and
+50.635 fC at ff_hot, and the 6 fF packet's 5.968, 7.382 and 4.769 fC. reading_error misses at every corner: the
+reading falls below I·N·T/Q by 0.080% at tt, 0.091% at ss_cold and 0.092% at ff_hot at 45 nA, because b leaves
+the summing node at the OTA's tracking error while vint ramps (doc/notes/reading-gain.md). The
 hysteresis misses at the two supply crossings are those of the comparator before its redesign
 (doc/notes/comparator.md). signoff/core.toml also passed the kit's KLayout deck and Magic's DRC rules and LVS
 in netgen.
@@ -127,21 +129,23 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 | Fault | Slip | Row that must fail | In this run |
 |---|---|---|---|
 | startup_disconnected | the bias block's kick device's drain on a misspelt net | startup | caught: no settled bias at any corner |
-| guard_idle | the guard gate fed by the inverted clock, so guard opens in idle clocks | leak | missed, listed: 0.109 pA at ff_hot, since b carries the packet's MIM |
+| guard_idle | the guard gate fed by the inverted clock, so guard opens in idle clocks | leak | missed, listed: 0.110 pA at ff_hot, since b carries the packet's MIM |
 | guard_idle_moves | the same patch | idle_moves | caught: 6 clocks at every corner |
 | guard_source_vref (signoff/core.toml) | the guard device's source on vref, in the schematic and the layout | packet_step | caught: 0.266 V to 0.270 V |
 | guard_source_vref_leak and _model | the same patch | leak and read_45pa | missed, listed: the packet measurement refuses the faulted packet, so these benches give no value |
 | phi1_early | phi1 closes before dump opens at the rising edge | gap_phi1_dump | caught: -1.27 ns to -0.93 ns |
 | logic_run_cleared | the run-of-ones counter cleared at each frame start | logic_bench | caught: 2 failures |
 | enable_no_reset | the dump enable register without its reset | logic_reset | caught: 5 unknown outputs |
-| layout_vint_via (signoff/core.toml) | the via from Cf's bottom plates to the OTA output left out | lvs | caught: vint split in two |
+| layout_vint_via (signoff/core.toml) | the via from Cf's bottom plates to the OTA output left out | lvs | caught: a Cf bottom plate off vint |
 
 No planted circuit fault now moves a figure of the model (signoff/pending, doc/notes/model.md).
 
-`.ci/run` took 18.4 minutes and 131.6 CPU-minutes, against 30 minutes and 150 CPU-minutes, and the signoff
-run of culmen_count.toml 17.8 minutes and 130.8 CPU-minutes (doc/notes/cpu-time.md). The 256-clock conversion
-of the convert bench at 20 nA and tt (256 counted clocks with the hold-off and spare clocks) took 63.5 s of CPU in
-that run.
+`.ci/run` took 30.6 minutes and 220.4 CPU-minutes, against 30 minutes and 150 CPU-minutes, and the signoff
+run of culmen_count.toml 30.1 minutes and 219.6 CPU-minutes. On the same machine commit 1a7fd82, before the
+powerup bench and the repairs, took 26.2 minutes and 190.9 CPU-minutes, against 18.4 and 131.6 in the CI run of
+commit c115000 with the same circuit and benches, so the budget stands open in signoff/pending
+(doc/notes/cpu-time.md). The 256-clock conversion of the convert bench at
+20 nA and tt (256 counted clocks with the hold-off and spare clocks) took 75.1 s of CPU in that run.
 
 Ports
 -----

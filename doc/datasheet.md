@@ -60,8 +60,9 @@ scale, it ends after 256 clocks with over set. done therefore follows every star
 At power-up, and after a supply dip that stops the bias, the summing node is held at vss from the bias
 start-up until 2 us to 4 us after it, and is then released at its virtual ground with vint on one of its
 rails. After a 10 us ramp vint was on the upper rail at every corner, and with 20 nA the dumps brought it
-into its interval 5 to 10 clocks after reset was released. After a 100 us ramp at tt it was on the lower rail
-(0.13 V), and 20 nA raised it to vth in 18 clocks. From the lower rail 0.5 nA takes about 670 clocks, and
+into its interval 6 to 10 clocks after reset was released. After a 100 us ramp at tt it was on the lower rail
+(0.13 V), and 20 nA raised it to vth in 18 clocks (a run on commit ecb8a0d, before the summing node's capacitor,
+doc/notes/powerup-clamp.md). From the lower rail 0.5 nA takes about 670 clocks, and
 below about 8 pA the first hold-off ends on the dark time-out. The powerup bench counts 20 nA over the 26
 clocks from 40.2 us after a 10 us ramp from 0 V, within 1 of I·N·T/Q at every corner (table below).
 
@@ -90,7 +91,7 @@ applied to the reading.
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit c115000 (`signoff run
+Every figure below comes from `bash .ci/run` on a clean clone of commit ce54427 (`signoff run
 signoff/culmen_count.toml`), unless it names another run. Transistor figures are from ngspice with the core as
 Magic extracts it (capacitance only) and the bias block, the comparator and the phase logic as netlists. In
 the closed-loop runs the phase logic's registers and delay lines are event models with delays taken from the
@@ -100,47 +101,50 @@ from block runs at the same corner by the same bench run.
 
 | Figure | Condition | Limit | Result (worst) | Where | Source |
 |---|---|---|---|---|---|
-| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | 0.0255 | ff_hot | extracted core |
-| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0270 | tt sample 1 | extracted core |
-| INL at typical | stretch row | 0.1 %FS | 0.0199 | tt | extracted core |
-| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.555 | ff_hot | extracted core |
-| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | 0.309 | tt | extracted core |
-| reading less I·N·T/Q | 10 nA to 45 nA, 256 clocks | 0.05% of the reading | 0.114, not met | ss_cold, 45 nA | extracted core |
-| summing-node leakage | dark, clock running, 300 clocks | 2 pA | 0.0039 | ff_hot | extracted core |
-| summing-node leakage under mismatch | 8 fixed-seed samples at ff_hot, as the drift of a 100 ms dark frame, mean + 3σ | 0.25 V | 0.158 | ff_hot | extracted core |
+| INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | 0.0253 | ff_hot | extracted core |
+| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0255 | tt sample 1 | extracted core |
+| INL at typical | stretch row | 0.1 %FS | 0.0183 | tt | extracted core |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.510 | ff_hot | extracted core |
+| count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | 0.327 | tt | extracted core |
+| count less I·N·T/Q after power-up | 10 us supply ramp from 0 V, 20 nA, 26 clocks from 40.2 us | 1 count | 0.563 | ss_cold | extracted core |
+| reading less I·N·T/Q | 10 nA to 45 nA, 256 clocks | 0.05% of the reading | 0.092, not met | ff_hot, 45 nA | extracted core |
+| summing-node leakage | dark, clock running, 300 clocks | 2 pA | 0.0051 | ff_hot | extracted core |
+| summing-node leakage under mismatch | 8 fixed-seed samples at ff_hot, as the drift of a 100 ms dark frame, mean + 3σ | 0.25 V | 0.243 | ff_hot | extracted core |
 | integrator phase margin | both switch states, at vth and at both ends of the vint range, nothing on vint but the comparator and wiring | 60° min | 62.76 | ss_cold | schematic of the core's parts |
 | OTA open-loop gain | over the vint range at 85 C | 74 dB min | 75.7 | ff_hot | schematic of the core's parts |
-| bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 14.28 | ss_cold | bias block, loaded by the core and the comparator |
-| count less I·N·T/Q after power-up | 10 us supply ramp from 0 V, 20 nA, 26 clocks from 40.2 us | 1 count | 0.703 | tt | extracted core, `signoff sim signoff/culmen_count.toml powerup` at each corner on commit ecb8a0d |
-| supply power | 45 nA, 1 MHz | 150 uW | 68.4 | tt | extracted core |
-| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0040 | ff_hot at 85 C | model |
-| 11 pA reading | the same, stretch row | 5% | 0.0084 | ss_cold at 85 C | model |
-| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.472 | ff_hot | model |
+| bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 13.94 | ss_cold | bias block, loaded by the core and the comparator |
+| supply power | 45 nA, 1 MHz | 150 uW | 68.3 | tt | extracted core |
+| 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0039 | ff_hot at 85 C | model |
+| 11 pA reading | the same, stretch row | 5% | 0.0082 | ff_hot at 85 C | model |
+| count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.490 | tt | model |
 | count less I·N·T/Q, the product's frame | five currents, start, hold-off and 256 counted clocks | 1 count | 0.831 | ss_cold | model |
 | model against transistors | one frame at 20 nA, count | 1 count | 0 | every corner | model and extracted core |
-| model against transistors | the same frame, count + residue | 0.05 packet | 0.053, not met | ff_hot | model and extracted core |
+| model against transistors | the same frame, count + residue | 0.05 packet | 0.033 | ff_hot | model and extracted core |
+
+The phase margin rises with capacitance on vint, to 69.89 degrees at ss_cold with 0.2 pF, and a dump then
+settles more slowly (doc/notes/loop-margin.md).
 
 The reading falls below I·N·T/Q as the current rises, by the amounts below (inl bench, in % of the reading):
 
 | Corner | 10 nA | 20 nA | 30 nA | 45 nA |
 |---|---|---|---|---|
-| tt | -0.032 | -0.063 | -0.071 | -0.101 |
-| ss_cold | -0.057 | -0.058 | -0.083 | -0.114 |
-| ff_hot | -0.061 | -0.052 | -0.083 | -0.111 |
+| tt | -0.010 | -0.042 | -0.053 | -0.080 |
+| ss_cold | -0.031 | -0.036 | -0.060 | -0.091 |
+| ff_hot | -0.038 | -0.033 | -0.063 | -0.092 |
 
 While vint ramps, the OTA holds the summing node within its tracking error I·(1 + C_L/Cf)/gm of 0 V, 0.55 mV at
 45 nA and tt, and b carries that voltage on about 88 fF into each packet (doc/notes/reading-gain.md). The count
 alone stays within one packet, and the INL with the residue within 0.03 %FS, but the reading less I·N·T/Q misses
-its 0.05% from 20 nA up, and the model, which does not hold this term, reads the 20 nA frame up to 0.053 packet
+its 0.05% from 30 nA up, and the model, which does not hold this term, reads the 20 nA frame up to 0.033 packet
 above the transistors.
 
 Q, the gain of the converter, is measured by the packet measurement of each bench run (convert bench):
 
 | Corner | Q (fC) | Cf/Q (1/V) | Full scale Q/T (nA) | Low-light Q (fC) | Low-light full scale (nA) |
 |---|---|---|---|---|---|
-| tt | 59.750 | 8.084 | 59.75 | 5.963 | 5.96 |
-| ss_cold | 69.908 | 8.079 | 69.91 | 7.377 | 7.38 |
-| ff_hot | 50.625 | 8.098 | 50.63 | 4.765 | 4.77 |
+| tt | 59.762 | 8.059 | 59.76 | 5.968 | 5.97 |
+| ss_cold | 69.924 | 8.053 | 69.92 | 7.382 | 7.38 |
+| ff_hot | 50.635 | 8.078 | 50.64 | 4.769 | 4.77 |
 
 ### Transfer and INL
 
@@ -164,8 +168,8 @@ frame less a 100 ms dark frame at 85 C.
 ![gain error](gain-error.png)
 
 Q is set by the MIM capacitor and vref, so the gain error before trim follows the MIM's corner. Against 60 fC,
-Q is -0.42% at tt, +16.5% at ss_cold and -15.6% at ff_hot, and the low-light Q against 6 fC -0.62%, +22.9% and
--20.6%. The count is 1/Q times the charge, so its gain error is of the same size and opposite sign. The low-light
+Q is -0.40% at tt, +16.5% at ss_cold and -15.6% at ff_hot, and the low-light Q against 6 fC -0.53%, +23.0% and
+-20.5%. The count is 1/Q times the charge, so its gain error is of the same size and opposite sign. The low-light
 packet spreads wider over the corners than the 60 fF one.
 
 At tt, Q is 59.743 fC at -40 C, 59.750 fC at 27 C and 59.754 fC at 85 C (`signoff sim signoff/culmen_count.toml

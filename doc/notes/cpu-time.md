@@ -278,3 +278,33 @@ waiting for a slot, since its runs are the shortest. The 256-clock conversion of
 63.5 s of CPU. What is left of the 150 CPU-minutes, about 18, is less than the low-light rows at three corners
 (about 17 by the costs above, R34) together with the hysteresis samples, so those rows will need their own
 savings or a recorded make target at ss_cold and ff_hot.
+
+## Power-up bench and summing-node capacitor
+
+On the machine of this work, `HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit ce54427 (the
+start-up clamp, the powerup bench, ota_pm at three vint levels and two loads, and xcsum) took 30.6 minutes and
+220.4 CPU-minutes, and the same command on a clean clone of commit 1a7fd82, the commit before that work, 26.2
+minutes and 190.9 CPU-minutes, each with nothing else running. The CI run of commit c115000 above, with the
+same circuit and benches as 1a7fd82, had taken 18.4 minutes and 131.6 CPU-minutes, so this machine alone puts
+CI past its 150 CPU-minutes and near its 30 minutes. tools/run_times.py printed, commit 1a7fd82 first:
+
+| bench | runs | CPU, all runs (min), 1a7fd82 | CPU, all runs (min), ce54427 | wall, longest run (min), ce54427 |
+|---|---|---|---|---|
+| comparator | 5 | 3.66 | 3.42 | 9.29 |
+| convert | 3 | 9.63 | 11.08 | 9.73 |
+| inl | 8 | 58.75 | 57.01 | 11.08 |
+| leak | 9 | 11.55 | 12.83 | 1.90 |
+| model | 6 | 7.69 | 8.10 | 25.38 |
+| ota_pm | 6 | 1.89 | 2.48 | 0.63 |
+| phases | 3 | 4.69 | 7.43 | 2.92 |
+| power | 1 | 21.41 | 24.68 | 25.45 |
+| powerup | 3 | | 4.04 | 7.43 |
+| recharge | 3 | 2.09 | 2.85 | 1.51 |
+| startup | 3 | 0.28 | 0.22 | 0.09 |
+| time_step | 3 | 48.75 | 59.78 | 13.10 |
+
+The powerup bench costs about 4 CPU-minutes, a packet measurement and a 66-clock run at each corner, and
+ota_pm's twelve loop gains about 0.6. The power deck and the tight runs of time_step wrote the same number of
+time points in both runs (152,048 against 152,372 in the power deck at tt), so their larger CPU is a point's
+cost, which moves by 15% or more between runs on one machine (phases, whose circuit did not change, took 7.43
+against 4.69 CPU-minutes). The CPU budget stays open in signoff/pending.

@@ -70,6 +70,6 @@ step, one dump into the core with 0.2 pF on vint took 272 ns at ss_cold, 297 ns 
 against 256, 228 and 203 ns without xcsum (a transient script outside the project on the schematic, not kept),
 inside the 300 ns that the dump phase allows before the comparator must see vint settled. The OTA's input noise
 reaches vint through the lower feedback factor with about 1.5 times the gain, from the ratio of the crossings.
-The convert bench at commit 8e051e2 read model_reading 0.029, 0.027 and 0.033 packets at tt, ss_cold and
-ff_hot, against 0.044, 0.043 and 0.053 in the CI run of commit c115000, and the inl bench at tt read
-reading_error 0.080% against 0.101%.
+The CI run of commit ce54427 read model_reading 0.029, 0.027 and 0.033 packets at tt, ss_cold and ff_hot,
+against 0.044, 0.043 and 0.053 in the CI run of commit c115000, and reading_error 0.080%, 0.091% and 0.092%
+against 0.101%, 0.114% and 0.111% (doc/notes/reading-gain.md).

@@ -56,7 +56,10 @@ block ahead of the new devices, is the same.
 | ss_cold | -0.00006 | 1.145 | 7 | 7.438 | 7.441 |
 | ff_hot | -0.00003 | 1.365 | 10 | 10.271 | 10.268 |
 
-(`signoff sim signoff/culmen_count.toml powerup --corner CORNER` on commit ecb8a0d, row powerup_count.)
+(`signoff sim signoff/culmen_count.toml powerup --corner CORNER` on commit ecb8a0d, row powerup_count.) With the
+summing node's capacitor (doc/notes/loop-margin.md), the CI run of commit ce54427 read counts of 9, 8 and 10
+against 8.701, 7.437 and 10.270 (count_err 0.299, 0.563 and 0.270), with vint at 1.389, 1.212 and 1.402 V and the
+summing node within 0.07 mV of 0 V 2 us after the ramp.
 
 Cases outside the row, each a run at tt of the functions of benches/powerup.py on commit ecb8a0d with the
 constants or the sources changed from a script outside the project, in a folder holding the netlists and the
@@ -76,8 +79,17 @@ With the clamp connected, the start-up deck (benches/startup.sp) stopped on a ti
 opening nanosecond with KLU, and, with Sparse, at the restart after the 10 us dip, where the summing node
 rests at 0.267 V of forward bias on the photodiode. That is where the bench model's junction capacitance
 changes from the depletion formula to its straight extension (fc of 0.5 times pb of 0.5348 V). Without the
-photodiode the deck ran. The deck now runs on Sparse, and the photodiode model takes fc and fcs of 0.9, which
-moves that change to 0.48 V, past the 0.33 V that 80 nA of forward current needs. The capacitance at zero and
-reverse bias is the same. startup then gave 10.21/11.59/11.12 us at tt, 11.28/14.09/11.51 us at ss_cold and
-8.64/9.85/9.79 us at ff_hot for the ramp and the two dips (`signoff sim signoff/culmen_count.toml startup` on
-commit ecb8a0d), against 10.05/11.59/10.56, 11.10/14.28/9.74 and 8.93/9.71/9.62 us before.
+photodiode the deck ran. The photodiode model takes fc and fcs of 0.9 since, which moves that change to 0.48 V,
+past the 0.33 V that 80 nA of forward current needs, and leaves the capacitance at zero and reverse bias as it
+was (doc/notes/photodiode-model.md). With Sparse, startup then gave 10.21/11.59/11.12 us at tt,
+11.28/14.09/11.51 us at ss_cold and 8.64/9.85/9.79 us at ff_hot for the ramp and the two dips (`signoff sim
+signoff/culmen_count.toml startup` on commit ecb8a0d), against 10.05/11.59/10.56, 11.10/14.28/9.74 and
+8.93/9.71/9.62 us before.
+
+With the summing node's capacitor (doc/notes/loop-margin.md) the deck stopped again, at ff_hot as the supply
+reached 0 V in the 1 us dip (CI run of commit 04accf4), and with Gear steps at ss_cold in the restart after the
+10 us dip. Near 0 V of supply the packet's plates and the OTA's inner nodes float. 1 Tohm from every node to
+ground (rshunt) let the deck run at every corner with KLU or Sparse and with trapezoidal or Gear steps, within
+0.03 us of each other (copies of the deck run by hand on commit 8e051e2's netlists), so the deck keeps the
+configuration's KLU and trapezoidal steps and takes rshunt alone. It carries 1 pA a volt against the bias's
+microamperes.

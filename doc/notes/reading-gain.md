@@ -55,11 +55,16 @@ for about 5% more gm.
 
 At 45 nA the error stays under 0.05% only if C_b·(1 + C_L/Cf)/gm is under about 0.33 ns, against 1.07 ns now.
 The OTA's transconductance is bounded by its current, which the OTA's share of the power budget (45 uW) holds
-near today's 40 uW at tt, and by the phase margin at ss_cold, 61.3 deg. b cannot fall below the 66 fF of the
-two capacitors and the switches, and C_L is mostly the comparator's input pair. The row stays open in
-signoff/pending at its figures above. model_reading misses at ff_hot for the same cause, because the model holds
-no tracking error.
+near today's 40 uW at tt, and by the phase margin, 62.8 deg at ss_cold with nothing on vint
+(doc/notes/loop-margin.md). b cannot fall below the 66 fF of the two capacitors and the switches, and C_L is
+mostly the comparator's input pair. The row stays open in signoff/pending at its figures below.
 
 In the CI run of commit c115000 (KLU for the benches) the reading less I·N·T/Q at 10, 20, 30 and 45 nA was
 -0.032, -0.063, -0.071 and -0.101% at tt, -0.057, -0.058, -0.083 and -0.114% at ss_cold and -0.061, -0.052,
 -0.083 and -0.111% at ff_hot, and model_reading 0.044, 0.043 and 0.053 packets.
+
+In the CI run of commit ce54427, with xcsum on the summing node (doc/notes/loop-margin.md) and the OTA and its
+loads otherwise as before, the reading less I·N·T/Q at 10, 20, 30 and 45 nA was -0.010, -0.042, -0.053 and
+-0.080% at tt, -0.031, -0.036, -0.060 and -0.091% at ss_cold and -0.038, -0.033, -0.063 and -0.092% at ff_hot,
+and model_reading 0.029, 0.027 and 0.033 packets, which meets its 0.05 at every corner. Why the summing node's
+capacitance took about a fifth off the error was not taken apart.
