@@ -141,10 +141,11 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 No planted circuit fault now moves a figure of the model (signoff/pending, doc/notes/model.md).
 
 `.ci/run` took 30.6 minutes and 220.4 CPU-minutes, against 30 minutes and 150 CPU-minutes, and the signoff
-run of culmen_count.toml 30.1 minutes and 219.6 CPU-minutes. On the same machine commit 1a7fd82, before the
-powerup bench and the repairs, took 26.2 minutes and 190.9 CPU-minutes, against 18.4 and 131.6 in the CI run of
-commit c115000 with the same circuit and benches, so the budget stands open in signoff/pending
-(doc/notes/cpu-time.md). The 256-clock conversion of the convert bench at
+run of culmen_count.toml 30.1 minutes and 219.6 CPU-minutes. A second run on a clean clone of commit eb1aad6,
+whose circuit and benches are those of ce54427, gave every figure the same and took 26.2 minutes and 190.3
+CPU-minutes. On the same machine commit 1a7fd82, before the powerup bench and the repairs, took 26.2 minutes
+and 190.9 CPU-minutes, against 18.4 and 131.6 in the CI run of commit c115000 with the same circuit and benches,
+so the CPU budget stands open in signoff/pending (doc/notes/cpu-time.md). The 256-clock conversion of the convert bench at
 20 nA and tt (256 counted clocks with the hold-off and spare clocks) took 75.1 s of CPU in that run.
 
 Ports

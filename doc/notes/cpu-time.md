@@ -307,4 +307,6 @@ The powerup bench costs about 4 CPU-minutes, a packet measurement and a 66-clock
 ota_pm's twelve loop gains about 0.6. The power deck and the tight runs of time_step wrote the same number of
 time points in both runs (152,048 against 152,372 in the power deck at tt), so their larger CPU is a point's
 cost, which moves by 15% or more between runs on one machine (phases, whose circuit did not change, took 7.43
-against 4.69 CPU-minutes). The CPU budget stays open in signoff/pending.
+against 4.69 CPU-minutes). A second run, on a clean clone of commit eb1aad6 with the same circuit and benches
+as ce54427, gave every figure the same and took 26.2 minutes and 190.3 CPU-minutes (power 21.3 CPU-minutes),
+as much as commit 1a7fd82. The CPU budget stays open in signoff/pending.
