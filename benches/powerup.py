@@ -3,6 +3,7 @@ over a window a few tens of microseconds after the ramp, with Q from its own pac
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from measure import MeasureError, circuit, ngspice
 from measure.reading import check_window, count_error, reading, sample, state
@@ -17,25 +18,23 @@ FIRST_CLOCK = 40
 CLOCKS = 26
 
 
-def sources(clocks):
-    clock = circuit.clock_source(range(clocks))
-    return "\n".join([
-        "* supply ramp from 0 V, no initial condition",
-        f"vsupply vdd 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
-        "* clock through a kit buffer on the same supply",
-        clock,
-        "xclock_buffer clock_drive 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__clkbuf_1",
-        "rclock clock_buffered clk 100",
-        "* packet reference behind its source impedance and pin capacitance",
-        "vreference reference_drive 0 {vref}",
-        "rreference reference_drive vref 1k",
-        "creference vref 0 2p",
-        "* reset held through the ramp",
-        f"vreset reset_drive 0 pwl(0 0 {RESET:.9g} 0 {RESET + 2e-9:.9g} {{vdd}})",
-        "rreset reset_drive rst_n 100",
-        "* vint pin load",
-        "cpin vint 0 0.2p",
-    ])
+def sources(clocks, path=circuit.ROOT / "benches/sources.spice"):
+    """The bench sources with the supply ramped from 0 V, the clock through a kit buffer on that supply and reset
+    held through the ramp; the reference and the pin load stay as benches/sources.spice has them."""
+    text = Path(path).read_text()
+    changes = {
+        "vsupply vdd 0 {vdd}": f"vsupply vdd 0 pwl(0 0 {RAMP:.9g} {{vdd}})",
+        "rclock clock_drive clk 100":
+            "xclock_buffer clock_drive 0 0 vdd vdd clock_buffered sky130_fd_sc_hd__clkbuf_1\nrclock clock_buffered clk 100",
+        "* reset released 100 ns before the first rising edge": "* reset held through the ramp",
+        "vreset reset_drive 0 pwl(0 0 {first_edge-100n} 0 {first_edge-98n} {vdd})":
+            f"vreset reset_drive 0 pwl(0 0 {RESET:.9g} 0 {RESET + 2e-9:.9g} {{vdd}})",
+    }
+    for old, new in changes.items():
+        if text.count(old) != 1:
+            raise MeasureError(f"{path} has no single line '{old}'")
+        text = text.replace(old, new)
+    return text + "\n" + circuit.clock_source(range(clocks))
 
 
 def powerup(corner, vth):
