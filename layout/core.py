@@ -730,8 +730,10 @@ def draw_packet_switches(canvas, array, bottom, low, east):
     """The start-up clamp and dump on the summing node, guard on b, and phi1_low and drive_low on the low-light
     capacitor's t_low, right of the array."""
     y = 17.0
-    sum_x = 32.4
-    clamp = Row(canvas, sum_x - 1.435, y, "n", 0.42, 1, ["vss", "sum"], ["clamp"], {"clamp": "bottom"}, [])
+    sum_x, clamp_length = 32.4, 1
+    # the clamp's sum column lands on sum_x
+    clamp = Row(canvas, sum_x - 1.5 * COLUMN - clamp_length, y, "n", 0.42, clamp_length, ["vss", "sum"], ["clamp"],
+                {"clamp": "bottom"}, [])
     dump = Row(canvas, 33.2, y, "n", 0.42, 0.15, ["sum", "b"], ["dump"], {"dump": "bottom"}, [])
     guard = Row(canvas, 34.6, y, "n", 0.42, 0.15, ["b", "vss"], ["guard"], {"guard": "bottom"}, [])
     phi1_low = Row(canvas, east, y, "n", 0.42, 4, ["t_low", "vss"], ["phi1_low"], {"phi1_low": "bottom"}, [])
