@@ -43,12 +43,27 @@ xthn thlow thlow vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31  $ 1.9 pf absorbs comparator kickback, bottom plate on vss
 
 * summing-node clamp
-* clamp holds the integrator's summing node at vss from the kick until a few microseconds after it. The input
-* pair's tail rises by about 1 v as the bias starts and drags the floating summing node up through the pair's
-* gate, and with vint still at its low rail the loop cannot pull it back.
+* clamp holds the integrator's summing node at vss from the kick until a few microseconds after the supply is
+* high enough for the ota's tail to run as it will at the final supply. Below that the tail rises with the
+* supply and drags the floating summing node up through the input pair's gate, and with vint at its low rail the
+* loop cannot pull the node back.
 xholdn kick_b kickon vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ overrides xholdp while the kick holds vbp low
-xholdp kick_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few tens of na once started, lifts kick_b when the kick ends
-xset clamp kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges xchold to vdd within the kick
-xrelease clamp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 50 na from the reference, discharges xchold after the kick
-xchold clamp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.14 pf, with xrelease holds the clamp a few us past the kick
+xstarve kick_b starved vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ overrides xholdp while the tail lacks headroom
+xholdp kick_b vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ a few tens of na once started, lifts kick_b when both end
+xset clamp kick_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ charges xchold to vdd while kick_b is low
+xrelease clamp vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ about 50 na from the reference, discharges xchold after
+xchold clamp vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.14 pf, with xrelease holds the clamp a few us past kick_b's rise
+
+* tail headroom
+* A replica of the ota's tail source feeds a replica of one pair half at about 100 times the pair's current
+* density, so that its source sits 0.2 v to 0.4 v above the tail. Its current, mirrored, pulls starved down
+* against one unit from vbp once the replica source gives more than half its own two units. At tt, ss_cold and
+* ff_hot that is from 1.39 v of supply, against 1.62 v at the lowest, with the tail then within 4 mv of its
+* value at the final supply. While the reference is short of supply, vbp sits low, xrpull is strong and the
+* replica chain, which needs more supply than xrpull, is weak, so starved stays high.
+xrtail rtail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2  $ 2 units of the tail's unit
+xrpair rmirror vss rtail rtail sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the pair's length, at high density to raise rtail above the tail
+xrdiode rmirror rmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+xrmirror starved rmirror vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit, matches xrdiode
+xrpull starved vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ one unit, half the replica source's
 .ends bias

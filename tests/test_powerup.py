@@ -1,7 +1,8 @@
 import pytest
 
 from measure import MeasureError
-from powerup import RAMP, RESET, sources
+from measure import circuit
+from powerup import RAMP, RESET, SLOW_CLOCK, SLOW_LIGHT, SLOW_RAMPS, SLOW_WINDOW, slow_clocks, sources
 
 
 def test_sources_ramp_the_supply_buffer_the_clock_and_hold_reset():
@@ -26,3 +27,19 @@ def test_sources_fail_on_bench_sources_of_another_form(tmp_path):
     other.write_text("vsupply vdd 0 1.8\nrclock clock_drive clk 100\n")
     with pytest.raises(MeasureError, match="no single line"):
         sources(3, other)
+
+
+def test_slow_clocks_start_the_clock_after_the_ramp_and_open_the_window_on_its_second_edge():
+    for ramp in SLOW_RAMPS:
+        start, first, last = slow_clocks(ramp)
+        assert ramp + SLOW_CLOCK - 1e-12 <= circuit.edge(start) < ramp + SLOW_CLOCK + circuit.PERIOD
+        assert first == start + 1 and last == first + SLOW_WINDOW
+        assert circuit.edge(first) < ramp + SLOW_LIGHT
+
+
+def test_slow_sources_ramp_over_the_given_time_and_clock_only_the_given_edges():
+    ramp, reset = 1e-3, 1.0051e-3
+    text = sources(1106, ramp=ramp, reset=reset, rising=range(1001, 1106))
+    assert "vsupply vdd 0 pwl(0 0 0.001 {vdd})" in text
+    assert f"pwl(0 0 {reset:.9g} 0 {reset + 2e-9:.9g} {{vdd}})" in text
+    assert text.endswith(circuit.clock_source(range(1001, 1106)))
