@@ -393,3 +393,8 @@ to later work and stand in signoff/pending under their IDs.
      - serious
      - A 1.37 pF MIM on the summing node lowers the loop's crossing.
      - Row pm with nothing on vint, three vint levels (doc/notes/loop-margin.md).
+   * - C3
+     - Ramps of 1 ms or more: the clamp let go before the tail had headroom; 20 nA read 4 to 13 packets short.
+     - serious
+     - The clamp also waits until a tail replica has headroom.
+     - Rows powerup_1ms_count, powerup_10ms_count (doc/notes/powerup-clamp.md).

@@ -28,7 +28,7 @@ CORNERS = [
 PARAMS = {"vref": 1.0}
 
 # longest first, so the slow runs start together
-BENCHES = ["convert", "phases", "recharge", "comparator", "ota_pm", "startup"]
+BENCHES = ["convert", "phases", "recharge", "comparator", "ota_pm", "powerup_slow", "startup"]
 COMMANDS = {"convert": "python3 benches/convert.py --clocks 64"}
 ROW_KEYS = ("name", "figure", "min", "max", "unit")
 

@@ -57,14 +57,23 @@ few clocks. From the lower rail it lasts until the photocurrent has raised vint 
 With no light, it ends after 40,000 clocks with dark set. With the decisions held at 1 by light above full
 scale, it ends after 256 clocks with over set. done therefore follows every start.
 
-At power-up, and after a supply dip that stops the bias, the summing node is held at vss from the bias
-start-up until 2 us to 4 us after it, and is then released at its virtual ground with vint on one of its
-rails. After a 10 us ramp vint was on the upper rail at every corner, and with 20 nA the dumps brought it
-into its interval 6 to 10 clocks after reset was released. After a 100 us ramp at tt it was on the lower rail
-(0.13 V), and 20 nA raised it to vth in 18 clocks (a run on commit ecb8a0d, before the summing node's capacitor,
-doc/notes/powerup-clamp.md). From the lower rail 0.5 nA takes about 670 clocks, and
-below about 8 pA the first hold-off ends on the dark time-out. The powerup bench counts 20 nA over the 26
-clocks from 40.2 us after a 10 us ramp from 0 V, within 1 of I·N·T/Q at every corner (table below).
+At power-up, and after a supply dip that stops the bias, the summing node is held at vss until the bias has
+started and the supply has passed about 1.39 V, where the OTA's input pair has its headroom, and is released
+1.5 us to 5.1 us after both in a 10 us ramp, at its virtual ground with vint on one of its rails. Ramps of 10 us
+to 30 ms were run. After a 10 us ramp the clamp let go 8.5 us to 13.7 us from the ramp's start (ff_hot, ss_cold),
+vint was on its upper rail at every corner, and with 20 nA the dumps brought it into its interval 5 to 8 clocks
+after reset's release. After ramps of 1 ms and 10 ms the clamp let go as the supply passed 1.38 V to 1.39 V
+(tt, ss_cold). After ramps of 100 us to 30 ms vint was on its lower rail (0.17 V to 0.31 V) and the summing node
+within 0.32 mV of 0 V; 20 nA then raised vint to vth, and count plus residue over 100 clocks that opened before
+the light came within 0.05 to 0.09 packet of the light's charge over Q at tt, ss_cold and ff_hot. From the lower
+rail the first hold-off lasts Cf·(vth − vint)/I: 0.5 nA takes about 430 to 750 clocks, and below about 5 pA to
+9 pA it ends on the dark time-out. The powerup bench counts 20 nA over the 26 clocks from 40.2 us after a 10 us
+ramp, and the powerup_slow bench counts it after ramps of 1 ms and 10 ms, each within 1 of the light's charge
+over Q at every corner (table below). A supply dip to 0 V of 1 us or 10 us while running at 20 nA left the
+summing node within 0.3 mV of 0 V and the count + residue of the 26 clocks from 40 us after the supply was back
+within 0.015 packet of I·N·T/Q. (`signoff sim signoff/culmen_count.toml powerup_slow --corner CORNER` and the
+same for powerup on commit f1ab41e, and the runs outside the rows of doc/notes/powerup-clamp.md, Slow supply
+ramps.)
 
 ### Back-to-back frames
 

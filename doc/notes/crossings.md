@@ -204,3 +204,25 @@ way from the logs of the run.
 No register of the phase logic changed away from its clock edge in any run. The phases bench, which keeps every
 cell a transistor, gave the same gaps as before. ota_pm moved by up to 0.3 degree (79.24 to 78.98 at ss_hot)
 with the bias block's new start-up.
+
+## The clamp's headroom sense
+
+After the summing-node clamp came to wait for the OTA tail's headroom (powerup-clamp.md, Slow supply ramps),
+`python3 tools/crossings.py --bench powerup_slow --bench startup` on the circuit of commit f1ab41e, with
+powerup_slow in the tool's list of benches, gave:
+
+| Figure | Row | ss_hot | ff_cold | ff_hot_1v62 | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|
+| powerup_slow.sum_at_light_1ms_mv |  | 0.0798 | 0.5903 | 0.0966 | 0.0944 | 0.3888 |
+| powerup_slow.vint_at_light_1ms_v |  | 0.30696 | 0.16064 | 0.31633 | 0.21251 | 0.2502 |
+| powerup_slow.count_err_1ms | <= 1 | 0.046423 met | 0.1314 met | 0.054139 met | 0.049805 met | 0.076902 met |
+| powerup_slow.sum_at_light_10ms_mv |  | 0.0605 | 0.6076 | 0.0811 | 0.0868 | 0.3623 |
+| powerup_slow.vint_at_light_10ms_v |  | 0.32235 | 0.15952 | 0.32423 | 0.21535 | 0.25357 |
+| powerup_slow.count_err_10ms | <= 1 | 0.044249 met | 0.13373 met | 0.051637 met | 0.048707 met | 0.073752 met |
+| startup.settle_first_us |  | 10.823 | 10.13 | 9.4824 | 10.755 | 10.185 |
+| startup.settle_second_us (1 us dip) |  | 12.048 | 11.439 | 10.927 | 13.396 | 9.9129 |
+| startup.settle_third_us (10 us dip) |  | 11.477 | 10.016 | 11.636 | 11.361 | 10.003 |
+| startup.settle_us | <= 20 | 12.048 met | 11.439 met | 11.636 met | 13.396 met | 10.185 met |
+
+Every final reference current was within 0.06% of its operating point. The other benches were not run again at
+the crossings.

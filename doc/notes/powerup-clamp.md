@@ -38,6 +38,8 @@ Its junctions sit at 0 V when it is off, as the dump switch's do, so it adds no 
 ecb8a0d). clamp comes from the bias block. While kickon is high, xholdn pulls kick_b low and xset
 charges the 0.14 pF xchold to the supply. When the kick ends, xholdp lifts kick_b, and xrelease discharges
 xchold with about 50 nA from vbn, so the clamp opens 2 us to 4 us after the kick, once the tail has settled.
+That held for a 10 us ramp only; from commit f1ab41e the clamp also waits for the supply (Slow supply ramps,
+below).
 The summing node is then released at 0 V with vint on one of its rails, set by the OTA's offset, and the
 loop takes it from there: from the upper rail the dumps bring vint into its interval, and from the lower rail
 the photocurrent raises it.
@@ -93,3 +95,126 @@ ground (rshunt) let the deck run at every corner with KLU or Sparse and with tra
 0.03 us of each other (copies of the deck run by hand on commit 8e051e2's netlists), so the deck keeps the
 configuration's KLU and trapezoidal steps and takes rshunt alone. It carries 1 pA a volt against the bias's
 microamperes.
+
+## Slow supply ramps
+
+### Fault
+
+The clamp let go 2 us to 4 us after the kick, and the kick ends as soon as the reference runs, which after a slow
+ramp is long before the supply is full. The input pair's tail then has too little headroom to reach its running
+level, rises with the supply, and drags the floating summing node up through the pair's gate, as before the
+clamp; with vint at its lower rail the loop cannot pull the node back.
+
+The powerup_slow bench (benches/powerup.py --slow) ramps the supply from 0 V in 1 ms and in 10 ms with the clock
+stopped, rst_n held low and the photodiode dark, starts the clock 1.2 us after the ramp, lights the photodiode
+with 20 nA from 3 us after it, releases rst_n at 5.1 us, and compares count plus residue over the 100 clocks from
+the clock's second rising edge, 2.2 us after the ramp, with the light's charge in those clocks over Q, from its
+own packet measurement. The window opens before the light, so every packet that the light brings in is counted.
+Rows powerup_1ms_count and powerup_10ms_count allow 1.
+
+The bench of commit f1ab41e on a copy whose spice/bias.spice is that of commit 6476763 (`signoff sim
+signoff/culmen_count.toml powerup_slow --corner CORNER`):
+
+| Corner | Summing node at the light, 1 ms (mV) | Count + residue less I·t/Q, 1 ms | Summing node at the light, 10 ms (mV) | Count + residue less I·t/Q, 10 ms |
+|---|---|---|---|---|
+| tt | 104.96 | -6.810 | 200.73 | -11.425 |
+| ss_cold | 62.57 | -4.082 | 149.40 | -7.988 |
+| ff_hot | 114.65 | -8.261 | 200.20 | -12.659 |
+
+vint was 0.020 V to 0.039 V when the light started. Both rows fail at every corner. The powerup row's 10 us ramp
+does not show the fault, because the bias then starts near the full supply.
+
+### First attempt
+
+A replica of the tail source into a diode-connected pmos, whose source node gated an nmos in series with
+xrelease, so that xchold could discharge only once the replica's node stood above a threshold. In a 10 ms ramp at
+ss_cold the clamp let go at 1.04 V of supply: the reference is itself short of supply then, vbp sits low and the
+replica's pmos is strong against a weak vbn, so the replica read 'enough headroom'. The summing node stood at
+149 mV when the light started and count_err_10ms was 7.97 (the bench, not committed then, at ss_cold on commit
+6476763 with that bias block; the attempt was not committed). An nmos that reset the replica's node while the
+kick was on did not change it, since the early release came after the kick.
+
+### Repair
+
+The clamp is now held while either the kick or a headroom sense says so. xrtail, two units of the tail's source
+on vbp, feeds xrpair, a pmos of the pair's length but 0.42 um wide, so that at about 100 times the pair's current
+density its source stands above the tail: 0.21 V to 0.42 V where starved switches, in the DC sweeps below. The
+current that xrpair passes is mirrored (xrdiode, xrmirror) onto node starved against xrpull, one unit from vbp.
+starved falls only when the replica passes more than half its two units, that is when a source of the tail's kind
+has the headroom to run above a pair at the tail's level with room to spare. While starved is high, xstarve holds
+kick_b low beside xholdn, and xset keeps xchold charged. Both sides of the comparison are currents from vbp, so a
+reference that is itself short of supply, where the first attempt failed, weakens xrtail and xrpull together, and
+xrpull, which needs less supply than the replica chain, wins: starved stays high.
+
+Sweeping the supply in DC, with the bias, the extracted core and the comparator as in benches/startup.sp (copies
+of that deck's netlist from the startup runs of commit f1ab41e with a dc sweep in place of the transient), the
+clamp is held up to 1.384 V of supply at tt, 1.382 V at ss_cold and 1.392 V at ff_hot, and the tail then stands
+within 3.0 mV, 2.2 mV and 3.8 mV of its level at the corner's supply. The lowest supply is 1.62 V. Where starved
+switches, the replica's source stands 0.322 V (tt), 0.213 V (ss_cold) and 0.416 V (ff_hot) above the tail. The
+extra devices draw three units of the reference from the supply: power at 45 nA and tt is 73.45 uW against
+68.3 uW in the CI run of commit ce54427, 5.1 uW or 2.9 uA more (`signoff sim signoff/culmen_count.toml power
+--corner tt` on commit f1ab41e).
+
+In transients of the powerup and powerup_slow decks of those runs, copied to save the clamp node, the clamp let
+go at 1.383 V to 1.391 V of supply after the 1 ms ramps at tt and ss_cold and the 10 ms ramp at tt, and after the
+10 us ramp at 10.17 us (tt), 13.71 us (ss_cold) and 8.53 us (ff_hot), 1.5 us to 5.1 us after the supply passed
+1.39 V. In those 10 us runs vint first stood at or below the packet measurement's highest vint at a clock edge 8
+(tt), 5 (ss_cold) and 8 (ff_hot) clocks after reset's release.
+
+### Figures
+
+`signoff sim signoff/culmen_count.toml powerup_slow --corner CORNER` on commit f1ab41e:
+
+| Corner | Summing node at the light, 1 ms (mV) | vint then (V) | Count + residue less I·t/Q, 1 ms | Summing node at the light, 10 ms (mV) | Count + residue less I·t/Q, 10 ms |
+|---|---|---|---|---|---|
+| tt | 0.197 | 0.238 | -0.073 | 0.176 | -0.070 |
+| ss_cold | 0.284 | 0.169 | -0.066 | 0.307 | -0.068 |
+| ff_hot | 0.199 | 0.298 | -0.059 | 0.166 | -0.054 |
+
+At the five crossings of doc/notes/crossings.md the two rows read 0.046 to 0.134 and the summing node stood
+within 0.61 mV of 0 V at the light. The reading falls short by 0.05 to 0.13 packet in every slow run, against
+0.004 in the 10 us ramp, where vint starts on its upper rail; the cause of that part is not examined here.
+
+From the lower rail the first hold-off lasts until the light has raised vint to vth, Cf·(vth − vint)/I. With Cf =
+Q·(Cf/Q) of each corner's run (481.6 fF at tt, 563.1 fF at ss_cold, 409.0 fF at ff_hot), vth and vint at the
+light from the table above, 0.5 nA takes about 563, 744 and 436 clocks, and the 40,000-clock dark time-out ends
+the first hold-off for currents below about 7.0 pA, 9.3 pA and 5.4 pA.
+
+The powerup row (10 us ramp) on commit f1ab41e read count_err 0.701 at tt, 0.437 at ss_cold and 0.270 at ff_hot,
+against 0.299, 0.563 and 0.270 in the CI run of commit ce54427. At tt the count is 8 against 9 before and I·N·T/Q
+is 8.701; count + residue is 8.705. The clamp now lets go later in the ramp, so vint reaches its interval at
+another phase of the clock, and the window opens with vint 0.48 packet below vth against above it before. The row
+counts whole packets, so it moves by up to one packet with that phase while count + residue stays within 0.004 of
+I·N·T/Q. startup gives 11.38 us at tt, 14.30 us at ss_cold and 9.58 us at ff_hot (`signoff sim
+signoff/culmen_count.toml startup --corner CORNER` on commit f1ab41e), against 11.22, 13.94 and 9.81 us.
+
+Cases outside the rows, from a script outside the project that calls the functions of benches/powerup.py of
+commit f1ab41e in folders holding the netlists and ngspice settings of the powerup_slow run at the same corner,
+with that run's Q:
+
+| Case | Corner | Summing node at the light (mV) | vint then (V) | Count | Count + residue | I·t/Q |
+|---|---|---|---|---|---|---|
+| 100 us ramp, as the slow bench | tt | 0.247 | 0.229 | 29 | 33.117 | 33.197 |
+| 300 us ramp | tt | 0.221 | 0.233 | 29 | 33.121 | 33.197 |
+| 3 ms ramp | tt | 0.183 | 0.241 | 29 | 33.126 | 33.197 |
+| 30 ms ramp | tt | 0.175 | 0.243 | 29 | 33.127 | 33.197 |
+| 100 us ramp | ss_cold | 0.176 | 0.183 | 23 | 28.318 | 28.372 |
+| 30 ms ramp | ss_cold | 0.311 | 0.166 | 23 | 28.304 | 28.372 |
+| 100 us ramp | ff_hot | 0.312 | 0.277 | 35 | 39.090 | 39.180 |
+| 30 ms ramp | ff_hot | 0.161 | 0.308 | 35 | 39.127 | 39.180 |
+
+Running at 20 nA after the powerup row's 10 us ramp, the supply falls to 0 V in 100 ns at 30 us, stays there for
+1 us or 10 us and ramps back in 10 us; the 26 clocks counted start 40 us after the supply is back, and the
+summing node is read 20 us after it:
+
+| Dip | Corner | Summing node (mV) | vint (V) | Count | Count + residue | I·N·T/Q |
+|---|---|---|---|---|---|---|
+| 1 us | tt | -0.249 | 0.778 | 8 | 8.705 | 8.701 |
+| 10 us | tt | -0.242 | 0.769 | 9 | 8.698 | 8.701 |
+| 1 us | ss_cold | -0.293 | 0.822 | 7 | 7.433 | 7.437 |
+| 10 us | ss_cold | -0.295 | 0.831 | 7 | 7.433 | 7.437 |
+| 1 us | ff_hot | -0.215 | 0.867 | 11 | 10.255 | 10.270 |
+| 10 us | ff_hot | -0.212 | 0.805 | 10 | 10.280 | 10.270 |
+
+The OTA, the core, the comparator and the layout are unchanged, so the extracted core, leak and the phase margin
+with nothing on vint are those of the core before.
