@@ -44,11 +44,12 @@ fraction.
 Results
 -------
 
-Every figure below is from `signoff run`, run by `.ci/run` on a clean clone of commit ce54427, which ended
-SIGNOFF OPEN for signoff/core.toml, and SIGNOFF FAIL for signoff/culmen_count.toml on one item alone: the pending
-row of model_reading, a row that this run met, which was then taken off the list. The rows and planted faults
-that are not met are listed in signoff/pending, with the reason for each. doc/datasheet.md gives the same results with their
-plots.
+Every figure below is from `signoff run`, run by `.ci/run` on a clean clone of commit f79d067, which ended
+SIGNOFF OPEN for signoff/core.toml, and SIGNOFF FAIL for signoff/culmen_count.toml on one item alone:
+leak_mismatch, which missed at 0.277 V on eight mismatch samples that are other parts than in earlier runs, since
+the bias block's new devices come ahead of the core in the netlist and move every OTA's draw; it was then put on
+the pending list (doc/notes/powerup-clamp.md). The rows and planted faults that are not met are listed in
+signoff/pending, with the reason for each. doc/datasheet.md gives the same results with their plots.
 
 The core (OTA, Cf, the summing node's capacitor and start-up clamp, the two packet capacitors and their
 switches) is drawn (doc/layout.md). Every whole-circuit
@@ -69,12 +70,12 @@ own tables label whole-circuit runs "schematic" because not every cell is extrac
 | convert_tt | count less I·N·T/Q, one frame at 20 nA | at most 1 count | 0.327 | tt | tt | extracted core, ctrl_frame in Icarus |
 | count | count less I·N·T/Q at 0.5, 10, 20, 30 and 45 nA over 256 clocks, one Q a run | at most 1 count | 0.510 | ff_hot | tt, ss_cold, ff_hot | extracted core |
 | inl | endpoint INL with the residue, five currents | at most 0.25 %FS | 0.0253 | ff_hot | tt, ss_cold, ff_hot | extracted core |
-| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0255 | tt sample 1 | five samples at tt | extracted core |
+| inl_mismatch | the same under fixed-seed mismatch | at most 0.25 %FS | 0.0225 | tt sample 2 | five samples at tt | extracted core |
 | inl_tt_fine | INL at typical, stretch limit | at most 0.1 %FS | 0.0183 | tt | tt | extracted core |
 | leak | leakage into the summing node over 300 dark clocks | at most 2 pA | 0.0051 | ff_hot | ff_hot | extracted core |
 | pm | integrator loop phase margin, both switch states, at vth and at vth ± (Q/Cf + 0.1 V), nothing on vint but the comparator and wiring | at least 60° | 62.76 | ss_cold | tt, ss_cold, ff_hot | schematic of the core's parts (the deck opens the loop inside the core) |
-| startup | bias within 2% of final after a 10 µs supply ramp from zero and after dips to 0 V of 1 µs and 10 µs | at most 20 µs | 13.94 | ss_cold | tt, ss_cold, ff_hot | bias block, with the extracted core and the comparator as its load |
-| power | supply power at 45 nA and 1 MHz | at most 150 µW | 68.3 | tt | tt | extracted core, every logic cell a transistor |
+| startup | bias within 2% of final after a 10 µs supply ramp from zero and after dips to 0 V of 1 µs and 10 µs | at most 20 µs | 14.30 | ss_cold | tt, ss_cold, ff_hot | bias block, with the extracted core and the comparator as its load |
+| power | supply power at 45 nA and 1 MHz | at most 150 µW | 73.4 | tt | tt | extracted core, every logic cell a transistor |
 | read_45pa | 45 pA, 100 ms light less 100 ms dark, 85 C | at most 5% | 0.0039 | ff_hot at 85 C | each corner at 85 C | model |
 | read_11pa | 11 pA, the same, stretch limit | at most 5% | 0.0082 | ff_hot at 85 C | each corner at 85 C | model |
 | model_count | count less I·N·T/Q at the five currents | at most 1 count | 0.490 | tt | tt, ss_cold, ff_hot | model |
@@ -84,15 +85,17 @@ own tables label whole-circuit runs "schematic" because not every cell is extrac
 | flow_route | routing and antenna violations | 0 | 0 | | once | OpenROAD flow, sky130hd |
 | flow_setup | worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 100.99 | | once | routed netlist with parasitics |
 | flow_hold | worst hold slack, the same | at least 0 ns | 0.231 | | once | routed netlist with parasitics |
-| powerup_count | count less I·N·T/Q at 20 nA over the 26 clocks from 40.2 µs, after a 10 µs supply ramp from 0 V with no initial condition | at most 1 count | 0.563 | ss_cold | tt, ss_cold, ff_hot | extracted core, ctrl_phase's registers as event models |
+| powerup_count | count less I·N·T/Q at 20 nA over the 26 clocks from 40.2 µs, after a 10 µs supply ramp from 0 V with no initial condition | at most 1 count | 0.701 | tt | tt, ss_cold, ff_hot | extracted core, ctrl_phase's registers as event models |
+| powerup_1ms_count | count + residue less the light's charge over Q at 20 nA over the 100 clocks from 2.2 µs after a 1 ms supply ramp from 0 V, clock stopped, reset held and dark through the ramp, light from 3 µs after it | at most 1 count | 0.0728 | tt | tt, ss_cold, ff_hot | extracted core, ctrl_phase's registers as event models |
+| powerup_10ms_count | the same after a 10 ms supply ramp | at most 1 count | 0.0700 | tt | tt, ss_cold, ff_hot | extracted core, ctrl_phase's registers as event models |
 | packet_q | Q of the 60 fF packet | 58.2 fC to 61.8 fC at tt | 59.762 | tt | tt (printed at every corner) | extracted core |
 | packet_q_low | Q of the 6 fF packet | 5.7 fC to 6.3 fC at tt | 5.968 | tt | tt (printed at every corner) | extracted core |
-| reading_error | reading less I·N·T/Q, 10 nA to 45 nA | at most 0.05% of the reading | 0.092, missed | ff_hot (45 nA) | tt, ss_cold, ff_hot | extracted core, pending |
-| leak_mismatch | dark-frame drift over 100 ms from the hot leakage, mean + 3σ of 8 mismatch samples | at most 0.25 V | 0.243 | ff_hot | ff_hot | extracted core |
+| reading_error | reading less I·N·T/Q, 10 nA to 45 nA | at most 0.05% of the reading | 0.091, missed | ff_hot (45 nA) | tt, ss_cold, ff_hot | extracted core, pending |
+| leak_mismatch | dark-frame drift over 100 ms from the hot leakage, mean + 3σ of 8 mismatch samples | at most 0.25 V | 0.277, missed | ff_hot | ff_hot | extracted core, pending |
 | time_step_dumps | clocks whose dumps differ from a tight run, 1 and 5 ns edges, 40% and 60% duty | at most 0 | 0 | all | tt, ss_cold, ff_hot | extracted core |
-| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.101 | ff_hot | tt, ss_cold, ff_hot | extracted core |
+| time_step_vint | vint against the same tight run | at most 1.5 mV | 0.101 | tt | tt, ss_cold, ff_hot | extracted core |
 | event_logic_dumps | clocks whose dumps differ between the event form and every cell a transistor at tight settings, 16 clocks at 45 nA | at most 0 | 0 | all | tt, ss_cold, ff_hot | extracted core |
-| event_logic_vint | vint against the same closed-loop run | at most 1.5 mV | 0.116 | ff_hot | tt, ss_cold, ff_hot | extracted core |
+| event_logic_vint | vint against the same closed-loop run | at most 1.5 mV | 0.119 | ff_hot | tt, ss_cold, ff_hot | extracted core |
 | model_reading | model reading against transistor reading (count + residue), the convert frame | at most 0.05 packets | 0.033 | ff_hot | tt, ss_cold, ff_hot | model and extracted core |
 | model_frame_count | count less I·N·T/Q at the five currents over the product's frame | at most 1 count | 0.831 | ss_cold | tt, ss_cold, ff_hot | model |
 | model_dark_range | margin of vint over the dark frame to the range where the OTA gain was taken | at least 0 V | 0.238 | ff_hot at 85 C | each corner at 85 C | model |
@@ -103,22 +106,22 @@ own tables label whole-circuit runs "schematic" because not every cell is extrac
 | drive_width | shortest drive phase | at least 450 ns | 495.9 | tt | tt, ss_cold, ff_hot | phase logic alone |
 | dump_width | shortest dump phase | at least 450 ns | 495.8 | tt | tt, ss_cold, ff_hot | phase logic alone |
 | idle_moves | clocks with a dump enable of 0 in which guard or dump moved | at most 0 | 0 | all | tt, ss_cold, ff_hot | phase logic alone |
-| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 4.58 | ss_cold | tt, ss_cold, ff_hot | extracted core |
-| comparator_delay | comparator delay at 10 mV overdrive, both ends of the vint range | at most 100 ns | 52.6 | ss_cold | tt, ss_cold, ff_hot | comparator schematic |
-| hysteresis_low | comparator hysteresis at vth - 0.34 V, % of Q/Cf | 1% to 2% | 1.13 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, step of the extracted core |
-| hysteresis_high | comparator hysteresis at vth + 0.34 V, % of Q/Cf | 1% to 2% | 1.09 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, step of the extracted core |
-| hysteresis_ff_low_supply | hysteresis at vth - 0.34 V, ff at 1.62 V and 85 C | 1% to 2% | 2.18, missed | ff_hot at 1.62 V | ff_hot at 1.62 V | as above, pending |
-| hysteresis_ss_high_supply | hysteresis at vth + 0.34 V, ss at 1.98 V and -40 C | 1% to 2% | 0.875, missed | ss_cold at 1.98 V | ss_cold at 1.98 V | as above, pending |
+| recharge | packet top plate after a dump against after an idle clock | at most 100 ppm | 4.59 | ss_cold | tt, ss_cold, ff_hot | extracted core |
+| comparator_delay | comparator delay at 10 mV overdrive, both ends of the vint range | at most 100 ns | 52.5 | ss_cold | tt, ss_cold, ff_hot | comparator schematic |
+| hysteresis_low | comparator hysteresis at vth - 0.34 V, % of Q/Cf | 1% to 2% | 1.14 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, step of the extracted core |
+| hysteresis_high | comparator hysteresis at vth + 0.34 V, % of Q/Cf | 1% to 2% | 1.08 | ss_cold | tt, ss_cold, ff_hot | comparator schematic, step of the extracted core |
+| hysteresis_ff_low_supply | hysteresis at vth - 0.34 V, ff at 1.62 V and 85 C | 1% to 2% | 2.17, missed | ff_hot at 1.62 V | ff_hot at 1.62 V | as above, pending |
+| hysteresis_ss_high_supply | hysteresis at vth + 0.34 V, ss at 1.98 V and -40 C | 1% to 2% | 0.863, missed | ss_cold at 1.98 V | ss_cold at 1.98 V | as above, pending |
 | packet_step (signoff/core.toml) | fall of vint in one dump of the 60 fF packet into the core alone | 0.12 V to 0.133 V | 0.1237 to 0.1239 | ff_hot (least) | tt, ss_cold, ff_hot | extracted core |
 | packet_step_low (signoff/core.toml) | the same for the 6 fF packet | 0.0120 V to 0.0133 V at tt | 0.01235 at tt | tt | tt (printed at every corner) | extracted core |
 | t_coupling (signoff/core.toml) | largest coupling from t or t_low to sum or b | at most 0.1 fF | 0.200, missed | | once | extracted core, pending ('tool:') |
 
 The rows from convert_tt to flow_hold are the specification's; the rest are this project's own rows. The
-startup figures are the worst of the ramp from zero and the two dips at each corner: 11.22 µs at tt, 13.94 µs
-at ss_cold and 9.81 µs at ff_hot. The phase margin with the benches' 0.2 pF on vint is 72.71, 69.89 and 74.35
+startup figures are the worst of the ramp from zero and the two dips at each corner: 11.38 µs at tt, 14.30 µs
+at ss_cold and 9.58 µs at ff_hot. The phase margin with the benches' 0.2 pF on vint is 72.70, 69.89 and 74.35
 degrees at tt, ss_cold and ff_hot (doc/notes/loop-margin.md). Q is 59.762 fC at tt, 69.924 fC at ss_cold and
 50.635 fC at ff_hot, and the 6 fF packet's 5.968, 7.382 and 4.769 fC. reading_error misses at every corner: the
-reading falls below I·N·T/Q by 0.080% at tt, 0.091% at ss_cold and 0.092% at ff_hot at 45 nA, because b leaves
+reading falls below I·N·T/Q by 0.080% at tt, 0.091% at ss_cold and 0.091% at ff_hot at 45 nA, because b leaves
 the summing node at the OTA's tracking error while vint ramps (doc/notes/reading-gain.md). The
 hysteresis misses at the two supply crossings are those of the comparator before its redesign
 (doc/notes/comparator.md). signoff/core.toml also passed the kit's KLayout deck and Magic's DRC rules and LVS
@@ -140,13 +143,11 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 
 No planted circuit fault now moves a figure of the model (signoff/pending, doc/notes/model.md).
 
-`.ci/run` took 30.6 minutes and 220.4 CPU-minutes, against 30 minutes and 150 CPU-minutes, and the signoff
-run of culmen_count.toml 30.1 minutes and 219.6 CPU-minutes. A second run on a clean clone of commit eb1aad6,
-whose circuit and benches are those of ce54427, gave every figure the same and took 26.2 minutes and 190.3
-CPU-minutes. On the same machine commit 1a7fd82, before the powerup bench and the repairs, took 26.2 minutes
-and 190.9 CPU-minutes, against 18.4 and 131.6 in the CI run of commit c115000 with the same circuit and benches,
-so the CPU budget stands open in signoff/pending (doc/notes/cpu-time.md). The 256-clock conversion of the convert bench at
-20 nA and tt (256 counted clocks with the hold-off and spare clocks) took 75.1 s of CPU in that run.
+`.ci/run` took 22.6 minutes and 155.6 CPU-minutes, against 30 minutes and 150 CPU-minutes, and the signoff
+run of culmen_count.toml 22.1 minutes and 154.9 CPU-minutes, of which the powerup_slow bench took 4.6
+CPU-minutes. The CPU budget stands open in signoff/pending: earlier CI runs took 26.2 minutes and 190.3 CPU-minutes on a
+clean clone of commit eb1aad6 and 30.6 minutes and 220.4 CPU-minutes on one of ce54427, with the same circuit
+and benches as each other, so the figure moves by a fifth from run to run (doc/notes/cpu-time.md).
 
 Ports
 -----

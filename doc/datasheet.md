@@ -100,7 +100,7 @@ applied to the reading.
 
 ## Results
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit ce54427 (`signoff run
+Every figure below comes from `bash .ci/run` on a clean clone of commit f79d067 (`signoff run
 signoff/culmen_count.toml`), unless it names another run. Transistor figures are from ngspice with the core as
 Magic extracts it (capacitance only) and the bias block, the comparator and the phase logic as netlists. In
 the closed-loop runs the phase logic's registers and delay lines are event models with delays taken from the
@@ -111,18 +111,20 @@ from block runs at the same corner by the same bench run.
 | Figure | Condition | Limit | Result (worst) | Where | Source |
 |---|---|---|---|---|---|
 | INL, count + residue | 0.5 nA to 45 nA, 256 clocks a current | 0.25 %FS | 0.0253 | ff_hot | extracted core |
-| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0255 | tt sample 1 | extracted core |
+| INL under mismatch | five fixed-seed samples at tt | 0.25 %FS | 0.0225 | tt sample 2 | extracted core |
 | INL at typical | stretch row | 0.1 %FS | 0.0183 | tt | extracted core |
 | count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.510 | ff_hot | extracted core |
 | count less I·N·T/Q, one frame | 20 nA, the product's frame control | 1 count | 0.327 | tt | extracted core |
-| count less I·N·T/Q after power-up | 10 us supply ramp from 0 V, 20 nA, 26 clocks from 40.2 us | 1 count | 0.563 | ss_cold | extracted core |
-| reading less I·N·T/Q | 10 nA to 45 nA, 256 clocks | 0.05% of the reading | 0.092, not met | ff_hot, 45 nA | extracted core |
+| count less I·N·T/Q after power-up | 10 us supply ramp from 0 V, 20 nA, 26 clocks from 40.2 us | 1 count | 0.701 | tt | extracted core |
+| count + residue less I·t/Q after a slow power-up | 1 ms supply ramp from 0 V, clock stopped, reset held and dark through it, 20 nA from 3 us after it, 100 clocks from 2.2 us after it | 1 count | 0.0728 | tt | extracted core |
+| the same | 10 ms supply ramp | 1 count | 0.0700 | tt | extracted core |
+| reading less I·N·T/Q | 10 nA to 45 nA, 256 clocks | 0.05% of the reading | 0.091, not met | ff_hot, 45 nA | extracted core |
 | summing-node leakage | dark, clock running, 300 clocks | 2 pA | 0.0051 | ff_hot | extracted core |
-| summing-node leakage under mismatch | 8 fixed-seed samples at ff_hot, as the drift of a 100 ms dark frame, mean + 3σ | 0.25 V | 0.243 | ff_hot | extracted core |
+| summing-node leakage under mismatch | 8 fixed-seed samples at ff_hot, as the drift of a 100 ms dark frame, mean + 3σ | 0.25 V | 0.277, not met on this draw | ff_hot | extracted core |
 | integrator phase margin | both switch states, at vth and at both ends of the vint range, nothing on vint but the comparator and wiring | 60° min | 62.76 | ss_cold | schematic of the core's parts |
 | OTA open-loop gain | over the vint range at 85 C | 74 dB min | 75.7 | ff_hot | schematic of the core's parts |
-| bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 13.94 | ss_cold | bias block, loaded by the core and the comparator |
-| supply power | 45 nA, 1 MHz | 150 uW | 68.3 | tt | extracted core |
+| bias start-up | 10 us supply ramp from zero and after dips to 0 V of 1 us and 10 us, to 2% | 20 us | 14.30 | ss_cold | bias block, loaded by the core and the comparator |
+| supply power | 45 nA, 1 MHz | 150 uW | 73.4 | tt | extracted core |
 | 45 pA reading | 100 ms light less 100 ms dark, 85 C | 5% | 0.0039 | ff_hot at 85 C | model |
 | 11 pA reading | the same, stretch row | 5% | 0.0082 | ff_hot at 85 C | model |
 | count less I·N·T/Q | five currents, 256 clocks | 1 count | 0.490 | tt | model |
@@ -133,13 +135,19 @@ from block runs at the same corner by the same bench run.
 The phase margin rises with capacitance on vint, to 69.89 degrees at ss_cold with 0.2 pF, and a dump then
 settles more slowly (doc/notes/loop-margin.md).
 
+The leakage under mismatch misses on this run's eight samples. They are other parts than in earlier runs: the
+bias block's headroom sense adds devices ahead of the core in the netlist, so each sample draws other OTA
+mismatch, while the OTA is unchanged. The bias block of commit 6476763 gives 0.243 V on the same eight seeds, and
+32 samples of this circuit give 0.223 V (`signoff sim signoff/culmen_count.toml leak --corner ff_hot --samples
+32` on commit f79d067, doc/notes/powerup-clamp.md). The row stays open in signoff/pending.
+
 The reading falls below I·N·T/Q as the current rises, by the amounts below (inl bench, in % of the reading):
 
 | Corner | 10 nA | 20 nA | 30 nA | 45 nA |
 |---|---|---|---|---|
 | tt | -0.010 | -0.042 | -0.053 | -0.080 |
 | ss_cold | -0.031 | -0.036 | -0.060 | -0.091 |
-| ff_hot | -0.038 | -0.033 | -0.063 | -0.092 |
+| ff_hot | -0.038 | -0.033 | -0.063 | -0.091 |
 
 While vint ramps, the OTA holds the summing node within its tracking error I·(1 + C_L/Cf)/gm of 0 V, 0.55 mV at
 45 nA and tt, and b carries that voltage on about 88 fF into each packet (doc/notes/reading-gain.md). The count

@@ -310,3 +310,35 @@ cost, which moves by 15% or more between runs on one machine (phases, whose circ
 against 4.69 CPU-minutes). A second run, on a clean clone of commit eb1aad6 with the same circuit and benches
 as ce54427, gave every figure the same and took 26.2 minutes and 190.3 CPU-minutes (power 21.3 CPU-minutes),
 as much as commit 1a7fd82. The CPU budget stays open in signoff/pending.
+
+## Slow power-up bench
+
+`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit f79d067 (the clamp's headroom sense and the
+powerup_slow bench) took 22.6 minutes and 155.6 CPU-minutes, and the signoff run of culmen_count.toml 22.1
+minutes and 154.9 CPU-minutes, with nothing else running. tools/run_times.py printed:
+
+| bench | runs | CPU, longest run (min) | CPU, all runs (min) | wall, longest run (min) |
+|---|---|---|---|---|
+| comparator | 5 | 0.67 | 3.25 | 7.41 |
+| convert | 3 | 2.52 | 6.98 | 7.15 |
+| flow | 1 | no ngspice | no ngspice | 3.76 |
+| inl | 8 | 5.25 | 37.99 | 7.21 |
+| leak | 9 | 0.96 | 8.16 | 1.09 |
+| logic | 1 | no ngspice | no ngspice | 0.18 |
+| model | 6 | 1.03 | 5.93 | 19.35 |
+| ota_pm | 6 | 0.45 | 1.99 | 0.47 |
+| phases | 3 | 1.44 | 4.23 | 1.91 |
+| power | 1 | 16.07 | 16.07 | 17.82 |
+| powerup | 3 | 0.86 | 2.54 | 4.50 |
+| powerup_slow | 3 | 1.72 | 4.64 | 1.24 |
+| recharge | 3 | 0.64 | 1.85 | 1.42 |
+| startup | 3 | 0.07 | 0.20 | 0.08 |
+| time_step | 3 | 15.46 | 44.28 | 10.28 |
+
+The ngspice CPU of all benches was 138.1 minutes. powerup_slow takes a packet measurement and the 1 ms and 10 ms
+ramps at each corner, about 4.6 CPU-minutes. Its ramps run with a 1 us maximum step, since the clock is stopped
+through each ramp and the clock's edges are breakpoints: in a run at tt of the bench before its commit, the 10 ms
+run took 212 s of CPU at the clocked runs' 50 ns step and 31 s at 1 us, and the reading moved by 0.001 packet.
+Every other bench took less CPU than in the run of ce54427 above (inl 38.0 against 57.0 CPU-minutes,
+time_step 44.3 against 59.8), with no change to those benches, so the 150 CPU-minutes are missed by 5.6 in this
+run against 40 to 70 in those. The CPU budget stays open in signoff/pending.

@@ -216,5 +216,21 @@ summing node is read 20 us after it:
 | 1 us | ff_hot | -0.215 | 0.867 | 11 | 10.255 | 10.270 |
 | 10 us | ff_hot | -0.212 | 0.805 | 10 | 10.280 | 10.270 |
 
-The OTA, the core, the comparator and the layout are unchanged, so the extracted core, leak and the phase margin
-with nothing on vint are those of the core before.
+The OTA, the core, the comparator and the layout are unchanged. In the CI run of commit f79d067 leak read
+0.0051 pA at ff_hot and the phase margin with nothing on vint 62.76 degrees at ss_cold, as before; startup, power
+and the three powerup rows gave the figures above.
+
+### leak_mismatch
+
+The same CI run read leak_mismatch at 0.277 V, mean + 3 sigma of 8 samples at ff_hot, against at most 0.25 V,
+where the CI run of commit ce54427 read 0.243 V. The samples are other parts, not a changed OTA. The kit draws
+each device's mismatch in netlist order, and the headroom sense adds devices to the bias block, which comes ahead
+of the core. `signoff sim signoff/culmen_count.toml ota_offset --corner ff_hot --samples 8` on commit f79d067 and
+on a copy with spice/bias.spice of commit 6476763 gave the same vth in every sample, drawn in the bias block
+ahead of the new devices, and a different OTA offset in every sample (sigma over the 8 of 852 uV against 785 uV).
+The leak bench with the bias of commit 6476763 gives 0.2433 V on the same 8 seeds (`signoff sim
+signoff/culmen_count.toml leak --corner ff_hot --samples 8` on that copy), and on commit f79d067 the same command
+with 32 samples, seeds 1 to 32, gives 0.2227 V. The row's 8-sample figure moves widely from draw to draw, and the
+OTA's offset misses its budget (ota_offset_sigma in signoff/pending), so the row stands in signoff/pending as
+missed on this draw. Its limit and sample count are unchanged. inl_mismatch, on five samples at tt, moved from
+0.0255 to 0.0225 %FS in the same way.
