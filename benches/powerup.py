@@ -67,17 +67,23 @@ def light(start):
     ])
 
 
+def measures(lit, at, label, end):
+    """The light from lit, the summing node and vint at at, named sum_LABEL and vint_LABEL, and the summing node
+    at end, named sum_end."""
+    return "\n".join([
+        light(lit),
+        f".meas tran sum_{label} find v(iin) at={at:.9g}",
+        f".meas tran vint_{label} find v(vint) at={at:.9g}",
+        f".meas tran sum_end find v(iin) at={end:.9g}",
+    ])
+
+
 def powerup(corner, vth):
     """(summing node and vint 2 us after the ramp, summing node at the end, dumps a clock, vint at the edges)."""
     name = "powerup"
     clocks = FIRST_CLOCK + CLOCKS
     stop = circuit.edge(clocks) + 0.1 * circuit.PERIOD
-    body = "\n".join([
-        light(LIGHT),
-        f".meas tran sum_after_ramp find v(iin) at={RAMP + 2e-6:.9g}",
-        f".meas tran vint_after_ramp find v(vint) at={RAMP + 2e-6:.9g}",
-        f".meas tran sum_end find v(iin) at={circuit.edge(clocks):.9g}",
-    ])
+    body = measures(LIGHT, RAMP + 2e-6, "after_ramp", circuit.edge(clocks))
     path = circuit.deck(name, corner, body, clocks + 1, stop, saved=["v(iin)"], sources=sources(clocks + 1))
     log = circuit.simulate(path, corner)
     found = ngspice.values(log, ["sum_after_ramp", "vint_after_ramp", "sum_end"])
@@ -99,12 +105,7 @@ def slow_powerup(corner, ramp):
     start, first, last = slow_clocks(ramp)
     lit = ramp + SLOW_LIGHT
     stop = circuit.edge(last) + 0.1 * circuit.PERIOD
-    body = "\n".join([
-        light(lit),
-        f".meas tran sum_at_light find v(iin) at={lit:.9g}",
-        f".meas tran vint_at_light find v(vint) at={lit:.9g}",
-        f".meas tran sum_end find v(iin) at={circuit.edge(last):.9g}",
-    ])
+    body = measures(lit, lit, "at_light", circuit.edge(last))
     reset = circuit.edge(start + SLOW_RESET_CLOCKS) - 100e-9
     text = sources(last + 1, ramp=ramp, reset=reset, rising=range(start, last + 1))
     path = circuit.deck(name, corner, body, last + 1, stop, step=SLOW_STEP, saved=["v(iin)"], sources=text)

@@ -2,7 +2,7 @@ import pytest
 
 from measure import MeasureError
 from measure import circuit
-from powerup import RAMP, RESET, SLOW_CLOCK, SLOW_LIGHT, SLOW_RAMPS, SLOW_WINDOW, slow_clocks, sources
+from powerup import RAMP, RESET, SLOW_CLOCK, SLOW_LIGHT, SLOW_RAMPS, SLOW_WINDOW, measures, slow_clocks, sources
 
 
 def test_sources_ramp_the_supply_buffer_the_clock_and_hold_reset():
@@ -43,3 +43,11 @@ def test_slow_sources_ramp_over_the_given_time_and_clock_only_the_given_edges():
     assert "vsupply vdd 0 pwl(0 0 0.001 {vdd})" in text
     assert f"pwl(0 0 {reset:.9g} 0 {reset + 2e-9:.9g} {{vdd}})" in text
     assert text.endswith(circuit.clock_source(range(1001, 1106)))
+
+
+def test_measures_read_the_summing_node_and_vint_at_one_time_and_the_summing_node_at_the_end():
+    text = measures(3e-6, 5e-6, "at_light", 9e-6)
+    assert "ilight iin 0 pwl(0 0 3e-06 0 3.01e-06 2e-08)" in text
+    assert ".meas tran sum_at_light find v(iin) at=5e-06" in text
+    assert ".meas tran vint_at_light find v(vint) at=5e-06" in text
+    assert text.endswith(".meas tran sum_end find v(iin) at=9e-06")
