@@ -143,11 +143,13 @@ Planted faults, each a patch in tests/faults/ that signoff applies to a copy:
 
 No planted circuit fault now moves a figure of the model (signoff/pending, doc/notes/model.md).
 
-`.ci/run` took 22.6 minutes and 155.6 CPU-minutes, against 30 minutes and 150 CPU-minutes, and the signoff
-run of culmen_count.toml 22.1 minutes and 154.9 CPU-minutes, of which the powerup_slow bench took 4.6
-CPU-minutes. The CPU budget stands open in signoff/pending: earlier CI runs took 26.2 minutes and 190.3 CPU-minutes on a
-clean clone of commit eb1aad6 and 30.6 minutes and 220.4 CPU-minutes on one of ce54427, with the same circuit
-and benches as each other, so the figure moves by a fifth from run to run (doc/notes/cpu-time.md).
+`.ci/run` took 22.6 minutes and 155.6 CPU-minutes, against 30 minutes and 150 CPU-minutes, and the signoff run of
+culmen_count.toml 22.1 minutes and 154.9 CPU-minutes, of which the powerup_slow bench took 4.6 CPU-minutes. A
+second run, on a clean clone of commit 4eaab26 with the same circuit, gave all 45 figures the same and ended
+SIGNOFF OPEN for both configurations, with leak_mismatch on the pending list, in 19.2 minutes and 140.0
+CPU-minutes. The CPU budget stands open in signoff/pending: earlier CI runs took 26.2 minutes and 190.3
+CPU-minutes on a clean clone of commit eb1aad6 and 30.6 minutes and 220.4 CPU-minutes on one of ce54427, with the
+same circuit and benches as each other, so the figure moves by a fifth from run to run (doc/notes/cpu-time.md).
 
 Ports
 -----

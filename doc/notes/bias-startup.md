@@ -29,6 +29,11 @@ signoff writes, not kept). The bias lines of that run agree with the rows above 
 
 The architecture budgets 20 uW for the bias at tt.
 
+The clamp's headroom sense (powerup-clamp.md, Slow supply ramps) adds three units from the supply. The operating
+point of the block alone on commit f1ab41e (a deck of the bias netlist and the model header of the startup runs
+of that commit, with the same nodeset as benches/startup.sp, not kept) draws 10.69 uA at tt, 19.2 uW against
+the 20 uW budget, 7.56 uA at ss_cold (12.2 uW) and 14.69 uA at ff_hot (29.1 uW).
+
 ## Start-up
 
 The start-up has three parts. A weak pull-up (four pmos devices of W = 0.42 um and L = 16 um in series, their

@@ -342,3 +342,9 @@ run took 212 s of CPU at the clocked runs' 50 ns step and 31 s at 1 us, and the 
 Every other bench took less CPU than in the run of ce54427 above (inl 38.0 against 57.0 CPU-minutes,
 time_step 44.3 against 59.8), with no change to those benches, so the 150 CPU-minutes are missed by 5.6 in this
 run against 40 to 70 in those. The CPU budget stays open in signoff/pending.
+
+The same command on a clean clone of commit 4eaab26, whose circuit and benches are those of f79d067, gave all
+45 figures the same and took 19.2 minutes and 140.0 CPU-minutes (signoff run 18.8 minutes and 139.3
+CPU-minutes; inl 40.0, time_step 33.8, power 14.5 and powerup_slow 4.4 CPU-minutes), within the budget, where
+the run of f79d067 had taken 155.6. The budget is therefore met in one run and missed in another on one
+machine, and stays open in signoff/pending until it holds with a margin.
